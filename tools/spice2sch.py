@@ -23,6 +23,7 @@ SYMBOLS = {
     "capa": ("capa.sym", [(0, -30), (0, 30)]),
 }
 
+NPN_FORMAT = "@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 MOS_FORMAT = "@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 
 # diffusion lengths of the kit's own estimate: end region and shared region between fingers
@@ -122,6 +123,8 @@ def instance(device):
                   f'format="{MOS_FORMAT}"']
     elif model == "npn13G2":
         props += ["model=npn13G2", "spiceprefix=X", f"Nx={params.get('Nx', '1')}"]
+        if "selft" in params:
+            props += [f"selft={params['selft']}", f'format="{NPN_FORMAT}"']
     elif model == "rppd":
         props += [f"w={params['w']}", f"l={params['l']}", "model=rppd", f"body={params['body']}",
                   "spiceprefix=X", f"b={params.get('b', '0')}", "m=1"]

@@ -1,0 +1,53 @@
+Brokaw core at code 64 with start-up, ladder switches and range divider
+.include xschem/src/bgr_core.spice
+.include xschem/src/bgr_trim_sw.spice
+.include xschem/src/bgr_startup.spice
+.include xschem/src/bgr_range.spice
+.param code=64 gon={vdd}
+
+Vdda vdda 0 {vdd}
+Xcore vdda 0 vbg vb vb pg iptat l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 bgr_core
+Xsw 0 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 bgr_trim_sw
+Xsu vdda 0 vbg pg bgr_startup
+Xrange vdda 0 vbg vin 0 vdda bgr_range
+
+* bias stand-in, a PMOS diode as in the bias cell
+XMB iptat iptat vdda vdda sg13_hv_pmos w=60u l=6u ng=6
+
+* switch gates from the code; a segment is shorted when its line is 0
+Vg0 g0 0 {(floor(code/16) > 0) ? 0 : gon}
+Vg1 g1 0 {(floor(code/16) > 1) ? 0 : gon}
+Vg2 g2 0 {(floor(code/16) > 2) ? 0 : gon}
+Vg3 g3 0 {(floor(code/16) > 3) ? 0 : gon}
+Vg4 g4 0 {(floor(code/16) > 4) ? 0 : gon}
+Vg5 g5 0 {(floor(code/16) > 5) ? 0 : gon}
+Vg6 g6 0 {(floor(code/16) > 6) ? 0 : gon}
+Vg7 g7 0 {(floor(code/8) - 2*floor(code/16)) > 0 ? 0 : gon}
+Vg8 g8 0 {(floor(code/4) - 2*floor(code/8)) > 0 ? 0 : gon}
+Vg9 g9 0 {(floor(code/2) - 2*floor(code/4)) > 0 ? 0 : gon}
+Vg10 g10 0 {(code - 2*floor(code/2)) > 0 ? 0 : gon}
+
+.control
+op
+let idd_ua = -i(vdda)*1e6
+echo "vbg_v = $&v(vbg)"
+echo "vb_v = $&v(vb)"
+echo "vin_v = $&v(vin)"
+echo "n2_v = $&v(xcore.n2)"
+echo "pg_v = $&v(pg)"
+echo "iptat_v = $&v(iptat)"
+echo "idd_ua = $&idd_ua"
+let vce1 = v(xcore.c1) - v(xcore.e1)
+let vce2 = v(xcore.c2) - v(xcore.x)
+echo "vce1_v = $&vce1"
+echo "vce2_v = $&vce2"
+dc temp 125 -40 -5
+let vmax = maximum(v(vbg))
+let vmin = minimum(v(vbg))
+let drift = (vmax - vmin)/1.2/165*1e6
+echo "vbg_drift_ppm = $&drift"
+echo "vbg_max = $&vmax"
+echo "vbg_min = $&vmin"
+print v(vbg)
+.endc
+.end

@@ -1,0 +1,46 @@
+Brokaw loop gain, opened between the divider tap and the bases with start-up, ladder switches and range divider
+.include xschem/src/bgr_core.spice
+.include xschem/src/bgr_trim_sw.spice
+.include xschem/src/bgr_startup.spice
+.include xschem/src/bgr_range.spice
+.param code=64 gon={vdd}
+
+Vdda vdda 0 {vdd}
+Xcore vdda 0 vbg vbd vb pg iptat l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 bgr_core
+Xsw 0 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 bgr_trim_sw
+Xsu vdda 0 vbg pg bgr_startup
+Xrange vdda 0 vbg vin 0 vdda bgr_range
+
+* bias stand-in, a PMOS diode as in the bias cell
+XMB iptat iptat vdda vdda sg13_hv_pmos w=60u l=6u ng=6
+
+* switch gates from the code; a segment is shorted when its line is 0
+Vg0 g0 0 {(floor(code/16) > 0) ? 0 : gon}
+Vg1 g1 0 {(floor(code/16) > 1) ? 0 : gon}
+Vg2 g2 0 {(floor(code/16) > 2) ? 0 : gon}
+Vg3 g3 0 {(floor(code/16) > 3) ? 0 : gon}
+Vg4 g4 0 {(floor(code/16) > 4) ? 0 : gon}
+Vg5 g5 0 {(floor(code/16) > 5) ? 0 : gon}
+Vg6 g6 0 {(floor(code/16) > 6) ? 0 : gon}
+Vg7 g7 0 {(floor(code/8) - 2*floor(code/16)) > 0 ? 0 : gon}
+Vg8 g8 0 {(floor(code/4) - 2*floor(code/8)) > 0 ? 0 : gon}
+Vg9 g9 0 {(floor(code/2) - 2*floor(code/4)) > 0 ? 0 : gon}
+Vg10 g10 0 {(code - 2*floor(code/2)) > 0 ? 0 : gon}
+
+Lbreak vbd vb 1g
+Cinj vinj vb 1
+Vinj vinj 0 dc 0 ac 1
+.control
+ac dec 20 1 100meg
+let tloop = -v(vbd)/v(vb)
+let mag = db(tloop)
+let ph = 180/pi*cph(tloop)
+meas ac ugf when mag=0 fall=1
+meas ac phu find ph at=ugf
+let pm = 180 + phu
+let dcg = mag[0]
+echo "core_ugf_hz = $&ugf"
+echo "core_pm_deg = $&pm"
+echo "core_dc_gain_db = $&dcg"
+.endc
+.end
