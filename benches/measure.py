@@ -1,0 +1,264 @@
+"""Measurements that the Baitrim benches make on ngspice output."""
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+class TrimError(MeasureError):
+    pass
+
+
+_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+_FIGURE = re.compile(r"\s*([A-Za-z_][\w.]*(?:\([^()\s=]*\))?)\s*=\s*(\S*)")
+
+
+def _number(token, where):
+    if not _NUMBER.fullmatch(token):
+        raise MeasureError(f"{where}: '{token}' is not a number")
+    value = float(token)
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: '{token}' is out of range")
+    return value
+
+
+def _vector(values, name):
+    array = np.asarray(values, dtype=float)
+    if array.ndim != 1 or array.size == 0:
+        raise MeasureError(f"{name} must be a non-empty list of numbers")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _scalar(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+# ngspice output
+
+def read_table(path, columns):
+    """Read a wrdata file written as `wrdata FILE a b ...`.
+
+    Returns the scale and a dict of the named vectors. wrdata writes the
+    scale again before every vector, so a row holds 2 * len(columns) numbers.
+    """
+    if isinstance(columns, str):
+        columns = [columns]
+    columns = list(columns)
+    if not columns:
+        raise MeasureError("no columns asked for")
+    width = 2 * len(columns)
+
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+
+    rows = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if len(tokens) != width:
+            raise MeasureError(
+                f"{path}:{number}: {len(tokens)} columns, expected {width}")
+        rows.append([_number(token, f"{path}:{number}") for token in tokens])
+    if not rows:
+        raise MeasureError(f"{path} holds no data")
+
+    data = np.array(rows)
+    scale = data[:, 0]
+
+    # Every vector must come from the same plot, so its scale column must
+    # repeat the first one exactly.
+    for index in range(1, len(columns)):
+        if not np.array_equal(data[:, 2 * index], scale):
+            raise MeasureError(
+                f"{path}: scale of {columns[index]} differs from the first")
+
+    vectors = {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
+    return scale, vectors
+
+
+def read_figures(text, required=()):
+    """Collect the `name = number` lines of an ngspice log.
+
+    Text after the number (the at=, from= and trig= fields of .meas, or a
+    unit) is ignored. A listed name that has no line raises.
+    """
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = _FIGURE.match(line)
+        if not match:
+            continue
+        name, token = match.groups()
+        value = _number(token, f"line {number}, {name}")
+        if name in figures and figures[name] != value:
+            raise MeasureError(
+                f"line {number}: {name} given twice ({figures[name]} and {value})")
+        figures[name] = value
+
+    missing = [name for name in required if name not in figures]
+    if missing:
+        raise MeasureError("no figure for " + ", ".join(missing))
+    return figures
+
+
+# Supply ramp and settling
+
+def ramp_reaches(t_start, t_ramp, v_start, v_end, level):
+    """Time at which a linear ramp from v_start to v_end reaches level."""
+    t_start = _scalar(t_start, "t_start")
+    t_ramp = _scalar(t_ramp, "t_ramp")
+    v_start = _scalar(v_start, "v_start")
+    v_end = _scalar(v_end, "v_end")
+    level = _scalar(level, "level")
+    if t_ramp <= 0:
+        raise MeasureError(f"ramp time {t_ramp} is not positive")
+    if v_end == v_start:
+        raise MeasureError("the ramp is flat")
+
+    low, high = sorted((v_start, v_end))
+    if not low <= level <= high:
+        raise MeasureError(
+            f"a ramp from {v_start} V to {v_end} V never reaches {level} V")
+
+    return t_start + t_ramp * (level - v_start) / (v_end - v_start)
+
+
+def settle_time(t, v, target, tol, t_ref):
+    """Time from t_ref until v enters target +- tol for good."""
+    t = _vector(t, "t")
+    v = _vector(v, "v")
+    target = _scalar(target, "target")
+    tol = _scalar(tol, "tol")
+    t_ref = _scalar(t_ref, "t_ref")
+    if t.size != v.size:
+        raise MeasureError(f"t has {t.size} samples and v has {v.size}")
+    if tol <= 0:
+        raise MeasureError(f"tolerance {tol} is not positive")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    if not t[0] <= t_ref <= t[-1]:
+        raise MeasureError(f"t_ref {t_ref} is outside {t[0]} to {t[-1]}")
+    if abs(v[-1] - target) > tol:
+        raise MeasureError(
+            f"v ends at {v[-1]}, outside {target} +- {tol}: not settled")
+
+    # record from t_ref on
+    after = t > t_ref
+    times = np.concatenate(([t_ref], t[after]))
+    values = np.concatenate(([np.interp(t_ref, t, v)], v[after]))
+
+    outside = np.flatnonzero(np.abs(values - target) > tol)
+    if outside.size == 0:
+        return 0.0
+
+    # last exit, crossed into the band
+    last = outside[-1]
+    edge = target + math.copysign(tol, values[last] - target)
+    fraction = (edge - values[last]) / (values[last + 1] - values[last])
+    crossing = times[last] + fraction * (times[last + 1] - times[last])
+    return float(crossing - t_ref)
+
+
+# Accuracy and drift
+
+def box_drift_ppm(temp, v, v_nominal):
+    """Box-method drift in ppm/C over the whole temperature span."""
+    temp = _vector(temp, "temp")
+    v = _vector(v, "v")
+    v_nominal = _scalar(v_nominal, "v_nominal")
+    if temp.size != v.size:
+        raise MeasureError(f"temp has {temp.size} samples and v has {v.size}")
+    if temp.size < 2:
+        raise MeasureError("drift needs at least two temperatures")
+    if v_nominal <= 0:
+        raise MeasureError(f"nominal voltage {v_nominal} is not positive")
+    span = temp.max() - temp.min()
+    if span == 0:
+        raise MeasureError("all samples are at one temperature")
+    return float((v.max() - v.min()) / (v_nominal * span) * 1e6)
+
+
+def worst_error_pct(v, target):
+    """Signed error in % of the sample farthest from target."""
+    v = _vector(v, "v")
+    target = _scalar(target, "target")
+    if target <= 0:
+        raise MeasureError(f"target {target} is not positive")
+    error = (v - target) / target * 100
+    return float(error[np.argmax(np.abs(error))])
+
+
+# Trim
+
+def trim_steps_mv(v_by_code):
+    """Steps in mV from each code to the next, VREF read at codes 0..N-1."""
+    v = _vector(v_by_code, "v_by_code")
+    if v.size < 2:
+        raise MeasureError("steps need at least two codes")
+    steps = np.diff(v) * 1e3
+    bad = np.flatnonzero(steps <= 0)
+    if bad.size:
+        code = int(bad[0])
+        raise TrimError(
+            f"VREF does not rise from code {code} to {code + 1} "
+            f"({steps[code]:+.3f} mV)")
+    return steps.tolist()
+
+
+def step_max_mv(v_by_code):
+    return max(abs(step) for step in trim_steps_mv(v_by_code))
+
+
+def choose_code(v_by_code, target):
+    """Code whose reading is nearest target, the lower one on a tie."""
+    v = _vector(v_by_code, "v_by_code")
+    target = _scalar(target, "target")
+    return int(np.argmin(np.abs(v - target)))
+
+
+def cover_mv(v_by_code, target):
+    """Reach of the trim range past target on its nearer side, in mV."""
+    v = _vector(v_by_code, "v_by_code")
+    target = _scalar(target, "target")
+    if v.size < 2:
+        raise MeasureError("cover needs at least two codes")
+    return float(min(v[-1] - target, target - v[0]) * 1e3)
+
+
+@dataclass(frozen=True)
+class ErrorSplit:
+    removed_mv: float
+    residual_mv: float
+
+    @property
+    def untrimmed_mv(self):
+        return self.removed_mv + self.residual_mv
+
+
+def split_error(v_mid_27, v_chosen_27, target):
+    """Split the mid-code error at 27 C into what the trim removes and leaves."""
+    v_mid_27 = _scalar(v_mid_27, "v_mid_27")
+    v_chosen_27 = _scalar(v_chosen_27, "v_chosen_27")
+    target = _scalar(target, "target")
+    return ErrorSplit(
+        removed_mv=(v_mid_27 - v_chosen_27) * 1e3,
+        residual_mv=(v_chosen_27 - target) * 1e3,
+    )

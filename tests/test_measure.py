@@ -1,0 +1,368 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import (  # noqa: E402
+    MeasureError,
+    TrimError,
+    box_drift_ppm,
+    choose_code,
+    cover_mv,
+    ramp_reaches,
+    read_figures,
+    read_table,
+    settle_time,
+    split_error,
+    step_max_mv,
+    trim_steps_mv,
+    worst_error_pct,
+)
+
+CASES = ROOT / "tests" / "cases"
+
+
+def write(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    return path
+
+
+# read_table
+
+def test_table_from_ngspice():
+    t, vectors = read_table(CASES / "measure_ramp.txt", ["vdda", "out"])
+    assert t.size == 21
+    assert t[-1] == pytest.approx(20e-6, rel=1e-12)
+    assert vectors["vdda"][12] == 3.3
+    assert vectors["vdda"][11] == 2.97
+    assert vectors["out"][-1] == 3.29989998
+    assert vectors["out"][3] == 0.122790452
+
+
+def test_table_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "nothing.txt", ["vref"])
+
+
+def test_table_empty_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_table(write(tmp_path, "\n\n"), ["vref"])
+
+
+def test_table_short_row(tmp_path):
+    text = " 0.0e+00 1.2e+00 0.0e+00 3.3e+00\n 1.0e-06 1.2e+00 1.0e-06\n"
+    with pytest.raises(MeasureError, match=":2:"):
+        read_table(write(tmp_path, text), ["vref", "vdda"])
+
+
+def test_table_wrong_column_count():
+    with pytest.raises(MeasureError):
+        read_table(CASES / "measure_ramp.txt", ["vdda"])
+
+
+@pytest.mark.parametrize("token", ["1.2e+0x", "nan", "-inf", "1_2", "1e999"])
+def test_table_garbled_value(tmp_path, token):
+    text = f" 0.0e+00 1.2e+00\n 1.0e-06 {token}\n"
+    with pytest.raises(MeasureError):
+        read_table(write(tmp_path, text), ["vref"])
+
+
+def test_table_scales_differ(tmp_path):
+    text = " 0.0e+00 1.2e+00 0.0e+00 3.3e+00\n 1.0e-06 1.2e+00 2.0e-06 3.3e+00\n"
+    with pytest.raises(MeasureError):
+        read_table(write(tmp_path, text), ["vref", "vdda"])
+
+
+# read_figures
+
+def test_figures_from_ngspice_log():
+    figures = read_figures((CASES / "measure_ramp.log").read_text())
+    assert figures == {"t_out": 7.541796e-06, "v_out": 3.2999}
+
+
+def test_figures_failed_meas_is_missing():
+    text = (CASES / "measure_ramp.log").read_text()
+    read_figures(text, required=["t_out", "v_out"])
+    with pytest.raises(MeasureError, match="t_never"):
+        read_figures(text, required=["t_out", "t_never"])
+
+
+def test_figures_meas_fields_and_units():
+    text = (
+        "vmax                =  1.191544e+00 at=  6.000000e-06\n"
+        "tdel                =  6.939822e-07 targ=  1.74e-06 trig=  1.05e-06\n"
+        "Stack = 0 bytes.\n"
+        "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+        "settle_us=-12.5\n"
+    )
+    figures = read_figures(text)
+    assert figures["vmax"] == 1.191544
+    assert figures["tdel"] == 6.939822e-07
+    assert figures["settle_us"] == -12.5
+    assert "TEMP" not in figures
+
+
+@pytest.mark.parametrize("value", ["1.2.3", "failed", "nan", "", "1.2u"])
+def test_figures_garbled(value):
+    with pytest.raises(MeasureError, match="vref_err_pct"):
+        read_figures(f"idd_ua = 41.0\nvref_err_pct = {value}\n")
+
+
+def test_figures_conflicting_repeat():
+    assert read_figures("pm_deg = 61.0\npm_deg = 61.0\n") == {"pm_deg": 61.0}
+    with pytest.raises(MeasureError):
+        read_figures("pm_deg = 61.0\npm_deg = 58.0\n")
+
+
+# ramp_reaches
+
+def test_ramp_ends_exactly_at_level():
+    assert ramp_reaches(1e-6, 100e-6, 0.0, 3.0, 3.0) == 101e-6
+
+
+def test_ramp_ends_short():
+    with pytest.raises(MeasureError):
+        ramp_reaches(1e-6, 100e-6, 0.0, 2.999, 3.0)
+
+
+def test_ramp_midway():
+    assert ramp_reaches(1e-6, 36e-6, 0.0, 3.6, 3.0) == pytest.approx(31e-6, rel=1e-12)
+    assert ramp_reaches(0.0, 10e-6, 0.6, 3.6, 3.0) == pytest.approx(8e-6, rel=1e-12)
+    assert ramp_reaches(0.0, 36e-6, 3.6, 0.0, 3.0) == pytest.approx(6e-6, rel=1e-12)
+
+
+def test_ramp_matches_simulated_source():
+    t, vectors = read_table(CASES / "measure_ramp.txt", ["vdda", "out"])
+    rising = slice(2, 13)
+    crossing = np.interp(3.0, vectors["vdda"][rising], t[rising])
+    assert ramp_reaches(2e-6, 10e-6, 0.0, 3.3, 3.0) == pytest.approx(crossing, rel=1e-9)
+
+
+@pytest.mark.parametrize("args", [
+    (0.0, 0.0, 0.0, 3.3, 3.0),
+    (0.0, -1e-6, 0.0, 3.3, 3.0),
+    (0.0, 10e-6, 3.3, 3.3, 3.0),
+    (0.0, 10e-6, 3.1, 3.6, 3.0),
+    (0.0, float("nan"), 0.0, 3.3, 3.0),
+])
+def test_ramp_rejects(args):
+    with pytest.raises(MeasureError):
+        ramp_reaches(*args)
+
+
+# settle_time
+
+TAU = 2e-6
+
+
+def exponential(t_ref=0.0, rising=False):
+    t = np.linspace(0, 20 * TAU, 4001)
+    decay = np.where(t < t_ref, 1.0, np.exp(-(t - t_ref) / TAU))
+    return t, (1.0 - decay if rising else decay)
+
+
+def test_settle_first_order_decay():
+    t, v = exponential()
+    assert settle_time(t, v, 0.0, 0.01, 0.0) == pytest.approx(TAU * math.log(100), rel=1e-3)
+
+
+def test_settle_first_order_rise():
+    t, v = exponential(rising=True)
+    assert settle_time(t, v, 1.0, 0.01, 0.0) == pytest.approx(TAU * math.log(100), rel=1e-3)
+
+
+def test_settle_counted_from_t_ref():
+    t, v = exponential(t_ref=5e-6)
+    assert settle_time(t, v, 0.0, 0.01, 5e-6) == pytest.approx(TAU * math.log(100), rel=1e-3)
+    assert settle_time(t, v, 0.0, 0.01, 1e-6) == pytest.approx(4e-6 + TAU * math.log(100), rel=1e-3)
+
+
+def test_settle_inside_from_t_ref():
+    t, v = exponential()
+    assert settle_time(t, v, 0.0, 0.01, 10 * TAU) == 0.0
+    assert settle_time(t, v, 0.0, 0.01, t[-1]) == 0.0
+
+
+def test_settle_last_excursion_counts():
+    t = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    v = [0.0, 0.0, 0.05, 0.0, 0.0, 0.0]
+    assert settle_time(t, v, 0.0, 0.01, 0.0) == pytest.approx(2.8)
+    assert settle_time(t, v, 0.0, 0.01, 0.5) == pytest.approx(2.3)
+
+
+def test_settle_enters_through_lower_edge():
+    t = [0.0, 1.0, 2.0, 3.0]
+    assert settle_time(t, [0.1, 0.05, -0.04, 0.0], 0.0, 0.01, 0.0) == pytest.approx(2.75)
+    assert settle_time(t, [0.1, -0.05, 0.04, 0.0], 0.0, 0.01, 0.0) == pytest.approx(2.75)
+    assert settle_time(t, [1.3, 1.25, 1.16, 1.2], 1.2, 0.01, 0.0) == pytest.approx(2.75)
+
+
+def test_settle_t_ref_between_samples():
+    t = [0.0, 1.0, 2.0]
+    v = [0.1, 0.1, 0.0]
+    assert settle_time(t, v, 0.0, 0.01, 1.5) == pytest.approx(0.4)
+    assert settle_time(t, v, 0.0, 0.01, 1.95) == 0.0
+
+
+def test_settle_ngspice_record():
+    t, vectors = read_table(CASES / "measure_ramp.txt", ["vdda", "out"])
+    crossing = 15e-6 + (3.29 - 3.28413869) / (3.29412544 - 3.28413869) * 1e-6
+    assert settle_time(t, vectors["out"], 3.3, 0.01, 12e-6) == pytest.approx(crossing - 12e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("t, v, t_ref", [
+    ([0.0, 1.0, 2.0], [0.0, 0.0, 0.5], 0.0),
+    ([0.0, 1.0, 2.0], [0.0, 0.0, 0.0], -0.1),
+    ([0.0, 1.0, 2.0], [0.0, 0.0, 0.0], 2.1),
+    ([], [], 0.0),
+    ([0.0, 1.0, 2.0], [0.0, 0.0], 0.0),
+    ([0.0, 1.0, 1.0], [0.0, 0.0, 0.0], 0.0),
+    ([0.0, 2.0, 1.0], [0.0, 0.0, 0.0], 0.0),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 0.0], 0.0),
+])
+def test_settle_rejects(t, v, t_ref):
+    with pytest.raises(MeasureError):
+        settle_time(t, v, 0.0, 0.01, t_ref)
+
+
+# box_drift_ppm
+
+def test_drift_box():
+    temp = [-40.0, 27.0, 125.0]
+    assert box_drift_ppm(temp, [1.2, 1.2033, 1.2], 1.2) == pytest.approx(16.6667, rel=1e-4)
+    assert box_drift_ppm(temp, [1.2033, 1.2, 1.2011], 1.2) == pytest.approx(16.6667, rel=1e-4)
+    assert box_drift_ppm(temp[::-1], [1.2, 1.2033, 1.2], 0.6) == pytest.approx(33.3333, rel=1e-4)
+
+
+def test_drift_uses_whole_span():
+    temp = [27.0, -40.0, 125.0, 85.0]
+    v = [0.6, 0.6, 0.6, 0.60099]
+    assert box_drift_ppm(temp, v, 0.6) == pytest.approx(10.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("temp, v", [
+    ([27.0], [1.2]),
+    ([27.0, 27.0], [1.2, 1.21]),
+    ([-40.0, 125.0], [1.2, float("nan")]),
+    ([-40.0, float("inf")], [1.2, 1.2]),
+    ([-40.0, 27.0, 125.0], [1.2, 1.2]),
+])
+def test_drift_rejects(temp, v):
+    with pytest.raises(MeasureError):
+        box_drift_ppm(temp, v, 1.2)
+
+
+# worst_error_pct
+
+def test_worst_error_positive():
+    v = [1.2 * 0.997, 1.2, 1.2 * 1.004]
+    assert worst_error_pct(v, 1.2) == pytest.approx(0.4, rel=1e-9)
+    assert worst_error_pct(v[::-1], 1.2) == pytest.approx(0.4, rel=1e-9)
+
+
+def test_worst_error_negative():
+    v = [1.2 * 0.996, 1.2, 1.2 * 1.003]
+    assert worst_error_pct(v, 1.2) == pytest.approx(-0.4, rel=1e-9)
+    assert worst_error_pct(v[::-1], 1.2) == pytest.approx(-0.4, rel=1e-9)
+
+
+def test_worst_error_low_range():
+    assert worst_error_pct([0.5985, 0.6012], 0.6) == pytest.approx(-0.25, rel=1e-9)
+
+
+@pytest.mark.parametrize("v, target", [([], 1.2), ([1.2, float("nan")], 1.2), ([1.2], 0.0)])
+def test_worst_error_rejects(v, target):
+    with pytest.raises(MeasureError):
+        worst_error_pct(v, target)
+
+
+# trim
+
+def test_trim_steps():
+    assert trim_steps_mv([1.1500, 1.1512, 1.1530]) == pytest.approx([1.2, 1.8], rel=1e-6)
+    assert step_max_mv([1.1500, 1.1512, 1.1530]) == pytest.approx(1.8, rel=1e-6)
+    assert step_max_mv([1.1500, 1.1518, 1.1530]) == pytest.approx(1.8, rel=1e-6)
+
+
+def test_trim_full_ladder():
+    v = 1.142 + 0.9e-3 * np.arange(128)
+    steps = trim_steps_mv(v)
+    assert len(steps) == 127
+    assert min(steps) == pytest.approx(0.9, rel=1e-6)
+    assert step_max_mv(v) == pytest.approx(0.9, rel=1e-6)
+
+
+@pytest.mark.parametrize("v", [
+    [1.1500, 1.1512, 1.1509, 1.1530],
+    [1.1500, 1.1512, 1.1512, 1.1530],
+    [1.1530, 1.1512, 1.1500],
+])
+def test_trim_backwards_or_stuck(v):
+    with pytest.raises(TrimError):
+        trim_steps_mv(v)
+    with pytest.raises(TrimError):
+        step_max_mv(v)
+
+
+@pytest.mark.parametrize("v", [[1.2], [], [1.15, float("nan"), 1.16]])
+def test_trim_steps_reject_input(v):
+    with pytest.raises(MeasureError):
+        trim_steps_mv(v)
+
+
+def test_choose_code_nearest():
+    v = [1.0, 1.25, 1.5]
+    assert choose_code(v, 1.3) == 1
+    assert choose_code(v, 1.45) == 2
+    assert choose_code(v, 1.05) == 0
+    assert choose_code(v, 2.0) == 2
+
+
+def test_choose_code_tie_takes_lower():
+    assert choose_code([1.0, 1.25, 1.5], 1.375) == 1
+    assert choose_code([1.0, 1.25, 1.5], 1.125) == 0
+
+
+def test_choose_code_rejects_empty():
+    with pytest.raises(MeasureError):
+        choose_code([], 1.2)
+
+
+def test_cover():
+    v = np.linspace(1.150, 1.260, 128)
+    assert cover_mv(v, 1.200) == pytest.approx(50.0, rel=1e-9)
+    assert cover_mv(v, 1.220) == pytest.approx(40.0, rel=1e-9)
+    assert cover_mv(v, 1.170) == pytest.approx(20.0, rel=1e-9)
+    assert cover_mv(v, 1.270) == pytest.approx(-10.0, rel=1e-9)
+    assert cover_mv(v, 1.140) == pytest.approx(-10.0, rel=1e-9)
+
+
+def test_cover_rejects():
+    with pytest.raises(MeasureError):
+        cover_mv([1.2], 1.2)
+    with pytest.raises(MeasureError):
+        cover_mv([1.15, float("nan")], 1.2)
+
+
+def test_split_error():
+    split = split_error(1.2125, 1.2003, 1.2)
+    assert split.removed_mv == pytest.approx(12.2, rel=1e-9)
+    assert split.residual_mv == pytest.approx(0.3, rel=1e-6)
+    assert split.untrimmed_mv == pytest.approx(12.5, rel=1e-9)
+
+    split = split_error(1.1900, 1.1995, 1.2)
+    assert split.removed_mv == pytest.approx(-9.5, rel=1e-9)
+    assert split.residual_mv == pytest.approx(-0.5, rel=1e-6)
+
+
+def test_split_error_rejects_garbled():
+    with pytest.raises(MeasureError):
+        split_error("1.2x", 1.2, 1.2)
+    with pytest.raises(MeasureError):
+        split_error(1.2, float("nan"), 1.2)
