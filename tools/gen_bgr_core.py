@@ -4,15 +4,15 @@
 import pathlib
 import sys
 
-# one rppd unit for R, R_PTAT, the ladder and the base divider, about 1.47 kOhm
-UNIT = "rppd w=2u l=11u b=0"
+# one rppd unit for R, R_PTAT, the ladder and the base divider, about 0.97 kOhm
+UNIT = "rppd w=2u l=7.2u b=0"
 
 # ladder segments from the top: seven 16-LSB segments, then 8, 4, 2 and 1 LSB
 # (units in parallel; one LSB is 32 units in parallel)
 SEGMENTS = [("msb%d" % k, 2) for k in range(7)] + [("bit3", 4), ("bit2", 8), ("bit1", 16), ("bit0", 32)]
 
-R_UNITS = 6  # R, sets 6.3 uA per branch from VT ln 8
-R_PTAT_FIXED_UNITS = 11  # with 2 units of ladder at code 64, zero TC at 27 C
+R_UNITS = 6  # R, sets 9.5 uA per branch from VT ln 8
+R_PTAT_FIXED_UNITS = 13  # with 2 units of ladder at code 64, zero TC near 1.200 V
 DIVIDER_TOP_UNITS = 19  # 9.5 units, as 19 pairs in parallel
 DIVIDER_BOTTOM_UNITS = 60
 
@@ -28,22 +28,22 @@ HEAD = """\
 
 MOS = """\
 * cascoded PMOS mirror
-XMP1 M1 PG VDDA VDDA sg13_hv_pmos w=60u l=6u ng=6 ; 360 um2 for 0.2% match, 0.15 V overdrive at 6 uA
-XMP1C PG PC M1 VDDA sg13_hv_pmos w=60u l=2u ng=6 ; low VSG keeps MP1 saturated
-XMP2 M2 PG VDDA VDDA sg13_hv_pmos w=60u l=6u ng=6 ; matches MP1
-XMP2C N2 PC M2 VDDA sg13_hv_pmos w=60u l=2u ng=6 ; matches MP1C
-XMP4 M4 PG VDDA VDDA sg13_hv_pmos w=20u l=6u ng=2 ; one third of the branch for the cascode bias
-XMP4C VCASN PC M4 VDDA sg13_hv_pmos w=20u l=2u ng=2 ; matches MP4
-XRB PG PC VSS rppd w=1u l=190u b=0 ; 50 kOhm drops 0.3 V at 6 uA for the cascode gates
+XMP1 M1 PG VDDA VDDA sg13_hv_pmos w=90u l=6u ng=9 ; 540 um2 for 0.2% match, 0.15 V overdrive at 9.5 uA
+XMP1C PG PC M1 VDDA sg13_hv_pmos w=90u l=2u ng=9 ; low VSG keeps MP1 saturated
+XMP2 M2 PG VDDA VDDA sg13_hv_pmos w=90u l=6u ng=9 ; matches MP1
+XMP2C N2 PC M2 VDDA sg13_hv_pmos w=90u l=2u ng=9 ; matches MP1C
+XMP4 M4 PG VDDA VDDA sg13_hv_pmos w=30u l=6u ng=3 ; one third of the branch for the cascode bias
+XMP4C VCASN PC M4 VDDA sg13_hv_pmos w=30u l=2u ng=3 ; matches MP4
+XRB PG PC VSS rppd w=1u l=122u b=0 ; 32 kOhm drops 0.3 V at 9.5 uA for the cascode gates
 
 * collector cascodes
 XMNB VCASN VCASN VBG VSS sg13_hv_nmos w=4u l=2u ng=1 ; same current density as MN1 to MN3, so collectors sit at VBG
 XMN1 PC VCASN C1 VSS sg13_hv_nmos w=12u l=2u ng=2 ; holds VCE1 near 0.8 V at any VDDA
 XMN2 N2 VCASN C2 VSS sg13_hv_nmos w=12u l=2u ng=2 ; matches MN1, so VCE2 equals VCE1
-XMN3 IPTAT VCASN C3 VSS sg13_hv_nmos w=12u l=2u ng=2 ; passes the Q3 current to the bias
+XMN3 IPTAT VCASN C3 VSS sg13_hv_nmos w=6u l=2u ng=1 ; passes the Q3 current to the bias
 
 * output follower and dominant pole
-XMNO VDDA N2 VBG VSS sg13_hv_nmos w=40u l=1u ng=4 ; 16 uA, VGS near 0.95 V leaves headroom for the mirror
+XMNO VDDA N2 VBG VSS sg13_hv_nmos w=40u l=1u ng=4 ; 20 uA, VGS near 0.95 V leaves headroom for the mirror
 XCS1 N2 VSS cap_cmim w=60u l=60u ; 5.4 pF dominant pole
 XRD N2 ND VSS rppd w=1u l=60u b=0 ; 16 kOhm zero
 XCD ND VBG cap_cmim w=20u l=20u ; 0.6 pF damping
@@ -78,15 +78,15 @@ def main():
         out.append(f"XQ1_{index} C1 VB E1 VSS npn13G2 Nx=1 selft=0" + (" ; 32 units, 8:1 against Q2" if index == 0 else ""))
     for index in range(4):
         out.append(f"XQ2_{index} C2 VB X VSS npn13G2 Nx=1 selft=0" + (" ; 4 units" if index == 0 else ""))
-    for index in range(4):
-        out.append(f"XQ3_{index} C3 VB X VSS npn13G2 Nx=1 selft=0" + (" ; copy of Q2" if index == 0 else ""))
+    for index in range(2):
+        out.append(f"XQ3_{index} C3 VB X VSS npn13G2 Nx=1 selft=0" + (" ; half of Q2, 4.7 uA for the bias" if index == 0 else ""))
 
     out.append("")
     out.append("* R")
     out += units("R", R_UNITS, "E1", "X", note="6 units, 8.8 kOhm")
     out.append("")
     out.append("* R_PTAT fixed part")
-    out += units("P", R_PTAT_FIXED_UNITS, "X", "L0", note="11 units, with the ladder 19 kOhm at code 64")
+    out += units("P", R_PTAT_FIXED_UNITS, "X", "L0", note="13 units, with the ladder 14.5 kOhm at code 64")
     out.append("")
     out.append("* trim ladder")
     for index, (name, count) in enumerate(SEGMENTS):
@@ -102,7 +102,7 @@ def main():
         if index == 0:
             pair[0] += " ; 9.5 units as pairs, sets VBG over VB to 1.16"
         out += pair
-    out += units("DB", DIVIDER_BOTTOM_UNITS, "VBD", "VSS", note="60 units, 12 uA")
+    out += units("DB", DIVIDER_BOTTOM_UNITS, "VBD", "VSS", note="60 units, 18 uA")
     out.append("")
     out.append(MOS.rstrip("\n"))
     text = "\n".join(out) + "\n"

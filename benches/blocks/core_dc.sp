@@ -48,6 +48,10 @@ let drift = (vmax - vmin)/1.2/165*1e6
 echo "vbg_drift_ppm = $&drift"
 echo "vbg_max = $&vmax"
 echo "vbg_min = $&vmin"
+let vcold = v(vbg)[length(v(vbg))-1]
+let vhot = v(vbg)[0]
+echo "vbg_cold = $&vcold"
+echo "vbg_hot = $&vhot"
 print v(vbg)
 .endc
 .end

@@ -1,0 +1,47 @@
+# Baitrim: netlists from source, simulation and sign-off
+
+CELLS := bgr_core bgr_trim_sw bgr_startup bgr_range bgr_ota bgr_bias bgr_ls bgr_vddd_detect
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+
+export TMPDIR ?= /tmp
+
+.PHONY: all netlists schematics sim test clean
+
+all: netlists
+
+netlists: $(CELLS:%=build/xschem/%.spice) build/bgr_ctrl.spice
+
+# schematics are typed out from the cell sources and committed
+schematics: $(CELLS:%=xschem/%.sch)
+
+xschem/src/bgr_core.spice: tools/gen_bgr_core.py
+	python3 tools/gen_bgr_core.py $@
+
+xschem/%.sch xschem/%.sym: xschem/src/%.spice tools/spice2sch.py
+	python3 tools/spice2sch.py $<
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && $(XSCHEM) -o ../build/xschem -N $*.spice $*.sch
+	@test -s $@
+
+build/bgr_ctrl.spice: rtl/bgr_ctrl.sv rtl/bgr_ctrl.ys tools/ctrl_netlist.py
+	@mkdir -p build
+	TERM=xterm yosys -q -s rtl/bgr_ctrl.ys
+	python3 tools/ctrl_netlist.py build/bgr_ctrl_yosys.spice $@
+
+sim: netlists
+	signoff sim signoff/baitrim.toml function --corner typical
+
+test: netlists
+	python3 -m pytest -q tests
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true
+
+clean:
+	rm -rf build

@@ -1,0 +1,57 @@
+Baitrim function: power-up, reset, code 64 on both ranges, VDDA steps
+.include spice/baitrim.spice
+.include benches/pins_code64.inc
+.options method=gear reltol=1e-4
+
+* supplies: both ramp in 10 us, then VDDA steps to 3.6 V and 3.0 V
+Vvdda VDDA 0 pwl(0 0 10u {vdd} 250u {vdd} 251u 3.6 300u 3.6 301u 3.0 350u 3.0 351u {vdd})
+Vvddd vddd_drv 0 pwl(0 0 10u {vddd})
+Rvddd vddd_drv VDDD 1
+
+* control pins through 1 kOhm with 1 ns edges
+Vrst rst_drv 0 pwl(0 0 20u 0 20.001u {vddd})
+Rrst rst_drv RST_N 1k
+Vload load_drv 0 pwl(0 0 60u 0 60.001u {vddd} 65u {vddd} 65.001u 0 130u 0 130.001u {vddd} 135u {vddd} 135.001u 0)
+Rload load_drv LOAD 1k
+Vrange range_drv 0 pwl(0 0 100u 0 100.001u {vddd})
+Rrange range_drv RANGE 1k
+
+Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF baitrim
+
+.control
+save v(vref) v(vdda) v(xdut.xopen.xcore.c1) v(xdut.xopen.xcore.e1) v(xdut.xopen.xcore.c2)
++ v(xdut.xopen.xcore.c3) v(xdut.xopen.xcore.x) v(xdut.xopen.xcore.vb) v(xdut.xopen.vbg)
+tran 50n 380u
+
+* VREF after reset (0.6 V range), after loads on 1.2 V and 0.6 V, at VDDA 3.6 V and 3.0 V
+meas tran vref_reset find v(vref) at=55u
+meas tran vref_1v2 find v(vref) at=125u
+meas tran vref_0v6 find v(vref) at=245u
+meas tran vref_3v6 find v(vref) at=295u
+meas tran vref_3v0 find v(vref) at=345u
+let err_1v2 = abs(vref_1v2 - 1.2)/1.2*100
+let err_0v6 = abs(vref_0v6 - 0.6)/0.6*100
+let vref_err_pct = max(err_1v2, err_0v6)
+let line_mv_per_v = (vref_3v6 - vref_3v0)/0.6*1000
+
+* npn collector-emitter voltages once VDDA is up
+let vce1 = v(xdut.xopen.xcore.c1) - v(xdut.xopen.xcore.e1)
+let vce2 = v(xdut.xopen.xcore.c2) - v(xdut.xopen.xcore.x)
+let vce3 = v(xdut.xopen.xcore.c3) - v(xdut.xopen.xcore.x)
+meas tran vce1_max max vce1 from=20u to=380u
+meas tran vce2_max max vce2 from=20u to=380u
+meas tran vce3_max max vce3 from=20u to=380u
+meas tran vce1_min min vce1 from=20u to=380u
+meas tran vce2_min min vce2 from=20u to=380u
+meas tran vce3_min min vce3 from=20u to=380u
+meas tran vce_peak_rampup max vce1 from=0 to=20u
+let vce_max_v = max(max(vce1_max, vce2_max), vce3_max)
+
+echo "vref_reset_v = $&vref_reset"
+echo "vref_1v2_v = $&vref_1v2"
+echo "vref_0v6_v = $&vref_0v6"
+echo "vref_err_pct = $&vref_err_pct"
+echo "line_mv_per_v = $&line_mv_per_v"
+echo "vce_max_v = $&vce_max_v"
+.endc
+.end

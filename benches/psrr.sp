@@ -1,0 +1,23 @@
+Baitrim supply rejection at 10 kHz
+.include spice/baitrim.spice
+.include benches/pins_static.inc
+
+Vvdda VDDA 0 dc {vdd} ac 1
+Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF baitrim
+
+.control
+ac dec 10 100 100k
+meas ac gain_1v2 find vdb(vref) at=10k
+let psrr_1v2 = -gain_1v2
+echo "psrr_1v2_db = $&psrr_1v2"
+set psrr_1v2 = "$&psrr_1v2"
+alterparam range_sel=1
+reset
+ac dec 10 100 100k
+meas ac gain_0v6 find vdb(vref) at=10k
+let psrr_0v6 = -gain_0v6
+let psrr_db = min($psrr_1v2, psrr_0v6)
+echo "psrr_0v6_db = $&psrr_0v6"
+echo "psrr_db = $&psrr_db"
+.endc
+.end

@@ -1,0 +1,23 @@
+"""Settle time, final error and peak of one supply sequence."""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+try:
+    figures = measure.read_figures((run / "run.log").read_text(), required=("event_s", "expect_v"))
+    time, columns = measure.read_table(run / "sequence.txt", ["vref"])
+    vref = columns["vref"]
+    expect = figures["expect_v"]
+    final = float(vref[-1])
+    settle = measure.settle_time(time, vref, final, 0.01 * final, figures["event_s"])
+except (measure.MeasureError, OSError) as error:
+    print(f"sequence_post: {error}", file=sys.stderr)
+    sys.exit(1)
+print(f"settle_us = {settle * 1e6:.3f}")
+print(f"err_pct = {abs(final - expect) / expect * 100:.4f}")
+print(f"peak_pct = {(float(vref.max()) - expect) / expect * 100:.4f}")

@@ -1,0 +1,22 @@
+"""Start-up time counted from the moment the VDDA ramp reaches 3.0 V."""
+
+import os
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+try:
+    figures = measure.read_figures((run / "run.log").read_text(), required=("ramp_s", "ramp_v"))
+    time, columns = measure.read_table(run / "startup.txt", ["vref"])
+    vref = columns["vref"]
+    t_3v0 = measure.ramp_reaches(0.0, figures["ramp_s"], 0.0, figures["ramp_v"], 3.0)
+    final = float(vref[-1])
+    settle = measure.settle_time(time, vref, final, 0.01 * final, t_3v0)
+except (measure.MeasureError, OSError) as error:
+    print(f"startup_post: {error}", file=sys.stderr)
+    sys.exit(1)
+print(f"vref_final_v = {final:.6f}")
+print(f"settle_us = {settle * 1e6:.3f}")

@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Trim one sample as the tester does, then sweep it over temperature on both ranges."""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = pathlib.Path.cwd()
+TARGET = {"1v2": 1.2, "0v6": 0.6}
+CODES = 128
+
+DECK = """\
+Baitrim trim, {what}
+.include {header}
+.include {netlist}
+.include {root}/spice/baitrim.spice
+.include {root}/benches/pins_static.inc
+
+Vvdda VDDA 0 {{vdd}}
+Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF baitrim
+
+.control
+{control}
+.endc
+.end
+"""
+
+# every code at 27 C on the 1.2 V range
+READ_CODES = """\
+let code = 0
+while code < {codes}
+  alterparam code = $&code
+  reset
+  dc temp 27 27 1
+  let reading = v(vref)
+  echo "trimread $&code $&reading"
+  let code = code + 1
+end
+"""
+
+# one code from -40 to 125 C on one range
+SWEEP = """\
+alterparam code = {code}
+alterparam range_sel = {range_sel}
+reset
+dc temp 27 27 1
+let reading = v(vref)
+echo "recheck {name} $&reading"
+dc temp -40 125 5
+wrdata {name}.txt v(vref)
+"""
+
+
+def run(name, what, control):
+    deck = DECK.format(what=what, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                       root=ROOT, control=control)
+    path = pathlib.Path(name + ".sp")
+    path.write_text(deck)
+    with open(name + ".log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(path)], stdout=log, stderr=subprocess.STDOUT)
+    text = pathlib.Path(name + ".log").read_text()
+    if result.returncode or re.search(r"^Error|simulation\(s\) aborted|Timestep too small", text, re.M | re.I):
+        raise measure.MeasureError(f"ngspice failed in {name}.sp, see {name}.log")
+    return text
+
+
+def sweep(code, range_sel, name):
+    text = run(name, f"code {code} over temperature", SWEEP.format(code=code, range_sel=range_sel, name=name))
+    recheck = re.search(rf"^recheck {name} (\S+)$", text, re.M)
+    if not recheck:
+        raise measure.MeasureError(f"{name}: no 27 C reading")
+    temp, columns = measure.read_table(name + ".txt", ["vref"])
+    return float(recheck.group(1)), temp, columns["vref"]
+
+
+def main():
+    os.chdir(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+
+    # read every code at 27 C
+    text = run("codes", "every code at 27 C", READ_CODES.format(codes=CODES))
+    readings = {int(code): float(value) for code, value in re.findall(r"^trimread (\d+) (\S+)$", text, re.M)}
+    if sorted(readings) != list(range(CODES)):
+        raise measure.MeasureError(f"read {len(readings)} of {CODES} codes")
+    v_by_code = np.array([readings[code] for code in range(CODES)])
+
+    steps = np.diff(v_by_code) * 1e3
+    backwards = int(np.sum(steps <= 0))
+    print(f"step_max_mv = {np.max(np.abs(steps)):.4f}")
+    print(f"nonpositive_steps = {backwards}")
+    try:
+        measure.trim_steps_mv(v_by_code)
+    except measure.TrimError as error:
+        print(f"trim: {error}", file=sys.stderr)
+    print(f"cover_mv = {measure.cover_mv(v_by_code, TARGET['1v2']):.4f}")
+
+    # the tester's choice from its own 27 C readings
+    code = measure.choose_code(v_by_code, TARGET["1v2"])
+    split = measure.split_error(v_by_code[64], v_by_code[code], TARGET["1v2"])
+    print(f"code = {code}")
+    print(f"untrimmed_mv = {split.untrimmed_mv:.4f}")
+    print(f"trim_removes_mv = {split.removed_mv:.4f}")
+    print(f"trim_leaves_mv = {split.residual_mv:.4f}")
+
+    for label, range_sel in (("1v2", 0), ("0v6", 1)):
+        at_27, temp, vref = sweep(code, range_sel, f"sweep_{label}")
+        if label == "1v2" and abs(at_27 - v_by_code[code]) > 1e-6:
+            raise measure.MeasureError(f"code {code} reads {at_27} V in the sweep run, {v_by_code[code]} V before")
+        error = measure.worst_error_pct(vref, TARGET[label])
+        drift = measure.box_drift_ppm(temp, vref, TARGET[label])
+        print(f"err_{label}_pct = {error:.4f}")
+        print(f"drift_{label}_ppm = {drift:.3f}")
+        print(f"vref_27_{label} = {at_27:.6f}")
+
+    # ladder TC against R_PTAT, at the ends of the code range
+    if corner == "typical":
+        for end in (0, 127):
+            _, temp, vref = sweep(end, 0, f"sweep_code{end}")
+            print(f"drift_code{end}_ppm = {measure.box_drift_ppm(temp, vref, vref[len(vref) // 2]):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, KeyError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)
