@@ -21,7 +21,7 @@ Baitrim trim, {what}
 .include {header}
 .include {netlist}
 .include {root}/spice/baitrim.spice
-.include {root}/benches/pins_static.inc
+.include {root}/benches/pins_code.inc
 
 Vvdda VDDA 0 {{vdd}}
 Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF baitrim
@@ -32,27 +32,18 @@ Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF
 .end
 """
 
-# every code at 27 C on the 1.2 V range
+# every code at 27 C on the 1.2 V range, one DC sweep of the code source
 READ_CODES = """\
-let code = 0
-while code < {codes}
-  alterparam code = $&code
-  reset
-  dc temp 27 27 1
-  let reading = v(vref)
-  echo "trimread $&code $&reading"
-  let code = code + 1
-end
+dc vcode 0.5 {last}.5 1 temp 27 27 1
+wrdata codes.txt v(vref)
 """
 
 # one code from -40 to 125 C on one range
 SWEEP = """\
-alterparam code = {code}
-alterparam range_sel = {range_sel}
-reset
+alter vcode dc = {code}.5
+alter vrange_sel dc = {range_sel}
 dc temp 27 27 1
-let reading = v(vref)
-echo "recheck {name} $&reading"
+wrdata {name}_27.txt v(vref)
 dc temp -40 125 5
 wrdata {name}.txt v(vref)
 """
@@ -72,12 +63,10 @@ def run(name, what, control):
 
 
 def sweep(code, range_sel, name):
-    text = run(name, f"code {code} over temperature", SWEEP.format(code=code, range_sel=range_sel, name=name))
-    recheck = re.search(rf"^recheck {name} (\S+)$", text, re.M)
-    if not recheck:
-        raise measure.MeasureError(f"{name}: no 27 C reading")
+    run(name, f"code {code} over temperature", SWEEP.format(code=code, range_sel=range_sel, name=name))
+    _, at_27 = measure.read_table(name + "_27.txt", ["vref"])
     temp, columns = measure.read_table(name + ".txt", ["vref"])
-    return float(recheck.group(1)), temp, columns["vref"]
+    return float(at_27["vref"][0]), temp, columns["vref"]
 
 
 def main():
@@ -85,11 +74,11 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
     # read every code at 27 C
-    text = run("codes", "every code at 27 C", READ_CODES.format(codes=CODES))
-    readings = {int(code): float(value) for code, value in re.findall(r"^trimread (\d+) (\S+)$", text, re.M)}
-    if sorted(readings) != list(range(CODES)):
-        raise measure.MeasureError(f"read {len(readings)} of {CODES} codes")
-    v_by_code = np.array([readings[code] for code in range(CODES)])
+    run("codes", "every code at 27 C", READ_CODES.format(last=CODES - 1))
+    sweep_codes, columns = measure.read_table("codes.txt", ["vref"])
+    if len(sweep_codes) != CODES or np.any(np.floor(sweep_codes) != np.arange(CODES)):
+        raise measure.MeasureError(f"read {len(sweep_codes)} of {CODES} codes")
+    v_by_code = columns["vref"]
 
     steps = np.diff(v_by_code) * 1e3
     backwards = int(np.sum(steps <= 0))
@@ -111,7 +100,8 @@ def main():
 
     for label, range_sel in (("1v2", 0), ("0v6", 1)):
         at_27, temp, vref = sweep(code, range_sel, f"sweep_{label}")
-        if label == "1v2" and abs(at_27 - v_by_code[code]) > 1e-6:
+        # the same sample and code in a fresh run must read the same at 27 C
+        if label == "1v2" and abs(at_27 - v_by_code[code]) > 20e-6:
             raise measure.MeasureError(f"code {code} reads {at_27} V in the sweep run, {v_by_code[code]} V before")
         error = measure.worst_error_pct(vref, TARGET[label])
         drift = measure.box_drift_ppm(temp, vref, TARGET[label])

@@ -12,8 +12,8 @@ UNIT = "rppd w=2u l=7.2u b=0"
 SEGMENTS = [("msb%d" % k, 2) for k in range(7)] + [("bit3", 4), ("bit2", 8), ("bit1", 16), ("bit0", 32)]
 
 R_UNITS = 6  # R, sets 9.5 uA per branch from VT ln 8
-R_PTAT_FIXED_UNITS = 13  # with 2 units of ladder at code 64, zero TC near 1.200 V
-DIVIDER_TOP_UNITS = 19  # 9.5 units, as 19 pairs in parallel
+R_PTAT_FIXED_UNITS = 13  # with a quad and 2 units of ladder, 1.200 V at code 64
+DIVIDER_TOP_PAIRS = 18  # with a quad, 9.25 units
 DIVIDER_BOTTOM_UNITS = 60
 
 HEAD = """\
@@ -86,7 +86,8 @@ def main():
     out += units("R", R_UNITS, "E1", "X", note="6 units, 8.8 kOhm")
     out.append("")
     out.append("* R_PTAT fixed part")
-    out += units("P", R_PTAT_FIXED_UNITS, "X", "L0", note="13 units, with the ladder 14.5 kOhm at code 64")
+    out += units("P", R_PTAT_FIXED_UNITS, "X", "PQ", note="13.25 units, with the ladder 14.8 kOhm at code 64")
+    out += units("PQ", 4, "PQ", "L0", parallel=True)
     out.append("")
     out.append("* trim ladder")
     for index, (name, count) in enumerate(SEGMENTS):
@@ -95,13 +96,13 @@ def main():
         out += units(name.upper(), count, top, bottom, parallel=True, note=f"{lsb} LSB")
     out.append("")
     out.append("* base divider")
-    for index in range(DIVIDER_TOP_UNITS):
+    for index in range(DIVIDER_TOP_PAIRS):
         top = "VBG" if index == 0 else f"DT_{index}"
-        bottom = "VBD" if index == DIVIDER_TOP_UNITS - 1 else f"DT_{index + 1}"
-        pair = [f"XRDT{index}a {top} {bottom} VSS {UNIT}", f"XRDT{index}b {top} {bottom} VSS {UNIT}"]
+        pair = [f"XRDT{index}a {top} DT_{index + 1} VSS {UNIT}", f"XRDT{index}b {top} DT_{index + 1} VSS {UNIT}"]
         if index == 0:
-            pair[0] += " ; 9.5 units as pairs, sets VBG over VB to 1.16"
+            pair[0] += " ; 9.25 units as pairs and a quad, puts the drift peak mid-range after trim"
         out += pair
+    out += units("DQ", 4, f"DT_{DIVIDER_TOP_PAIRS}", "VBD", parallel=True)
     out += units("DB", DIVIDER_BOTTOM_UNITS, "VBD", "VSS", note="60 units, 18 uA")
     out.append("")
     out.append(MOS.rstrip("\n"))

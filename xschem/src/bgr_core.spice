@@ -53,7 +53,7 @@ XRR4 R_4 R_5 VSS rppd w=2u l=7.2u b=0
 XRR5 R_5 X VSS rppd w=2u l=7.2u b=0
 
 * R_PTAT fixed part
-XRP0 X P_1 VSS rppd w=2u l=7.2u b=0 ; 13 units, with the ladder 14.5 kOhm at code 64
+XRP0 X P_1 VSS rppd w=2u l=7.2u b=0 ; 13.25 units, with the ladder 14.8 kOhm at code 64
 XRP1 P_1 P_2 VSS rppd w=2u l=7.2u b=0
 XRP2 P_2 P_3 VSS rppd w=2u l=7.2u b=0
 XRP3 P_3 P_4 VSS rppd w=2u l=7.2u b=0
@@ -65,7 +65,11 @@ XRP8 P_8 P_9 VSS rppd w=2u l=7.2u b=0
 XRP9 P_9 P_10 VSS rppd w=2u l=7.2u b=0
 XRP10 P_10 P_11 VSS rppd w=2u l=7.2u b=0
 XRP11 P_11 P_12 VSS rppd w=2u l=7.2u b=0
-XRP12 P_12 L0 VSS rppd w=2u l=7.2u b=0
+XRP12 P_12 PQ VSS rppd w=2u l=7.2u b=0
+XRPQ0 PQ L0 VSS rppd w=2u l=7.2u b=0
+XRPQ1 PQ L0 VSS rppd w=2u l=7.2u b=0
+XRPQ2 PQ L0 VSS rppd w=2u l=7.2u b=0
+XRPQ3 PQ L0 VSS rppd w=2u l=7.2u b=0
 
 * trim ladder
 XRMSB00 L0 L1 VSS rppd w=2u l=7.2u b=0 ; 16 LSB
@@ -144,7 +148,7 @@ XRBIT030 L10 VSS VSS rppd w=2u l=7.2u b=0
 XRBIT031 L10 VSS VSS rppd w=2u l=7.2u b=0
 
 * base divider
-XRDT0a VBG DT_1 VSS rppd w=2u l=7.2u b=0 ; 9.5 units as pairs, sets VBG over VB to 1.16
+XRDT0a VBG DT_1 VSS rppd w=2u l=7.2u b=0 ; 9.25 units as pairs and a quad, puts the drift peak mid-range after trim
 XRDT0b VBG DT_1 VSS rppd w=2u l=7.2u b=0
 XRDT1a DT_1 DT_2 VSS rppd w=2u l=7.2u b=0
 XRDT1b DT_1 DT_2 VSS rppd w=2u l=7.2u b=0
@@ -180,8 +184,10 @@ XRDT16a DT_16 DT_17 VSS rppd w=2u l=7.2u b=0
 XRDT16b DT_16 DT_17 VSS rppd w=2u l=7.2u b=0
 XRDT17a DT_17 DT_18 VSS rppd w=2u l=7.2u b=0
 XRDT17b DT_17 DT_18 VSS rppd w=2u l=7.2u b=0
-XRDT18a DT_18 VBD VSS rppd w=2u l=7.2u b=0
-XRDT18b DT_18 VBD VSS rppd w=2u l=7.2u b=0
+XRDQ0 DT_18 VBD VSS rppd w=2u l=7.2u b=0
+XRDQ1 DT_18 VBD VSS rppd w=2u l=7.2u b=0
+XRDQ2 DT_18 VBD VSS rppd w=2u l=7.2u b=0
+XRDQ3 DT_18 VBD VSS rppd w=2u l=7.2u b=0
 XRDB0 VBD DB_1 VSS rppd w=2u l=7.2u b=0 ; 60 units, 18 uA
 XRDB1 DB_1 DB_2 VSS rppd w=2u l=7.2u b=0
 XRDB2 DB_2 DB_3 VSS rppd w=2u l=7.2u b=0

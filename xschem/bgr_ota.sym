@@ -1,0 +1,42 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -10 100 -10 {}
+L 4 -100 190 100 190 {}
+L 4 -100 -10 -100 190 {}
+L 4 100 -10 100 190 {}
+T {@symname} -60 -40 0 0 0.3 0.3 {}
+T {@name} -60 -60 0 0 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=VDDA dir=inout}
+L 4 -120 10 -100 10 {}
+T {VDDA} -95 4 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=VSS dir=inout}
+L 4 -120 30 -100 30 {}
+T {VSS} -95 24 0 0 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=VIN dir=inout}
+L 4 -120 50 -100 50 {}
+T {VIN} -95 44 0 0 0.2 0.2 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=VFB dir=inout}
+L 4 -120 70 -100 70 {}
+T {VFB} -95 64 0 0 0.2 0.2 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=VREF dir=inout}
+L 4 -120 90 -100 90 {}
+T {VREF} -95 84 0 0 0.2 0.2 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=VBP dir=inout}
+L 4 -120 110 -100 110 {}
+T {VBP} -95 104 0 0 0.2 0.2 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=VBPC dir=inout}
+L 4 -120 130 -100 130 {}
+T {VBPC} -95 124 0 0 0.2 0.2 {}
+B 5 -102.5 147.5 -97.5 152.5 {name=VBN dir=inout}
+L 4 -120 150 -100 150 {}
+T {VBN} -95 144 0 0 0.2 0.2 {}
+B 5 -102.5 167.5 -97.5 172.5 {name=VBNC dir=inout}
+L 4 -120 170 -100 170 {}
+T {VBNC} -95 164 0 0 0.2 0.2 {}
