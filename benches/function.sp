@@ -12,7 +12,7 @@ Rvddd vddd_drv VDDD 1
 Vrst rst_drv 0 pwl(0 0 20u 0 20.001u {vddd})
 Rrst rst_drv RST_N 1k
 Vload load_drv 0 pwl(0 0 60u 0 60.001u {vddd} 65u {vddd} 65.001u 0 130u 0 130.001u {vddd} 135u {vddd} 135.001u 0)
-Rload load_drv LOAD 1k
+Rload_pin load_drv LOAD 1k
 Vrange range_drv 0 pwl(0 0 100u 0 100.001u {vddd})
 Rrange range_drv RANGE 1k
 
@@ -21,6 +21,8 @@ Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF
 .control
 save v(vref) v(vdda) v(xdut.xopen.xcore.c1) v(xdut.xopen.xcore.e1) v(xdut.xopen.xcore.c2)
 + v(xdut.xopen.xcore.c3) v(xdut.xopen.xcore.x) v(xdut.xopen.xcore.vb) v(xdut.xopen.vbg)
++ @q.xdut.xopen.xcore.xq1_0.qnpn13g2[ib] @q.xdut.xopen.xcore.xq2_0.qnpn13g2[ib]
++ @q.xdut.xopen.xcore.xq3_0.qnpn13g2[ib]
 tran 50n 380u
 
 * VREF after reset (0.6 V range), after loads on 1.2 V and 0.6 V, at VDDA 3.6 V and 3.0 V
@@ -47,11 +49,25 @@ meas tran vce3_min min vce3 from=20u to=380u
 meas tran vce_peak_rampup max vce1 from=0 to=20u
 let vce_max_v = max(max(vce1_max, vce2_max), vce3_max)
 
+* base currents of each branch (unit current times unit count: Q1 32, Q2 4, Q3 2),
+* the load that the base divider must carry next to its 18 uA (DR-1)
+let ib1 = 32*@q.xdut.xopen.xcore.xq1_0.qnpn13g2[ib]
+let ib2 = 4*@q.xdut.xopen.xcore.xq2_0.qnpn13g2[ib]
+let ib3 = 2*@q.xdut.xopen.xcore.xq3_0.qnpn13g2[ib]
+meas tran ib1_max_a max ib1 from=20u to=380u
+meas tran ib2_max_a max ib2 from=20u to=380u
+meas tran ib3_max_a max ib3 from=20u to=380u
+meas tran ib1_min_a min ib1 from=20u to=380u
+meas tran ib2_min_a min ib2 from=20u to=380u
+meas tran ib3_min_a min ib3 from=20u to=380u
+let ib_total_max_na = (ib1_max_a + ib2_max_a + ib3_max_a)*1e9
+
 echo "vref_reset_v = $&vref_reset"
 echo "vref_1v2_v = $&vref_1v2"
 echo "vref_0v6_v = $&vref_0v6"
 echo "vref_err_pct = $&vref_err_pct"
 echo "line_mv_per_v = $&line_mv_per_v"
 echo "vce_max_v = $&vce_max_v"
+echo "ib_total_max_na = $&ib_total_max_na"
 .endc
 .end
