@@ -1,6 +1,11 @@
 Baitrim supply sequences and start from the zero-current state
 .include spice/baitrim.spice
 .options method=gear reltol=1e-4
+* With a supply at 0 V, nodes inside the unpowered gates and shifters have no DC path: the
+* operating point of seq_case 3 failed without a path, and the run stalled at the detector's
+* release (timestep too small) with 50 ns steps. 1 TOhm from every node to ground (1 pA at 1 V)
+* and steps of at most 20 ns run all four cases.
+.options rshunt=1e12
 
 * seq_case 0: VDDD 100 us after VDDA, LOAD low, RST_N high
 * seq_case 1: VDDD first, VDDA 20 us later
@@ -53,7 +58,7 @@ Vexpect expect 0 {seq_case == 3 ? 1.2 : 0.6}
 
 .control
 save v(vref) v(event) v(expect)
-tran 50n 250u
+tran 50n 250u 0 20n
 let event_s = v(event)[0]
 let expect_v = v(expect)[0]
 echo "event_s = $&event_s"

@@ -20,4 +20,10 @@ except (measure.MeasureError, OSError) as error:
     sys.exit(1)
 print(f"settle_us = {settle * 1e6:.3f}")
 print(f"err_pct = {abs(final - expect) / expect * 100:.4f}")
-print(f"peak_pct = {(float(vref.max()) - expect) / expect * 100:.4f}")
+after = vref[time >= figures["event_s"]]
+if after.size == 0:
+    print("sequence_post: the run ends before its event", file=sys.stderr)
+    sys.exit(1)
+# overshoot above the final value once the event has happened; the final sample is in the set,
+# so the figure is never negative
+print(f"peak_pct = {(float(after.max()) - final) / final * 100:.4f}")

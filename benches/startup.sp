@@ -13,7 +13,9 @@ Vramp_v ramp_v 0 {vdd}
 
 .control
 save v(vref) v(ramp_s) v(ramp_v)
-let stop = v(ramp_s)[0] + 150e-6
+* an operating point first, so that the ramp sources can be read to set the run length
+op
+let stop = v(ramp_s) + 150e-6
 let step = stop/20000
 tran $&step $&stop
 let ramp_s = v(ramp_s)[0]

@@ -41,4 +41,24 @@ Xrange VDDA VSS VBG VIN SEL SEL_B bgr_range
 * buffer
 Xbias VDDA VSS IPTAT VBP VBPC VBN VBNC bgr_bias
 Xota VDDA VSS VIN VFB VREF VBP VBPC VBN VBNC bgr_ota
+
+* wiring between the blocks, estimated at 0.1 fF per um of minimum-width metal
+Cw_FRC FRC VSS 40f ; runs along the row of twelve shifters, about 400 um
+Cw_POR_N POR_N VSS 20f ; detector to the latches, about 200 um
+Cw_G0 G0 VSS 15f ; each switch gate line, shifter row to ladder, about 150 um
+Cw_G1 G1 VSS 15f
+Cw_G2 G2 VSS 15f
+Cw_G3 G3 VSS 15f
+Cw_G4 G4 VSS 15f
+Cw_G5 G5 VSS 15f
+Cw_G6 G6 VSS 15f
+Cw_G7 G7 VSS 15f
+Cw_G8 G8 VSS 15f
+Cw_G9 G9 VSS 15f
+Cw_G10 G10 VSS 15f
+Cw_SEL SEL VSS 15f ; range select pair, shifter row to range divider
+Cw_SEL_B SEL_B VSS 15f
+Cw_IPTAT IPTAT VSS 10f ; core to bias, about 100 um
+Cw_VIN VIN VSS 10f ; range divider to buffer input
+Cw_VREF VREF VSS 20f ; buffer output to the pin, about 200 um
 .ends
