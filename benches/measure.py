@@ -262,3 +262,54 @@ def split_error(v_mid_27, v_chosen_27, target):
         removed_mv=(v_mid_27 - v_chosen_27) * 1e3,
         residual_mv=(v_chosen_27 - target) * 1e3,
     )
+
+
+# Level shifters
+
+def wrong_levels(levels, expect_high, rail, margin=0.1):
+    """Names of the lines that do not sit at their expected rail.
+
+    levels maps a line to its voltage, expect_high maps it to True (at rail)
+    or False (at 0 V). A line is right within margin * rail of its rail.
+    Every expected line must have a level.
+    """
+    rail = _scalar(rail, "rail")
+    if rail <= 0:
+        raise MeasureError(f"rail {rail} is not positive")
+    if not expect_high:
+        raise MeasureError("no lines to check")
+    wrong = []
+    for name, high in expect_high.items():
+        if name not in levels:
+            raise MeasureError(f"no level for {name}")
+        level = _scalar(levels[name], name)
+        goal = rail if high else 0.0
+        if abs(level - goal) > margin * rail:
+            wrong.append(name)
+    return wrong
+
+
+def first_crossing(t, v, t_from, level, rising):
+    """Time of the first crossing of level in the given direction after t_from, or None."""
+    t = _vector(t, "t")
+    v = _vector(v, "v")
+    t_from = _scalar(t_from, "t_from")
+    level = _scalar(level, "level")
+    if t.size != v.size:
+        raise MeasureError(f"t has {t.size} samples and v has {v.size}")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    if not t[0] <= t_from <= t[-1]:
+        raise MeasureError(f"t_from {t_from} is outside {t[0]} to {t[-1]}")
+    after = t > t_from
+    times = np.concatenate(([t_from], t[after]))
+    values = np.concatenate(([np.interp(t_from, t, v)], v[after]))
+    if rising:
+        hits = np.flatnonzero((values[:-1] < level) & (values[1:] >= level))
+    else:
+        hits = np.flatnonzero((values[:-1] > level) & (values[1:] <= level))
+    if hits.size == 0:
+        return None
+    i = hits[0]
+    fraction = (level - values[i]) / (values[i + 1] - values[i])
+    return float(times[i] + fraction * (times[i + 1] - times[i]))

@@ -48,6 +48,18 @@ dc temp -40 125 5
 wrdata {name}.txt v(vref)
 """
 
+# the ladder's own TC at both ends of the code range, 1.2 V range, one run for both codes;
+# 15 C steps are enough to see a ladder TC that fights R_PTAT's
+ENDS = """\
+alter vrange_sel dc = 0
+alter vcode dc = 0.5
+dc temp -40 125 15
+wrdata sweep_code0.txt v(vref)
+alter vcode dc = 127.5
+dc temp -40 125 15
+wrdata sweep_code127.txt v(vref)
+"""
+
 
 def run(name, what, control):
     deck = DECK.format(what=what, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
@@ -111,8 +123,10 @@ def main():
 
     # ladder TC against R_PTAT, at the ends of the code range
     if corner == "typical":
+        run("sweep_ends", "codes 0 and 127 over temperature", ENDS)
         for end in (0, 127):
-            _, temp, vref = sweep(end, 0, f"sweep_code{end}")
+            temp, columns = measure.read_table(f"sweep_code{end}.txt", ["vref"])
+            vref = columns["vref"]
             print(f"drift_code{end}_ppm = {measure.box_drift_ppm(temp, vref, vref[len(vref) // 2]):.3f}")
     return 0
 

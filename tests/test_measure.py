@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import measure  # noqa: E402
 from measure import (  # noqa: E402
     MeasureError,
     TrimError,
@@ -366,3 +367,65 @@ def test_split_error_rejects_garbled():
         split_error("1.2x", 1.2, 1.2)
     with pytest.raises(MeasureError):
         split_error(1.2, float("nan"), 1.2)
+
+
+# Level shifters
+
+def test_wrong_levels_names_the_stuck_line():
+    levels = {"g0": 3.58, "g1": 0.02, "sel": 1.9}
+    expect = {"g0": True, "g1": False, "sel": True}
+    assert measure.wrong_levels(levels, expect, 3.6) == ["sel"]
+
+
+def test_wrong_levels_catches_swapped_polarity():
+    levels = {"g0": 0.01, "g1": 3.6}
+    assert measure.wrong_levels(levels, {"g0": True, "g1": False}, 3.6) == ["g0", "g1"]
+    assert measure.wrong_levels(levels, {"g0": False, "g1": True}, 3.6) == []
+
+
+def test_wrong_levels_half_rail_is_wrong_both_ways():
+    # a line at half the rail is neither high nor low
+    assert measure.wrong_levels({"a": 1.8}, {"a": True}, 3.6) == ["a"]
+    assert measure.wrong_levels({"a": 1.8}, {"a": False}, 3.6) == ["a"]
+
+
+@pytest.mark.parametrize("levels, expect, rail", [
+    ({}, {"g0": True}, 3.6),
+    ({"g0": float("nan")}, {"g0": True}, 3.6),
+    ({"g0": "high"}, {"g0": True}, 3.6),
+    ({"g0": 3.6}, {}, 3.6),
+    ({"g0": 3.6}, {"g0": True}, 0.0),
+])
+def test_wrong_levels_rejects(levels, expect, rail):
+    with pytest.raises(measure.MeasureError):
+        measure.wrong_levels(levels, expect, rail)
+
+
+def test_first_crossing_rising_and_falling():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 0.0, 2.0, 2.0, 0.0])
+    assert measure.first_crossing(t, v, 0.0, 1.0, True) == pytest.approx(1.5)
+    assert measure.first_crossing(t, v, 0.0, 1.0, False) == pytest.approx(3.5)
+
+
+def test_first_crossing_counts_from_t_from():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    v = np.array([0.0, 2.0, 0.0, 0.0, 4.0, 4.0])
+    # the first edge is before t_from; the second reaches 1.0 a quarter of the way up
+    assert measure.first_crossing(t, v, 2.5, 1.0, True) == pytest.approx(3.25)
+
+
+def test_first_crossing_none_when_stuck():
+    t = np.array([0.0, 1.0, 2.0])
+    assert measure.first_crossing(t, np.array([0.0, 0.4, 0.9]), 0.0, 1.0, True) is None
+
+
+@pytest.mark.parametrize("t, v, t_from", [
+    ([0.0, 1.0], [0.0], 0.0),
+    ([0.0, 0.0], [0.0, 1.0], 0.0),
+    ([0.0, 1.0], [0.0, float("nan")], 0.0),
+    ([0.0, 1.0], [0.0, 1.0], 2.0),
+])
+def test_first_crossing_rejects(t, v, t_from):
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossing(t, v, t_from, 0.5, True)
