@@ -9,9 +9,9 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists schematics sim test clean
+.PHONY: all netlists schematics typed sim test clean
 
-all: netlists
+all: netlists typed
 
 netlists: $(CELLS:%=build/xschem/%.spice) build/bgr_ctrl.spice
 
@@ -23,6 +23,17 @@ xschem/src/bgr_core.spice: tools/gen_bgr_core.py
 
 xschem/%.sch xschem/%.sym: xschem/src/%.spice tools/spice2sch.py
 	python3 tools/spice2sch.py $<
+
+# the same typing into build/typed, which sign-off compares with the committed copies
+typed: build/typed/bgr_core.spice $(CELLS:%=build/typed/%.sch)
+
+build/typed/bgr_core.spice: tools/gen_bgr_core.py
+	@mkdir -p build/typed
+	python3 tools/gen_bgr_core.py $@
+
+build/typed/%.sch: xschem/src/%.spice tools/spice2sch.py
+	@mkdir -p build/typed
+	python3 tools/spice2sch.py --out build/typed $<
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
@@ -38,9 +49,10 @@ build/bgr_ctrl.spice: rtl/bgr_ctrl.sv rtl/bgr_ctrl.ys tools/ctrl_netlist.py
 sim: netlists
 	signoff sim signoff/baitrim.toml function --corner typical
 
-test: netlists
+test: netlists typed
 	python3 -m pytest -q tests
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
 	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true
 
 clean:

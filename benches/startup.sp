@@ -11,13 +11,12 @@ Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF
 Vramp_s ramp_s 0 {tramp}
 Vramp_v ramp_v 0 {vdd}
 
+.tran {(tramp + 150u)/5000} {tramp + 150u}
+
 .control
 save v(vref) v(ramp_s) v(ramp_v)
-* an operating point first, so that the ramp sources can be read to set the run length
-op
-let stop = v(ramp_s) + 150e-6
-let step = stop/20000
-tran $&step $&stop
+* the run ends 150 us after the ramp
+run
 let ramp_s = v(ramp_s)[0]
 let ramp_v = v(ramp_v)[0]
 echo "ramp_s = $&ramp_s"
