@@ -79,3 +79,33 @@ Start-up bench read its ramp before any analysis
 The start-up deck computed its run length from a source that no analysis had
 yet produced, and ngspice stopped with "TSTEP is invalid". The deck now runs an
 operating point first and reads the ramp from it.
+
+DC runs of the trim bench lost or left their solution
+-----------------------------------------------------
+
+The first whole run (``signoff run signoff/baitrim.toml``) lost 12 of 30 trim
+samples: at typical with mismatch, the operating point of the code sweep failed
+(gmin and source stepping both failed), and one slow_cold sample read 0.531 V
+at -30 C in its temperature sweep, between 1.199 V at -35 C and 1.200 V at
+-25 C. At that point the core ran (VBG 1.1993 V) while the buffer sat in a
+false solution with its input pair cut off; a transient started from that
+state returned to 1.199 V within 5 us, so the state does not hold in the
+circuit. Both came from the solver: an operating point whose Newton iteration
+stopped at ngspice's limit of 100, or a sweep point stopped at 50, fell back to
+stepping from scratch. The limits are now 500 for the operating point and 200
+for each sweep point (``[spice]`` in ``signoff/baitrim.toml``). With them, two of ten typical
+samples still failed in the code sweep, where several shifters flip between
+two codes. The trim bench now runs such a deck once more with 1 TOhm from every
+node to ground, and says so in its log; the shunts are not used first because
+they make the rppd model warn on every iteration and the run two to three
+times slower. The trim bench uses KLU. Reading the codes in Gray order passed
+the same failing sample without shunts but took 337 s, and was dropped.
+
+A fault that took 11 minutes to simulate
+----------------------------------------
+
+The first planted fault swapped the emitter counts of Q1 and Q2. The function
+bench caught it, but the core then has no PTAT operating point and the run took
+693 s at typical, a third of the CI budget. The planted fault is now Q1 with 16
+units in place of 32, a slip of the same kind: VREF reads 1.053 V on the 1.2 V
+range and the row function_typical misses by 12.2% in 52 s.
