@@ -28,14 +28,39 @@ latches, their decoder and the level shifters run from a 1.2 V logic supply, VDD
 
 ## Results
 
-Figures from the schematic (no block is drawn yet), each from the run named beside it.
-`signoff sim signoff/baitrim.toml BENCH --corner typical` runs the nominal circuit;
-`signoff run signoff/baitrim.toml` runs every row at all three corners, with 10 mismatch
-samples for the trim rows.
+Every figure comes from the schematic: no block is drawn yet. Each is from
+`signoff sim signoff/baitrim.toml BENCH --corner typical` on the bench named beside it,
+nominal devices unless the run says samples (`--samples 10`, the trim rows' own seeds).
+`signoff run signoff/baitrim.toml`, which CI runs, judges every row at typical, slow_cold
+and fast_hot as well; ls_stress sets its own corner (sf devices, VDDA 3.6 V, VDDD 1.08 V,
+-40 C). Rows marked (own) are the project's, on top of the specification's.
 
 | Row | Limit | Typical | Run |
 |---|---|---|---|
-RESULTS_TABLE
+| function_typical | at most 1 % | 0.110 % | function, typical |
+| function | at most 2 % | 0.110 % | function, typical |
+| vce_max | at most 1.4 V | 0.877 V | function, typical |
+| trim_step | at most 1.5 mV | 1.166 mV, worst of 10 samples | trim, typical, 10 samples |
+| trim_cover | at least 0 mV | 17.9 mV, least of 10 | trim, typical, 10 samples |
+| accuracy_1v2 | within 0.5 % | -0.218 %, worst of 10 | trim, typical, 10 samples |
+| accuracy_0v6 | within 0.5 % | -0.237 %, worst of 10 | trim, typical, 10 samples |
+| drift_1v2 (stretch 25) | at most 50 ppm/C | 13.5 ppm/C, worst of 10 | trim, typical, 10 samples |
+| drift_0v6 (stretch 25) | at most 50 ppm/C | 13.3 ppm/C, worst of 10 | trim, typical, 10 samples |
+| noise (stretch 40 uV, missed) | at most 60 uV | 45.5 uV | noise, typical |
+| psrr | at least 40 dB | 60.8 dB | psrr, typical |
+| buffer_pm | at least 55 deg | 63.4 deg, DC loop gain 97.3 dB | buffer, typical |
+| core_pm | at least 45 deg | 88.0 deg | core_loop, typical |
+| startup | at most 50 us | 10.3 us, worst of 8 ramps and ranges | startup, typical |
+| supply_current | at most 120 uA | 89.6 uA | supply, typical |
+| model_agreement | at most 1.5 mV | not built | - |
+| logic_bench, logic_reset | 0 | not built | - |
+| flow_setup, flow_hold, flow_violations | 0 ns, 0 | not built | - |
+| sequence_settle (own) | at most 50 us | 7.4 us, worst of 4 cases | sequence, typical |
+| sequence_error (own) | at most 2 % | 0.111 %, worst of 4 | sequence, typical |
+| sequence_peak (own) | at most 10 % | 3.76 %, worst of 4 | sequence, typical |
+| trim_monotonic (own) | 0 steps | 0 in every sample | trim, typical, 10 samples |
+| noise_rppd_silent (own) | 0 parts | 0 | noise, typical |
+| ls_stress (own) | 0 lines | 0 stuck, 24 ns worst delay | ls_stress, its own corner |
 
 Rows not met yet, and every part of the specification not built yet, stand in
 [signoff/pending](signoff/pending), which `make test` prints.
