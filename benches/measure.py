@@ -48,6 +48,23 @@ def _scalar(value, name):
     return value
 
 
+def _record_from(t, v, t_start, name):
+    """A waveform from t_start on, its first point interpolated at t_start."""
+    t = _vector(t, "t")
+    v = _vector(v, "v")
+    t_start = _scalar(t_start, name)
+    if t.size != v.size:
+        raise MeasureError(f"t has {t.size} samples and v has {v.size}")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase")
+    if not t[0] <= t_start <= t[-1]:
+        raise MeasureError(f"{name} {t_start} is outside {t[0]} to {t[-1]}")
+    after = t > t_start
+    times = np.concatenate(([t_start], t[after]))
+    values = np.concatenate(([np.interp(t_start, t, v)], v[after]))
+    return times, values
+
+
 # ngspice output
 
 def read_table(path, columns):
@@ -143,27 +160,15 @@ def ramp_reaches(t_start, t_ramp, v_start, v_end, level):
 
 def settle_time(t, v, target, tol, t_ref):
     """Time from t_ref until v enters target +- tol for good."""
-    t = _vector(t, "t")
-    v = _vector(v, "v")
     target = _scalar(target, "target")
     tol = _scalar(tol, "tol")
-    t_ref = _scalar(t_ref, "t_ref")
-    if t.size != v.size:
-        raise MeasureError(f"t has {t.size} samples and v has {v.size}")
     if tol <= 0:
         raise MeasureError(f"tolerance {tol} is not positive")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time does not increase")
-    if not t[0] <= t_ref <= t[-1]:
-        raise MeasureError(f"t_ref {t_ref} is outside {t[0]} to {t[-1]}")
-    if abs(v[-1] - target) > tol:
+    times, values = _record_from(t, v, t_ref, "t_ref")
+    t_ref = float(times[0])
+    if abs(values[-1] - target) > tol:
         raise MeasureError(
-            f"v ends at {v[-1]}, outside {target} +- {tol}: not settled")
-
-    # record from t_ref on
-    after = t > t_ref
-    times = np.concatenate(([t_ref], t[after]))
-    values = np.concatenate(([np.interp(t_ref, t, v)], v[after]))
+            f"v ends at {values[-1]}, outside {target} +- {tol}: not settled")
 
     outside = np.flatnonzero(np.abs(values - target) > tol)
     if outside.size == 0:
@@ -291,19 +296,8 @@ def wrong_levels(levels, expect_high, rail, margin=0.1):
 
 def first_crossing(t, v, t_from, level, rising):
     """Time of the first crossing of level in the given direction after t_from, or None."""
-    t = _vector(t, "t")
-    v = _vector(v, "v")
-    t_from = _scalar(t_from, "t_from")
     level = _scalar(level, "level")
-    if t.size != v.size:
-        raise MeasureError(f"t has {t.size} samples and v has {v.size}")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time does not increase")
-    if not t[0] <= t_from <= t[-1]:
-        raise MeasureError(f"t_from {t_from} is outside {t[0]} to {t[-1]}")
-    after = t > t_from
-    times = np.concatenate(([t_from], t[after]))
-    values = np.concatenate(([np.interp(t_from, t, v)], v[after]))
+    times, values = _record_from(t, v, t_from, "t_from")
     if rising:
         hits = np.flatnonzero((values[:-1] < level) & (values[1:] >= level))
     else:
