@@ -109,3 +109,16 @@ bench caught it, but the core then has no PTAT operating point and the run took
 693 s at typical, a third of the CI budget. The planted fault is now Q1 with 16
 units in place of 32, a slip of the same kind: VREF reads 1.053 V on the 1.2 V
 range and the row function_typical misses by 12.2% in 52 s.
+
+Start-up operating point at slow_cold (open)
+--------------------------------------------
+
+In the start-up bench VDDA is 0 V at t = 0 while VDDD is up. At slow_cold the
+operating point of that state fails gmin and source stepping and converges
+only by ngspice's transient fallback, in all eight runs (the whole CI run;
+sign-off prints a note for the bench). Every node on VDDA should then sit near
+0 V, and every run starts and settles within 15.8 us. Adding 1 TOhm from
+every node to ground, as in the sequence bench, made the operating point fail
+outright on the 1.2 V range (``signoff sim signoff/baitrim.toml startup
+--corner slow_cold``) and was taken out. Still to do: start the bench from a
+state that needs no fallback, with the ramp unchanged.
