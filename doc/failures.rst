@@ -116,8 +116,8 @@ Start-up operating point at slow_cold (open)
 In the start-up bench VDDA is 0 V at t = 0 while VDDD is up. At slow_cold the
 operating point of that state fails gmin and source stepping and converges
 only by ngspice's transient fallback, in all eight runs (the whole CI run;
-sign-off prints a note for the bench). Every node on VDDA should then sit near
-0 V, and every run starts and settles within 15.8 us. Adding 1 TOhm from
+sign-off prints a note for the bench). The state that the fallback finds was
+not read node by node; every run starts and settles within 15.8 us. Adding 1 TOhm from
 every node to ground, as in the sequence bench, made the operating point fail
 outright on the 1.2 V range (``signoff sim signoff/baitrim.toml startup
 --corner slow_cold``) and was taken out. Still to do: start the bench from a
