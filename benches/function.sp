@@ -46,7 +46,10 @@ meas tran vce3_max max vce3 from=20u to=380u
 meas tran vce1_min min vce1 from=20u to=380u
 meas tran vce2_min min vce2 from=20u to=380u
 meas tran vce3_min min vce3 from=20u to=380u
+* the same through the supply ramp and reset, before the first load
 meas tran vce_peak_rampup max vce1 from=0 to=20u
+meas tran vce2_peak_rampup max vce2 from=0 to=20u
+meas tran vce3_peak_rampup max vce3 from=0 to=20u
 let vce_max_v = max(max(vce1_max, vce2_max), vce3_max)
 
 * base currents of each branch (unit current times unit count: Q1 32, Q2 4, Q3 2),
@@ -60,6 +63,12 @@ meas tran ib3_max_a max ib3 from=20u to=380u
 meas tran ib1_min_a min ib1 from=20u to=380u
 meas tran ib2_min_a min ib2 from=20u to=380u
 meas tran ib3_min_a min ib3 from=20u to=380u
+meas tran ib1_rampup_max_a max ib1 from=0 to=20u
+meas tran ib2_rampup_max_a max ib2 from=0 to=20u
+meas tran ib3_rampup_max_a max ib3 from=0 to=20u
+meas tran ib1_rampup_min_a min ib1 from=0 to=20u
+meas tran ib2_rampup_min_a min ib2 from=0 to=20u
+meas tran ib3_rampup_min_a min ib3 from=0 to=20u
 let ib_total_max_na = (ib1_max_a + ib2_max_a + ib3_max_a)*1e9
 
 echo "vref_reset_v = $&vref_reset"
