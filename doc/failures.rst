@@ -122,3 +122,20 @@ every node to ground, as in the sequence bench, made the operating point fail
 outright on the 1.2 V range (``signoff sim signoff/baitrim.toml startup
 --corner slow_cold``) and was taken out. Still to do: start the bench from a
 state that needs no fallback, with the ramp unchanged.
+
+Trim bench over 100 s for some samples, and readings that depend on the path (open)
+-----------------------------------------------------------------------------------
+
+On one thread (``signoff sim signoff/baitrim.toml trim --corner typical
+--samples 2 -j 1``) mismatch sample 1 took 106 s and sample 2 took 240 s,
+against a budget of 100 s; the nominal run at typical took 80 s. Sample 2's code
+sweep fell back to gmin stepping at 32 of its 128 points and took 173 s of the
+240. The same sweep with a limit of 1000 iterations a point needed no fallback
+but took 505 s, and its readings differed from the first by up to 0.35 mV at
+codes 4 to 7 and by less than 0.05 mV elsewhere, while every switch gate and
+the range select sat at its expected rail in both (read for all 128 codes).
+The DC solution of this many-loop circuit is thus certain to about a third of
+an LSB, inside the step limit (largest step 1.17 mV against 1.5 mV) and far
+inside the accuracy rows, but not better. Still to do: find the cause (the
+tolerance of 1e-4 on the core's and buffer's high-gain nodes is the first
+suspect) and bring a sample under 100 s.
