@@ -12,12 +12,12 @@ sets them.
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import command  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
@@ -96,10 +96,8 @@ def main():
     deck = DECK.format(vdda=VDDA, vddd=VDDD, temp=TEMP, header="header_stress.spice",
                        netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, saves=saves, stop=STOP)
     pathlib.Path("ls_stress.sp").write_text(deck)
-    with open("ls_stress.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "ls_stress.sp"], stdout=log, stderr=subprocess.STDOUT)
-    text = pathlib.Path("ls_stress.log").read_text()
-    if result.returncode or re.search(r"^Error|simulation\(s\) aborted|Timestep too small", text, re.M | re.I):
+    ok, _ = command.ngspice("ls_stress.sp", "ls_stress.log")
+    if not ok:
         raise measure.MeasureError("ngspice failed in ls_stress.sp, see ls_stress.log")
 
     t, columns = measure.read_table("lines.txt", ["trim0"] + LINES)
@@ -135,8 +133,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (measure.MeasureError, KeyError, OSError) as error:
-        print(f"ls_stress: {error}", file=sys.stderr)
-        sys.exit(1)
+    command.entry(main, "ls_stress")

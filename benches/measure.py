@@ -182,6 +182,23 @@ def settle_time(t, v, target, tol, t_ref):
     return float(crossing - t_ref)
 
 
+def settle_to_final(t, v, t_ref, fraction=0.01):
+    """The last value of v and the time from t_ref until v stays within fraction of it."""
+    v = _vector(v, "v")
+    final = float(v[-1])
+    if final == 0:
+        raise MeasureError("v ends at 0, so a band in proportion to it is empty")
+    return final, settle_time(t, v, final, fraction * abs(final), t_ref)
+
+
+def read_run(run, table, required):
+    """The figures of a run's run.log, with the scale and vref vector of its wrdata table."""
+    run = Path(run)
+    figures = read_figures((run / "run.log").read_text(), required=required)
+    scale, columns = read_table(run / table, ["vref"])
+    return figures, scale, columns["vref"]
+
+
 # Accuracy and drift
 
 def box_drift_ppm(temp, v, v_nominal):

@@ -9,12 +9,9 @@ import measure  # noqa: E402
 
 run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
 try:
-    figures = measure.read_figures((run / "run.log").read_text(), required=("event_s", "expect_v"))
-    time, columns = measure.read_table(run / "sequence.txt", ["vref"])
-    vref = columns["vref"]
+    figures, time, vref = measure.read_run(run, "sequence.txt", ("event_s", "expect_v"))
     expect = figures["expect_v"]
-    final = float(vref[-1])
-    settle = measure.settle_time(time, vref, final, 0.01 * final, figures["event_s"])
+    final, settle = measure.settle_to_final(time, vref, figures["event_s"])
 except (measure.MeasureError, OSError) as error:
     print(f"sequence_post: {error}", file=sys.stderr)
     sys.exit(1)

@@ -9,12 +9,9 @@ import measure  # noqa: E402
 
 run = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
 try:
-    figures = measure.read_figures((run / "run.log").read_text(), required=("ramp_s", "ramp_v"))
-    time, columns = measure.read_table(run / "startup.txt", ["vref"])
-    vref = columns["vref"]
+    figures, time, vref = measure.read_run(run, "startup.txt", ("ramp_s", "ramp_v"))
     t_3v0 = measure.ramp_reaches(0.0, figures["ramp_s"], 0.0, figures["ramp_v"], 3.0)
-    final = float(vref[-1])
-    settle = measure.settle_time(time, vref, final, 0.01 * final, t_3v0)
+    final, settle = measure.settle_to_final(time, vref, t_3v0)
 except (measure.MeasureError, OSError) as error:
     print(f"startup_post: {error}", file=sys.stderr)
     sys.exit(1)

@@ -3,13 +3,12 @@
 
 import os
 import pathlib
-import re
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import command  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
@@ -71,10 +70,6 @@ wrdata sweep_code127.txt v(vref)
 SHUNTS = ".options rshunt=1e12\n"
 
 
-def failed(returncode, text):
-    return bool(returncode or re.search(r"^Error|simulation\(s\) aborted|Timestep too small", text, re.M | re.I))
-
-
 def run(name, what, control):
     deck = DECK.format(what=what, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                        root=ROOT, control=control)
@@ -82,10 +77,8 @@ def run(name, what, control):
     log_path = pathlib.Path(name + ".log")
     for attempt in (1, 2):
         path.write_text(deck if attempt == 1 else deck.replace("\n.control\n", "\n" + SHUNTS + ".control\n", 1))
-        with open(log_path, "w") as log:
-            result = subprocess.run(["ngspice", "-b", str(path)], stdout=log, stderr=subprocess.STDOUT)
-        text = log_path.read_text()
-        if not failed(result.returncode, text):
+        ok, text = command.ngspice(path, log_path)
+        if ok:
             if attempt == 2:
                 print(f"trim: {name}.sp converged only with node shunts; the first try is in {name}_try1.log",
                       file=sys.stderr)
@@ -153,8 +146,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (measure.MeasureError, KeyError, OSError) as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    command.entry(main, "trim")

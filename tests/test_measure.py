@@ -429,3 +429,57 @@ def test_first_crossing_none_when_stuck():
 def test_first_crossing_rejects(t, v, t_from):
     with pytest.raises(measure.MeasureError):
         measure.first_crossing(t, v, t_from, 0.5, True)
+
+
+# Settling to the run's own final value, and reading a run folder
+
+def test_settle_to_final_rise():
+    t, v = exponential(rising=True)
+    v = 1.2 * v  # ends 2e-9 below 1.2 V; the band is 1% of that end
+    final, settle = measure.settle_to_final(t, v, 0.0)
+    assert final == pytest.approx(1.2, rel=1e-6)
+    assert settle == pytest.approx(TAU * math.log(100), rel=1e-3)
+
+
+def test_settle_to_final_band_follows_fraction():
+    t, v = exponential(rising=True)
+    # a 10% band is reached at ln(10) time constants, not ln(100)
+    assert measure.settle_to_final(t, v, 0.0, 0.1)[1] == pytest.approx(TAU * math.log(10), rel=1e-3)
+
+
+def test_settle_to_final_rejects_zero_end():
+    t, v = exponential()
+    v[-1] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.settle_to_final(t, v, 0.0)
+
+
+def _run_folder(tmp_path, log, table):
+    (tmp_path / "run.log").write_text(log)
+    (tmp_path / "out.txt").write_text(table)
+    return tmp_path
+
+
+def test_read_run(tmp_path):
+    run = _run_folder(tmp_path, "event_s = 2e-05\nexpect_v = 0.6\n",
+                      " 0.0 0.5\n 1e-05 0.6\n")
+    figures, scale, vref = measure.read_run(run, "out.txt", ("event_s", "expect_v"))
+    assert figures == {"event_s": 2e-05, "expect_v": 0.6}
+    assert list(scale) == [0.0, 1e-05]
+    assert list(vref) == [0.5, 0.6]
+
+
+@pytest.mark.parametrize("log, table", [
+    ("expect_v = 0.6\n", " 0.0 0.5\n"),                     # a required figure is missing
+    ("event_s = 2e-05\nexpect_v = 0.6\n", " 0.0\n"),        # a short row
+    ("event_s = 2e-05\nexpect_v = 0.6\n", ""),                # an empty table
+])
+def test_read_run_rejects(tmp_path, log, table):
+    with pytest.raises(measure.MeasureError):
+        measure.read_run(_run_folder(tmp_path, log, table), "out.txt", ("event_s", "expect_v"))
+
+
+def test_read_run_missing_table(tmp_path):
+    (tmp_path / "run.log").write_text("event_s = 2e-05\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_run(tmp_path, "out.txt", ("event_s",))

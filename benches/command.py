@@ -1,0 +1,27 @@
+"""What the project's command benches (trim, ls_stress) share: one ngspice run, and their entry."""
+
+import pathlib
+import re
+import subprocess
+import sys
+
+import measure
+
+_FAILED = re.compile(r"^Error|simulation\(s\) aborted|Timestep too small", re.M | re.I)
+
+
+def ngspice(deck, log):
+    """Run ngspice in batch on deck, its output in log. Returns True and the log's text, or False."""
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT)
+    text = pathlib.Path(log).read_text()
+    return not (result.returncode or _FAILED.search(text)), text
+
+
+def entry(main, name):
+    """Run a bench's main; a measurement that can't be made, a missing key or file exits 1."""
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, KeyError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
