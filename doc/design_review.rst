@@ -6,7 +6,9 @@ specification and the plan; they worked concrete cases by reading and hand
 calculation, with no simulation. A second reading of the plan and the
 specification added R2-1 to R2-4, each then checked by the shortest simulation
 named in its row. The table keeps each finding as it stands in the built
-circuit. "Covered by" names the row of ``signoff/baitrim.toml`` (or its
+circuit. The figures in the failing-case column are the review's hand
+calculations on the plan; the figures in the fix column come from the
+schematic, in the run they name. "Covered by" names the row of ``signoff/baitrim.toml`` (or its
 locked limits) or the bench that shows it; rows whose parts are not built yet
 stand in ``signoff/pending``.
 
@@ -25,8 +27,8 @@ stand in ``signoff/pending``.
        reverses the base current at 3.6 V and 125 C.
      - serious
      - An sg13_hv NMOS cascode in every npn13G2 collector (bgr_core), gates at
-       VBG plus one VGS. VCE reads 0.78 to 0.88 V in the function bench at
-       typical.
+       VBG plus one VGS. VCE reads 0.78 to 0.88 V (schematic, ``signoff sim
+       signoff/baitrim.toml function --corner typical``).
      - Row ``vce_max`` at every corner; the function bench prints each VCE and
        each branch's base current through power-up, reset, loads on both
        ranges and VDDA steps to 3.6 and 3.0 V; row ``psrr``.
@@ -73,8 +75,9 @@ stand in ``signoff/pending``.
      - The 0.6 V accuracy budget was summed at one sigma, although all 10
        samples must pass at three corners.
      - moderate
-     - Budget at 3 sigma; OTA offset sigma 0.28 mV (block bench
-       ``ota_offset.sp``); range divider of rppd units.
+     - Budget at 3 sigma; OTA offset sigma 0.26 mV at 1.2 V in (schematic,
+       ``tools/blocksim benches/blocks/ota_offset.sp typical --seed N`` for N
+       of 1 to 20, bias fed 6 uA); range divider of rppd units.
      - Row ``accuracy_0v6``, 10 seeds at three corners. The model's residual
        terms are not built (pending).
    * - DR-8
@@ -89,8 +92,8 @@ stand in ``signoff/pending``.
        against the 1.5 mV limit.
      - moderate
      - The LSB is 32 units in parallel and each segment a whole number of
-       LSBs; the largest step read 1.095 mV in the trim bench at typical
-       (nominal run).
+       LSBs; the largest step read 1.095 mV (schematic, ``signoff sim
+       signoff/baitrim.toml trim --corner typical --samples 0``).
      - Row ``trim_step``, 10 seeds at three corners; row ``trim_monotonic``.
    * - R2-1
      - After a VDDD dropout with LOAD low, or with VDDD after VDDA, the latches

@@ -2,6 +2,8 @@ Design failures
 ===============
 
 Each entry gives what failed, the run that showed it, the cause and the fix.
+Every figure here comes from the schematic: no block is drawn and there is no
+model yet. A figure worked out by hand says so.
 
 Temperature sweep of the core stalls at -40 C
 ---------------------------------------------
@@ -10,7 +12,7 @@ Temperature sweep of the core stalls at -40 C
 small" in the npn13G2 instances, at typical (``tools/blocksim
 benches/blocks/core_dc.sp typical``, before ``selft=0``). The npn13G2 model
 carries a self-heating node, and at a few microamps and -40 C its operating point
-did not converge. Self-heating at 6 uA and 1 V is below 0.1 K, so every npn in
+did not converge. Self-heating at 6 uA and 1 V is below 0.1 K (worked out by hand), so every npn in
 bgr_core has ``selft=0``. The sweep then runs from 125 C down to -40 C in 5 C
 steps at all three corners.
 
@@ -69,7 +71,7 @@ Sequence bench stalled at the detector's release
 ``seq_case`` 0 and 2, and the operating point of ``seq_case`` 3 (gate line at
 VDDA, VBG at 0 V by ``.ic``) did not converge. Nodes inside the unpowered gates
 had no DC path, and 50 ns steps ran into the detector's 3 ns regenerative
-edge. The top level now carries wire loads on its long nets (FRC 40 fF among
+edge (read from the waveform of a hand run of the ``seq_case`` 0 deck). The top level now carries wire loads on its long nets (FRC 40 fF among
 them); the sequence deck adds 1 TOhm from every node to ground and steps of at
 most 20 ns, and all four cases run.
 
@@ -90,7 +92,8 @@ at -30 C in its temperature sweep, between 1.199 V at -35 C and 1.200 V at
 -25 C. At that point the core ran (VBG 1.1993 V) while the buffer sat in a
 false solution with its input pair cut off; a transient started from that
 state returned to 1.199 V within 5 us, so the state does not hold in the
-circuit. Both came from the solver: an operating point whose Newton iteration
+circuit (a hand run of that sample's deck with ``.ic`` on the buffer's nodes).
+Both came from the solver: an operating point whose Newton iteration
 stopped at ngspice's limit of 100, or a sweep point stopped at 50, fell back to
 stepping from scratch. The limits are now 500 for the operating point and 200
 for each sweep point (``[spice]`` in ``signoff/baitrim.toml``). With them, two of ten typical
@@ -99,16 +102,19 @@ two codes. The trim bench now runs such a deck once more with 1 TOhm from every
 node to ground, and says so in its log; the shunts are not used first because
 they make the rppd model warn on every iteration and the run two to three
 times slower. The trim bench uses KLU. Reading the codes in Gray order passed
-the same failing sample without shunts but took 337 s, and was dropped.
+the failing typical sample 6 without shunts but took 337 s (a hand run of its
+code deck on one thread), and was dropped.
 
 A fault that took 11 minutes to simulate
 ----------------------------------------
 
 The first planted fault swapped the emitter counts of Q1 and Q2. The function
 bench caught it, but the core then has no PTAT operating point and the run took
-693 s at typical, a third of the CI budget. The planted fault is now Q1 with 16
+693 s at typical in the first whole run, a third of the CI budget. The planted fault is now Q1 with 16
 units in place of 32, a slip of the same kind: VREF reads 1.053 V on the 1.2 V
-range and the row function_typical misses by 12.2% in 52 s.
+range and the row function_typical misses by 12.2% in 52 s (``signoff sim
+signoff/baitrim.toml function --corner typical`` on a patched clone), and the
+fault check of the CI run catches it in 46 s.
 
 Start-up operating point at slow_cold (open)
 --------------------------------------------
@@ -131,11 +137,11 @@ On one thread (``signoff sim signoff/baitrim.toml trim --corner typical
 against a budget of 100 s; the nominal run at typical took 80 s. Sample 2's code
 sweep fell back to gmin stepping at 32 of its 128 points and took 173 s of the
 240. The same sweep with a limit of 1000 iterations a point needed no fallback
-but took 505 s, and its readings differed from the first by up to 0.35 mV at
+but took 505 s (a hand run of that sample's code deck on one thread), and its readings differed from the first by up to 0.35 mV at
 codes 4 to 7 and by less than 0.05 mV elsewhere, while every switch gate and
 the range select sat at its expected rail in both (read for all 128 codes).
 The DC solution of this many-loop circuit is thus certain to about a third of
-an LSB, inside the step limit (largest step 1.17 mV against 1.5 mV) and far
+an LSB, inside the step limit (largest step 1.17 mV against 1.5 mV in the CI run) and far
 inside the accuracy rows, but not better. Still to do: find the cause (the
 tolerance of 1e-4 on the core's and buffer's high-gain nodes is the first
 suspect) and bring a sample under 100 s.
