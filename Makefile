@@ -1,6 +1,6 @@
 # Baitrim: netlists from source, simulation and sign-off
 
-CELLS := bgr_core bgr_trim_sw bgr_startup bgr_range bgr_ota bgr_bias bgr_ls bgr_vddd_detect
+CELLS := bgr_core bgr_follow bgr_trim_sw bgr_startup bgr_range bgr_ota bgr_bias bgr_ls bgr_vddd_detect
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -9,7 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists schematics typed sim test clean
+.PHONY: all netlists schematics typed sim test clean crossings
 
 all: netlists typed
 
@@ -18,8 +18,8 @@ netlists: $(CELLS:%=build/xschem/%.spice) build/bgr_ctrl.spice
 # schematics are typed out from the cell sources and committed
 schematics: $(CELLS:%=xschem/%.sch)
 
-xschem/src/bgr_core.spice: tools/gen_bgr_core.py
-	python3 tools/gen_bgr_core.py $@
+xschem/src/bgr_core.spice xschem/src/bgr_follow.spice &: tools/gen_bgr_core.py
+	python3 tools/gen_bgr_core.py xschem/src
 
 xschem/%.sch xschem/%.sym: xschem/src/%.spice tools/spice2sch.py
 	python3 tools/spice2sch.py $<
@@ -27,9 +27,9 @@ xschem/%.sch xschem/%.sym: xschem/src/%.spice tools/spice2sch.py
 # the same typing into build/typed, which sign-off compares with the committed copies
 typed: build/typed/bgr_core.spice $(CELLS:%=build/typed/%.sch)
 
-build/typed/bgr_core.spice: tools/gen_bgr_core.py
+build/typed/bgr_core.spice build/typed/bgr_follow.spice &: tools/gen_bgr_core.py
 	@mkdir -p build/typed
-	python3 tools/gen_bgr_core.py $@
+	python3 tools/gen_bgr_core.py build/typed
 
 build/typed/%.sch: xschem/src/%.spice tools/spice2sch.py
 	@mkdir -p build/typed
@@ -49,11 +49,41 @@ build/bgr_ctrl.spice: rtl/bgr_ctrl.sv rtl/bgr_ctrl.ys tools/ctrl_netlist.py
 sim: netlists
 	signoff sim signoff/baitrim.toml function --corner typical
 
-test: netlists typed
+# LU.b and wide-line spacing on the drawn core, by our own script
+.PHONY: rules
+rules: build/gds/bgr_core.gds
+	python3 layout/rules.py build/gds/bgr_core.gds bgr_core
+
+# the drawn core, from the kit's PCells, and its picture
+.PHONY: layout layout-png pex
+# the merged extraction, compared by netgen with the schematic (signoff compares only Magic's own)
+pex: build/pex/bgr_core.spice
+	python3 tools/compare_merged.py build/pex/bgr_core.spice build/xschem/bgr_core.spice
+layout: build/gds/bgr_core.gds
+layout-png: doc/bgr_core.png
+
+build/gds/bgr_core.gds: layout/bgr_core.py
+	python3 layout/bgr_core.py
+
+# the extraction that the whole circuit simulates
+build/pex/bgr_core.spice: build/gds/bgr_core.gds build/xschem/bgr_core.spice tools/merge_extracted.py
+	signoff extract signoff/bgr_core.toml bgr_core
+	python3 tools/merge_extracted.py build/extracted/bgr_core.spice $@
+
+doc/bgr_core.png: build/gds/bgr_core.gds
+	python3 layout/bgr_core.py --png $@
+
+test: netlists typed layout build/pex/bgr_core.spice
 	python3 -m pytest -q tests
+	python3 layout/rules.py build/gds/bgr_core.gds bgr_core
+	python3 tools/compare_merged.py build/pex/bgr_core.spice build/xschem/bgr_core.spice
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
 	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true
 
 clean:
 	rm -rf build
+
+# block benches at the crossings of the specification's ranges, outside CI (about 12 minutes on 3 cores)
+crossings:
+	python3 tools/crossings.py -j 3

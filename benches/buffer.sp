@@ -1,6 +1,7 @@
 Baitrim follower loop gain into 100 pF and 1 MOhm, both ranges
 .include spice/baitrim.spice
-.include benches/pins_static.inc
+.include benches/pins_logic.inc
+Vvddd VDDD 0 {vddd}
 
 Vvdda VDDA 0 {vdd}
 Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF VFB VB VB

@@ -1,4 +1,5 @@
-"""What the project's command benches (trim, ls_stress) share: one ngspice run, and their entry."""
+"""What the project's command benches (trim, ls_stress) share, one ngspice run, and the entry that
+they and the post scripts (startup, sequence, range_step) share."""
 
 import pathlib
 import re

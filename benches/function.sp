@@ -16,13 +16,15 @@ Rload_pin load_drv LOAD 1k
 Vrange range_drv 0 pwl(0 0 100u 0 100.001u {vddd})
 Rrange range_drv RANGE 1k
 
-Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF baitrim
+* the base divider feeds the bases through a 0 V source that reads their current
+Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF VREF VBD VB
++ baitrim_open
+Vib VBD VB 0
 
 .control
-save v(vref) v(vdda) v(xdut.xopen.xcore.c1) v(xdut.xopen.xcore.e1) v(xdut.xopen.xcore.c2)
-+ v(xdut.xopen.xcore.c3) v(xdut.xopen.xcore.x) v(xdut.xopen.xcore.vb) v(xdut.xopen.vbg)
-+ @q.xdut.xopen.xcore.xq1_0.qnpn13g2[ib] @q.xdut.xopen.xcore.xq2_0.qnpn13g2[ib]
-+ @q.xdut.xopen.xcore.xq3_0.qnpn13g2[ib]
+save v(vref) v(vdda) v(xdut.xcore.c1) v(xdut.xcore.e1) v(xdut.xcore.c2)
++ v(xdut.xcore.c3) v(xdut.xcore.x) v(vb) v(xdut.vbg)
++ i(vib)
 tran 50n 380u
 
 * VREF after reset (0.6 V range), after loads on 1.2 V and 0.6 V, at VDDA 3.6 V and 3.0 V
@@ -37,9 +39,9 @@ let vref_err_pct = max(err_1v2, err_0v6)
 let line_mv_per_v = (vref_3v6 - vref_3v0)/0.6*1000
 
 * npn collector-emitter voltages once VDDA is up
-let vce1 = v(xdut.xopen.xcore.c1) - v(xdut.xopen.xcore.e1)
-let vce2 = v(xdut.xopen.xcore.c2) - v(xdut.xopen.xcore.x)
-let vce3 = v(xdut.xopen.xcore.c3) - v(xdut.xopen.xcore.x)
+let vce1 = v(xdut.xcore.c1) - v(xdut.xcore.e1)
+let vce2 = v(xdut.xcore.c2) - v(xdut.xcore.x)
+let vce3 = v(xdut.xcore.c3) - v(xdut.xcore.x)
 meas tran vce1_max max vce1 from=20u to=380u
 meas tran vce2_max max vce2 from=20u to=380u
 meas tran vce3_max max vce3 from=20u to=380u
@@ -52,24 +54,14 @@ meas tran vce2_peak_rampup max vce2 from=0 to=20u
 meas tran vce3_peak_rampup max vce3 from=0 to=20u
 let vce_max_v = max(max(vce1_max, vce2_max), vce3_max)
 
-* base currents of each branch (unit current times unit count: Q1 32, Q2 4, Q3 2),
-* the load that the base divider must carry next to its 18 uA (DR-1)
-let ib1 = 32*@q.xdut.xopen.xcore.xq1_0.qnpn13g2[ib]
-let ib2 = 4*@q.xdut.xopen.xcore.xq2_0.qnpn13g2[ib]
-let ib3 = 2*@q.xdut.xopen.xcore.xq3_0.qnpn13g2[ib]
-meas tran ib1_max_a max ib1 from=20u to=380u
-meas tran ib2_max_a max ib2 from=20u to=380u
-meas tran ib3_max_a max ib3 from=20u to=380u
-meas tran ib1_min_a min ib1 from=20u to=380u
-meas tran ib2_min_a min ib2 from=20u to=380u
-meas tran ib3_min_a min ib3 from=20u to=380u
-meas tran ib1_rampup_max_a max ib1 from=0 to=20u
-meas tran ib2_rampup_max_a max ib2 from=0 to=20u
-meas tran ib3_rampup_max_a max ib3 from=0 to=20u
-meas tran ib1_rampup_min_a min ib1 from=0 to=20u
-meas tran ib2_rampup_min_a min ib2 from=0 to=20u
-meas tran ib3_rampup_min_a min ib3 from=0 to=20u
-let ib_total_max_na = (ib1_max_a + ib2_max_a + ib3_max_a)*1e9
+* base current of all three branches, the load that the base divider must carry next to
+* its 18 uA (DR-1)
+let ib = i(vib)
+meas tran ib_max_a max ib from=20u to=380u
+meas tran ib_min_a min ib from=20u to=380u
+meas tran ib_rampup_max_a max ib from=0 to=20u
+meas tran ib_rampup_min_a min ib from=0 to=20u
+let ib_total_max_na = ib_max_a*1e9
 
 echo "vref_reset_v = $&vref_reset"
 echo "vref_1v2_v = $&vref_1v2"

@@ -324,3 +324,47 @@ def first_crossing(t, v, t_from, level, rising):
     i = hits[0]
     fraction = (level - values[i]) / (values[i + 1] - values[i])
     return float(times[i] + fraction * (times[i + 1] - times[i]))
+
+
+# Range change
+
+def step_excursion_pct(t, v, t_step, final):
+    """Largest excursion of v past final after t_step, in % of final.
+
+    Only the side away from the level at t_step counts: an undershoot below
+    final on a falling step, an overshoot above it on a rising one.
+    """
+    final = _scalar(final, "final")
+    if final <= 0:
+        raise MeasureError(f"final value {final} is not positive")
+    times, values = _record_from(t, v, t_step, "t_step")
+    start = float(values[0])
+    if start == final:
+        raise MeasureError(f"v at t_step is already {final}: no step")
+    if start > final:
+        beyond = final - float(values.min())
+    else:
+        beyond = float(values.max()) - final
+    return max(beyond, 0.0) / final * 100
+
+
+def range_step(t, v, t_step, before, after, band=0.05):
+    """Excursion in %, settle time in s and final value of a range change.
+
+    VREF must sit within band of before at t_step and end within band of
+    after, so that a step that never happened cannot pass as a clean one.
+    """
+    before = _scalar(before, "before")
+    after = _scalar(after, "after")
+    times, values = _record_from(t, v, t_step, "t_step")
+    start = float(values[0])
+    final = float(values[-1])
+    if before <= 0 or after <= 0 or before == after:
+        raise MeasureError(f"levels {before} V and {after} V make no step")
+    if abs(start - before) > band * before:
+        raise MeasureError(f"v is {start} V at the step, not near {before} V")
+    if abs(final - after) > band * after:
+        raise MeasureError(f"v ends at {final} V, not near {after} V")
+    excursion = step_excursion_pct(t, v, t_step, final)
+    _, settle = settle_to_final(t, v, t_step)
+    return excursion, settle, final

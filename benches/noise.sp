@@ -1,6 +1,7 @@
 Baitrim output noise, 10 Hz to 100 kHz, 1.2 V range
 .include spice/baitrim.spice
-.include benches/pins_static.inc
+.include benches/pins_logic.inc
+Vvddd VDDD 0 {vddd}
 .options sparse
 
 Vvdda VDDA 0 dc {vdd} ac 0

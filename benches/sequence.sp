@@ -11,15 +11,16 @@ Baitrim supply sequences and start from the zero-current state
 * seq_case 1: VDDD first, VDDA 20 us later
 * seq_case 2: code 100 loaded on the 0.6 V range, then a 20 us VDDD dropout with LOAD low
 * seq_case 3: supplies up, core held at zero current (gate line at VDDA, VBG at 0 V)
+* seq_case 4: supplies up, core off with VBG high (gate line and N2 at VDDA, VCASN at 0 V)
 .param seq_case=0
 .param vdda_at={seq_case == 1 ? 20u : 1n}
 .param vddd_at={seq_case == 0 ? 100u : 1n}
-.param up={seq_case == 3 ? 1 : 0}
+.param up={seq_case >= 3 ? 1 : 0}
 .param drop_at={seq_case == 2 ? 100u : 1}
-.param ramp={seq_case == 3 ? 1n : 10u}
+.param ramp={seq_case >= 3 ? 1n : 10u}
 .param load_hi={seq_case >= 2 ? 1 : 0}
 .param code_hi={seq_case == 2 ? 1 : 0}
-.param range_hi={seq_case == 3 ? 0 : 1}
+.param range_hi={seq_case >= 3 ? 0 : 1}
 
 Vvdda VDDA 0 pwl(0 {up*vdd} {vdda_at} {up*vdd} {vdda_at + ramp} {vdd})
 Vvddd vddd_drv 0 pwl(0 {up*vddd} {vddd_at} {up*vddd} {vddd_at + ramp} {vddd} {drop_at} {vddd} {drop_at + 1u} 0
@@ -50,19 +51,51 @@ Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF
 Cload VREF 0 100p
 Rload VREF 0 1meg
 
-.ic v(xdut.xopen.pg)={seq_case == 3 ? vdd : 0} v(xdut.xopen.vbg)=0
+.ic v(xdut.xopen.pg)={seq_case >= 3 ? vdd : 0} v(xdut.xopen.vbg)={seq_case == 4 ? 2.1 : 0}
+.ic v(xdut.xopen.n2)={seq_case == 4 ? vdd : 0} v(xdut.xopen.vcasn)=0
 
 * event time and expected level, read back by benches/sequence_post.py
 Vevent event 0 {seq_case == 0 ? vddd_at + ramp : seq_case == 1 ? vdda_at + ramp*3.0/vdd : seq_case == 2 ? drop_at + 22u : 0}
-Vexpect expect 0 {seq_case == 3 ? 1.2 : 0.6}
+Vexpect expect 0 {seq_case >= 3 ? 1.2 : 0.6}
 
 .control
-save v(vref) v(event) v(expect)
+save v(vref) v(event) v(expect) v(vdda) v(xdut.xopen.sel) v(xdut.xopen.g0) v(xdut.xopen.g1) v(xdut.xopen.g2)
++ v(xdut.xopen.g3) v(xdut.xopen.g4) v(xdut.xopen.g5) v(xdut.xopen.g6) v(xdut.xopen.g7) v(xdut.xopen.g8)
++ v(xdut.xopen.g9) v(xdut.xopen.g10)
 tran 50n 250u 0 20n
 let event_s = v(event)[0]
 let expect_v = v(expect)[0]
 echo "event_s = $&event_s"
 echo "expect_v = $&expect_v"
+
+* switch gates, range select and VDDA at the end, judged by benches/sequence_post.py
+let last = length(v(vdda)) - 1
+let level = v(vdda)[last]
+echo "vdda_end_v = $&level"
+let level = v(xdut.xopen.sel)[last]
+echo "sel_end_v = $&level"
+let level = v(xdut.xopen.g0)[last]
+echo "g0_end_v = $&level"
+let level = v(xdut.xopen.g1)[last]
+echo "g1_end_v = $&level"
+let level = v(xdut.xopen.g2)[last]
+echo "g2_end_v = $&level"
+let level = v(xdut.xopen.g3)[last]
+echo "g3_end_v = $&level"
+let level = v(xdut.xopen.g4)[last]
+echo "g4_end_v = $&level"
+let level = v(xdut.xopen.g5)[last]
+echo "g5_end_v = $&level"
+let level = v(xdut.xopen.g6)[last]
+echo "g6_end_v = $&level"
+let level = v(xdut.xopen.g7)[last]
+echo "g7_end_v = $&level"
+let level = v(xdut.xopen.g8)[last]
+echo "g8_end_v = $&level"
+let level = v(xdut.xopen.g9)[last]
+echo "g9_end_v = $&level"
+let level = v(xdut.xopen.g10)[last]
+echo "g10_end_v = $&level"
 wrdata sequence.txt v(vref)
 .endc
 .end

@@ -1,6 +1,7 @@
 Baitrim VDDA current, settled after power-up
 .include spice/baitrim.spice
-.include benches/pins_static.inc
+.include benches/pins_logic.inc
+Vvddd VDDD 0 {vddd}
 .options method=gear reltol=1e-4
 
 Vvdda VDDA 0 pwl(0 0 10u {vdd})

@@ -25,6 +25,12 @@ Baitrim trim, {what}
 * KLU: on mismatch sample 1 at typical the 128 code readings agreed with SPARSE within 0.02 uV,
 * in 47 s against 73 s
 .options klu
+* reltol 1e-5 here, against 1e-4 for the other benches: at 1e-4 typical mismatch sample 29 of 30
+* read a 1.39 mV and a -0.02 mV step at codes 79 to 82, which separate operating points at 1e-6
+* read 0.84 and 0.83 mV; at 1e-5 the sweep reads 0.84, 0.70, 0.84 and 0.71 mV, with no time
+* added on samples 1 and 2 (219 s against 223 s for both); runs of signoff sim signoff/baitrim.toml
+* trim --corner typical with --samples 30 and 2, bgr_core extracted, see doc/failures.rst
+.options reltol=1e-5
 
 Vvdda VDDA 0 {{vdd}}
 Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF baitrim
@@ -41,14 +47,19 @@ dc vcode 0.5 {last}.5 1 temp 27 27 1
 wrdata codes.txt v(vref)
 """
 
-# one code from -40 to 125 C on one range
+# one code from -40 to 125 C on both ranges, in one run
 SWEEP = """\
 alter vcode dc = {code}.5
-alter vrange_sel dc = {range_sel}
+alter vrange_sel dc = 0
 dc temp 27 27 1
-wrdata {name}_27.txt v(vref)
+wrdata sweep_1v2_27.txt v(vref)
 dc temp -40 125 5
-wrdata {name}.txt v(vref)
+wrdata sweep_1v2.txt v(vref)
+alter vrange_sel dc = 1
+dc temp 27 27 1
+wrdata sweep_0v6_27.txt v(vref)
+dc temp -40 125 5
+wrdata sweep_0v6.txt v(vref)
 """
 
 # the ladder's own TC at both ends of the code range, 1.2 V range, one run for both codes;
@@ -88,11 +99,15 @@ def run(name, what, control):
     raise measure.MeasureError(f"ngspice failed in {name}.sp with and without node shunts, see {name}.log")
 
 
-def sweep(code, range_sel, name):
-    run(name, f"code {code} over temperature", SWEEP.format(code=code, range_sel=range_sel, name=name))
-    _, at_27 = measure.read_table(name + "_27.txt", ["vref"])
-    temp, columns = measure.read_table(name + ".txt", ["vref"])
-    return float(at_27["vref"][0]), temp, columns["vref"]
+def sweep(code):
+    """VREF at 27 C and from -40 to 125 C at one code, for each range."""
+    run("sweep", f"code {code} over temperature", SWEEP.format(code=code))
+    result = {}
+    for label in TARGET:
+        _, at_27 = measure.read_table(f"sweep_{label}_27.txt", ["vref"])
+        temp, columns = measure.read_table(f"sweep_{label}.txt", ["vref"])
+        result[label] = (float(at_27["vref"][0]), temp, columns["vref"])
+    return result
 
 
 def main():
@@ -122,21 +137,25 @@ def main():
     print(f"code = {code}")
     print(f"untrimmed_mv = {split.untrimmed_mv:.4f}")
     print(f"trim_removes_mv = {split.removed_mv:.4f}")
-    print(f"trim_leaves_mv = {split.residual_mv:.4f}")
+    print(f"quantisation_mv = {split.residual_mv:.4f}")
 
-    for label, range_sel in (("1v2", 0), ("0v6", 1)):
-        at_27, temp, vref = sweep(code, range_sel, f"sweep_{label}")
+    swept = sweep(code)
+    for label in ("1v2", "0v6"):
+        at_27, temp, vref = swept[label]
         # the same sample and code in a fresh run must read the same at 27 C
         if label == "1v2" and abs(at_27 - v_by_code[code]) > 20e-6:
             raise measure.MeasureError(f"code {code} reads {at_27} V in the sweep run, {v_by_code[code]} V before")
         error = measure.worst_error_pct(vref, TARGET[label])
         drift = measure.box_drift_ppm(temp, vref, TARGET[label])
         print(f"err_{label}_pct = {error:.4f}")
+        # what the trim leaves: the trimmed error, worst over -40 to 125 C
+        print(f"trim_leaves_{label}_mv = {error * TARGET[label] * 10:.4f}")
         print(f"drift_{label}_ppm = {drift:.3f}")
         print(f"vref_27_{label} = {at_27:.6f}")
 
-    # ladder TC against R_PTAT, at the ends of the code range
-    if corner == "typical":
+    # ladder TC against R_PTAT, at the ends of the code range: at typical, on the nominal run
+    # and on the first mismatch sample, so that a run of samples alone still prints it
+    if corner == "typical" and os.environ.get("SIGNOFF_SEED", "") in ("", "0", "1"):
         run("sweep_ends", "codes 0 and 127 over temperature", ENDS)
         for end in (0, 127):
             temp, columns = measure.read_table(f"sweep_code{end}.txt", ["vref"])

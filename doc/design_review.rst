@@ -8,7 +8,10 @@ specification added R2-1 to R2-4, each then checked by the shortest simulation
 named in its row. The table keeps each finding as it stands in the built
 circuit. The figures in the failing-case column are the review's hand
 calculations on the plan; the figures in the fix column come from the
-schematic, in the run they name. "Covered by" names the row of ``signoff/baitrim.toml`` (or its
+schematic, in the run they name. R3-1 to R3-7 come from a review of the built
+circuit, which read its netlists, benches and logs and ran short decks on the
+schematic at typical, slow_cold and fast_hot; their failing cases are that
+review's simulations. "Covered by" names the row of ``signoff/baitrim.toml`` (or its
 locked limits) or the bench that shows it; rows whose parts are not built yet
 stand in ``signoff/pending``.
 
@@ -92,7 +95,10 @@ stand in ``signoff/pending``.
        against the 1.5 mV limit.
      - moderate
      - The LSB is 32 units in parallel and each segment a whole number of
-       LSBs; the largest step read 1.095 mV (schematic, ``signoff sim
+       LSBs. A thermometer switch is 0.77 LSB and a binary switch 0.185 LSB
+       at 27 C (``tools/blocksim benches/blocks/trim_switch.sp typical``), so
+       the largest step is from code 7 to 8 (and each x7 to x8), not at the
+       MSB boundary; it read 1.095 mV (schematic, ``signoff sim
        signoff/baitrim.toml trim --corner typical --samples 0``).
      - Row ``trim_step``, 10 seeds at three corners; row ``trim_monotonic``.
    * - R2-1
@@ -122,6 +128,100 @@ stand in ``signoff/pending``.
      - No configuration covers the drawn core, so DRC, LVS and the extracted
        figures gate nothing.
      - serious
-     - signoff/bgr_core.toml of kind analog with DRC, LVS and the acceptance
-       rows on baitrim with the extracted core, when the layout exists.
-     - Not built: ``bgr_core_drawn`` in ``signoff/pending``.
+     - bgr_core is drawn by ``layout/bgr_core.py``. signoff/bgr_core.toml, of
+       kind analog, judges its DRC, LVS, extraction and ``core_pm`` on the
+       extracted cell, and signoff/baitrim.toml simulates the extraction in
+       every bench of the whole circuit.
+     - ``signoff run signoff/bgr_core.toml`` (DRC, LVS, pex, ``core_pm``, the
+       fault ``npn_q2_as_q1``); every acceptance row of
+       ``signoff run signoff/baitrim.toml``.
+   * - R3-1
+     - A range change from 1.2 V to 0.6 V at code 64 (and RST_N asserted or a
+       VDDD dropout on the 1.2 V range) undershot to 0.499 V at typical,
+       0.492 V at fast_hot and 0.526 V at slow_cold: MN6's 15 uA was the only
+       pull-down, so X ran ahead and cut MN5 off.
+     - serious
+     - bgr_ota has a sink boost: MN7, one finger of MN5, senses its current,
+       and below about 60 % of its working value a 200:1 mirror (MN10, MN11)
+       sinks the difference from VREF, so MN5 stays in its loop. The boost is
+       off at the working point: buffer_pm, noise, psrr and function moved by
+       at most 0.05 deg, 0.003 uV, 0.02 dB and nothing, and supply current
+       rose by 0.5 uA at typical (schematic, before and after, ``signoff sim``
+       at the three corners). In the ``.ci/run`` of a clean clone (bgr_core
+       extracted, other cells schematic) the excursion reads 0 % at every
+       corner for cases 0 and 2, and at most 0.35 % (fast_hot) for case 1.
+     - Rows ``range_excursion`` (at most 2 %) and ``range_settle`` (at most
+       20 us) on ``benches/range_step.sp``, ``step_case`` 0 (1.2 V to
+       0.6 V), 1 (0.6 V to 1.2 V) and 2 (RST_N on the 1.2 V range), at every
+       corner.
+   * - R3-2
+     - With PG and N2 at VDDA and VCASN at 0 V, MNO holds VBG near 2.1 V,
+       the npns saturate, every collector cascode is off and the start-up
+       device, which sensed only VBG, never fires: VREF read 0.729 V after
+       250 us on the 1.2 V range (schematic, the sequence bench's
+       ``seq_case`` 4 with the earlier start-up, typical).
+     - serious
+     - VCASN is a port of bgr_core now, and bgr_startup holds it up with
+       0.6 uA (MSV, a fifth of MNB's current). In the off state this lifts
+       VCASN, the collector cascodes conduct and pull N2 and PC down, and
+       the mirror turns on. The same case starts in 5.46 us (extracted core,
+       ``signoff sim signoff/baitrim.toml sequence --corner typical --at
+       seq_case=4``). A second kicker that sensed the mirror current was
+       tried first and dropped (doc/failures.rst).
+     - Rows ``sequence_*`` with ``seq_case`` 4, set by ``.ic``, at every
+       corner; ``benches/blocks/core_start.sp`` with ``start`` 2 at the
+       crossings (doc/crossings.rst).
+   * - R3-3
+     - Codes 64 to 95 all read within about 2 % of code 64, so latches that
+       wake at a wrong code pass ``sequence_error``.
+     - moderate
+     - The sequence bench reads G0 to G10 and SEL at the end of each case,
+       and ``benches/sequence_post.py`` counts the lines off their level for
+       code 64 and the case's range (tests in
+       ``tests/test_sequence_post.py``).
+     - Row ``sequence_lines`` (at most 0) for every ``seq_case``;
+       ``sequence_error`` is kept.
+   * - R3-4
+     - The start-up row settled to the run's own last sample, so a steady
+       wrong level passed, and at slow_cold the run began from ngspice's
+       transient fallback after gmin and source stepping failed.
+     - moderate
+     - The start-up bench runs from every node at 0 V with ``uic`` and the
+       ramp unchanged, and prints the settled error against the range's
+       target. At slow_cold all eight ramps and ranges settle within
+       15.7 us to 0.42 % (schematic, ``signoff sim signoff/baitrim.toml
+       startup --corner slow_cold``).
+     - Rows ``startup`` and ``startup_error`` (at most 2 %, the function
+       row's limit).
+   * - R3-5
+     - ``trim_leaves_mv`` was the 27 C quantisation alone (0.19 mV in a
+       sample whose trimmed error over temperature was 2.31 mV).
+     - moderate
+     - The trim bench prints ``quantisation_mv`` for the 27 C part and
+       ``trim_leaves_1v2_mv`` and ``trim_leaves_0v6_mv`` for the trimmed
+       error, worst over -40 to 125 C. The split per error source belongs to
+       the model, which is not built yet.
+     - The trim bench's log at every corner; the model's split (pending).
+   * - R3-6
+     - The closed ladder switches change from 2.45 to 4.13 LSB between -40
+       and 125 C at code 64, an untrimmable ratio drift that the budget left
+       out.
+     - moderate
+     - Measured (``tools/blocksim benches/blocks/trim_switch.sp``, schematic):
+       2.44 to 4.09 LSB at code 64 and 4.90 to 8.22 LSB at code 0 at
+       typical. The term is carried in doc/error_budget.rst. The switches and
+       segment order stay, because the drift rows are met with a wide
+       margin.
+     - Rows ``drift_*`` and ``accuracy_*``; the trim bench's drift at codes 0
+       and 127; the model's switch term (pending).
+   * - R3-7
+     - Comments disagreed with the circuit: R, the switch resistances in
+       LSB, the place of the largest step and the direction of the
+       temperature sweep.
+     - minor
+     - Each corrected from a run: R is 6 units of 965 Ohm (5.8 kOhm), a
+       binary switch 0.185 LSB, a thermometer switch 0.77 LSB, the largest
+       step from code 7 to 8 (see DR-9), and doc/failures.rst now says that
+       the core deck sweeps down from 125 C while the trim bench sweeps up
+       from -40 C.
+     - ``benches/blocks/trim_switch.sp``; the trim bench's code readings.

@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each entry gives what failed, the run that showed it, the cause and the fix.
-Every figure here comes from the schematic: no block is drawn and there is no
-model yet. A figure worked out by hand says so.
+Every figure here comes from the schematic unless it names the extracted core;
+there is no model yet. A figure worked out by hand says so.
 
 Temperature sweep of the core stalls at -40 C
 ---------------------------------------------
@@ -13,8 +13,9 @@ small" in the npn13G2 instances, at typical (``tools/blocksim
 benches/blocks/core_dc.sp typical``, before ``selft=0``). The npn13G2 model
 carries a self-heating node, and at a few microamps and -40 C its operating point
 did not converge. Self-heating at 6 uA and 1 V is below 0.1 K (worked out by hand), so every npn in
-bgr_core has ``selft=0``. The sweep then runs from 125 C down to -40 C in 5 C
-steps at all three corners.
+bgr_core has ``selft=0``. The core deck's sweep then runs from 125 C down to
+-40 C in 5 C steps at all three corners, and the trim bench's sweeps run up
+from -40 C to 125 C (read from both decks).
 
 Output noise above the limit at 6 uA a branch
 ---------------------------------------------
@@ -116,18 +117,17 @@ range and the row function_typical misses by 12.2% in 52 s (``signoff sim
 signoff/baitrim.toml function --corner typical`` on a patched clone), and the
 fault check of the CI run catches it in 46 s.
 
-Start-up operating point at slow_cold (open)
---------------------------------------------
+Start-up operating point at slow_cold
+-------------------------------------
 
-In the start-up bench VDDA is 0 V at t = 0 while VDDD is up. At slow_cold the
-operating point of that state fails gmin and source stepping and converges
-only by ngspice's transient fallback, in all eight runs (the whole CI run;
-sign-off prints a note for the bench). The state that the fallback finds was
-not read node by node; every run starts and settles within 15.8 us. Adding 1 TOhm from
-every node to ground, as in the sequence bench, made the operating point fail
-outright on the 1.2 V range (``signoff sim signoff/baitrim.toml startup
---corner slow_cold``) and was taken out. Still to do: start the bench from a
-state that needs no fallback, with the ramp unchanged.
+In the start-up bench VDDA was 0 V at t = 0 while VDDD was up. At slow_cold
+the operating point of that state failed gmin and source stepping and
+converged only by ngspice's transient fallback, in all eight runs. Adding 1 TOhm
+from every node to ground, as in the sequence bench, made the operating point
+fail outright on the 1.2 V range. The bench now starts from every node at 0 V
+with ``uic`` and needs no operating point; all eight runs at slow_cold settle
+within 15.7 us to within 0.43 % of their target (``signoff sim
+signoff/baitrim.toml startup --corner slow_cold``).
 
 Trim bench over 100 s for some samples, and readings that depend on the path (open)
 -----------------------------------------------------------------------------------
@@ -142,6 +142,189 @@ codes 4 to 7 and by less than 0.05 mV elsewhere, while every switch gate and
 the range select sat at its expected rail in both (read for all 128 codes).
 The DC solution of this many-loop circuit is thus certain to about a third of
 an LSB, inside the step limit (largest step 1.17 mV against 1.5 mV in the CI run) and far
-inside the accuracy rows, but not better. Still to do: find the cause (the
-tolerance of 1e-4 on the core's and buffer's high-gain nodes is the first
-suspect) and bring a sample under 100 s.
+inside the accuracy rows, but not better. The tolerance was the cause of the
+largest such reading error found (see "Trim readings off by up to 0.86 mV"
+below: the trim deck now reads at ``reltol=1e-5``); a sample under 100 s is
+still to do.
+
+Three more attempts were made on the extracted core, each a hand run of the
+code deck of typical mismatch sample 2 of a whole run (``signoff run
+signoff/baitrim.toml``), whose sweep fell back to gmin stepping at 32 of its
+128 points and took 154 s:
+
+1. ``gmin=1e-10`` beside KLU: still 32 fallbacks, 175 s.
+2. SPARSE in place of KLU: a fallback at 6 of the first points, each taking
+   longer; stopped after 200 s without a result.
+3. The codes read in Gray order in one DC sweep (the B-sources decode the swept
+   index to its Gray code, so one shifter flips per point): 5 fallbacks in the
+   first 38 points, then gmin stepping, source stepping and the transient
+   operating point all failed at the 39th, with "Timestep too small" in a Q1
+   unit.
+
+The logs show why. Before each fallback ngspice reports a singular matrix at a
+node of a resistor string or inside an rppd or PSP instance, after the rppd
+model warns that its terminal voltage exceeds its bound: the Newton step that
+follows a shifter's flip throws nodes far out of range, and the compiled
+models limit no step. The DC solution therefore stays path dependent, and the
+bench keeps its one retry with 1 TOhm node shunts, which it logs.
+
+To bring a sample under the budget, the two temperature sweeps now run in one
+ngspice run, and the sweep of codes 0 and 127 runs only on the nominal run and
+on mismatch sample 1 at typical.
+In the whole run after the change (``signoff run signoff/baitrim.toml -j 6``,
+extracted core, with ten ngspice runs sharing eight cores) the ten typical
+samples took 109 to 521 s each; the two fastest had 3 and 9 fallbacks in their
+code sweep, the slowest 64, and four needed the retry. A sample on an idle
+thread was not timed after the change, so ``trim_sample_time`` stays in
+signoff/pending. With the trim deck at ``reltol=1e-5`` (below), the ``.ci/run``
+of a clean clone (extracted bgr_core) took 66 to 464 s a sample over the 30 samples of the three
+corners, with up to eight runs sharing eight cores: 15 of the 20 slow_cold and fast_hot
+samples finished within 100 s, the ten typical ones took 122 to 464 s,
+and 7 of the 30 needed the retry with node shunts. A second such run, with the
+same figures, took 80 to 502 s a sample, 11 of 20 slow_cold and fast_hot
+samples within 100 s, and the same 7 retries.
+
+Range change undershoot
+-----------------------
+
+A range change from 1.2 V to 0.6 V undershot to 0.50 V (0.49 V at fast_hot).
+The follower's only pull-down was MN6's fixed 15 uA, so X slewed ahead of VREF,
+cut off the output follower MN5 and overshot while recovering. A replica finger
+of MN5 now senses its current, and once that falls below about 60 % of its
+working value a 200:1 mirror sinks the difference from VREF. That keeps MN5 in
+its loop: the change from 1.2 V to 0.6 V and RST_N on the 1.2 V range now go
+no further than their new value (range_excursion 0 % at every corner), and the
+change from 0.6 V to 1.2 V overshoots by at most 0.35 % at fast_hot (the
+``.ci/run`` of a clean clone, bgr_core extracted, other cells schematic). A first version sensed MN5's
+own drain through a PMOS diode and cost 0.7 deg of buffer phase margin at every
+corner, because MN5's drain then swung with the signal; the replica finger
+gave it back.
+
+Core off with VBG high
+----------------------
+
+With the mirror gate line PG and the follower gate N2 at VDDA and the cascode
+gate VCASN at 0 V, the follower holds VBG near 2.1 V, the npns saturate and
+every collector cascode is off. The start-up device senses only VBG, so it
+never fired, and VREF read 0.729 V after 250 us on the 1.2 V range
+(``signoff sim signoff/baitrim.toml sequence --corner typical --at
+seq_case=4`` on the schematic, before the fix). Nothing drove N2 and VCASN back
+in that state. VCASN is now held up by 0.6 uA from bgr_startup, so the
+cascodes conduct, pull N2 and PC down and turn the mirror on; the same case
+starts in 5.46 us on the extracted core.
+
+Start-up that sensed the mirror current
+---------------------------------------
+
+The first repair of that state added a kicker that fired while a copy of the
+mirror current (a third of MP1, against a 0.8 uA sink) was low. Alone, in
+place of the VBG sense, it oscillated during a 1 ms ramp at slow_cold from
+VDDA 0.8 V upwards: each kick made mirror current, the sense released, and the
+core, still short of supply, fell back (``tools/blocksim`` on
+``benches/blocks/core_start.sp`` with a 1 ms ramp). In the whole circuit the same
+ramp stopped with "Timestep too small" at VDDA 1.37 V. Gated by VBG above one
+threshold voltage it still took turns with the VBG kicker for about 15 us near
+VDDA 1.7 V, and a threshold of two stacked NMOS ranged from 1.36 V (fast_hot)
+to 1.83 V (slow_cold), too close to the off state's VBG at slow_cold. The pull-up
+on VCASN has no threshold and no hand-over, and replaced it.
+
+Start-up from every node at 0 V stopped at its first step
+---------------------------------------------------------
+
+With ``uic`` and VDDD already at 1.2 V at t = 0, four of the eight start-up runs
+on the extracted core stopped at the initial timepoint with "Timestep too
+small" in an npn13G2 of Q1 (typical, 10 us and 1 ms ramps). The state of every
+node at 0 V is not consistent with a logic supply that is already up. VDDD
+now rises from 0 V in 100 ns at t = 0, still ahead of VDDA, and all eight runs
+settle (``signoff sim signoff/baitrim.toml startup --corner typical``, 10.3 us
+at most).
+
+Extracted core slows the transient benches
+------------------------------------------
+
+The function bench took 106 s at typical on the extracted core against 39 s on
+the schematic (``signoff sim signoff/baitrim.toml function --corner typical``).
+Dropping the 38 dummies and merging parallel fingers (``tools/merge_extracted.py``)
+left it at 94 to 96 s; without the extracted capacitors it took 68 s (hand runs
+of that deck). The extracted netlist that the whole circuit simulates is the
+merged one, with ``selft=0`` on every npn as in the schematic: with
+self-heating on, VREF read 0.24 mV lower at typical and the temperature sweeps
+risk the stall at -40 C met before.
+
+Supply ramps stalled in a Q1 unit
+---------------------------------
+
+On the extracted core, three runs stopped with "Timestep too small" in the
+same Q1 unit while VDDA ramped through 1.6 to 1.8 V, after the start-up device
+had let go: the sequence bench's ``seq_case`` 2 at typical (at 5.41 us) and at
+slow_cold on the schematic (7.29 us, with the start-up of the previous revision
+as well), and the function bench of the planted divider fault (5.39 us). The
+node voltages run smoothly up to that point in a hand run of the failing deck,
+and a change as small as 1 fF or a different output step lets the same deck
+pass, so the stall is numerical. ``trtol=1`` in ``[spice]`` (timestep control
+seven times stricter than ngspice's default) lets the failing function deck run
+through, and so do ``reltol=5e-5`` and ``gmin=1e-11``; ``maxord=2`` did not. It
+costs about a quarter more time in the transient benches (120 s against 96 s
+for the function deck in those hand runs).
+
+Buffer loop gain at the hot crossings
+-------------------------------------
+
+The crossings (doc/crossings.rst) show the buffer's DC loop gain at 65.3 dB at
+ss, 125 C, 3.0 V, with the passives at either end, against the 66 dB that the
+plan asks of the output stage; every other corner reads 70 dB or more. The
+gain error is then 0.65 mV on the 1.2 V range, which the trim removes at 27 C
+and which moves the trimmed VREF by a small part of that over temperature. No
+row of the specification reads the loop gain, and buffer_pm and noise hold at
+that crossing (66.3 deg, 56.1 uV against 60 uV), so the output stage is left
+as it is and the figure is recorded here.
+
+Core loop bench stalled at fast_hot
+-----------------------------------
+
+In a clean-clone run of CI, the operating point of ``benches/core_alone.sp``
+(bgr_core alone, loaded by bgr_follow, the switches, the start-up, the range
+divider and the buffer with its bias) failed gmin and source stepping at
+fast_hot once the buffer carried its sink boost, and ngspice's transient
+fallback ran for over ten minutes. The same deck with 1 TOhm from every node
+to ground, or with ``.nodeset`` on VREF, VBG, VIN, PG and N2, converged at
+once and read 86.51 deg; without either, a longer iteration limit (1000) did
+not converge in 150 s. The deck now sets ``rshunt=1e12``, as the sequence bench
+does.
+
+Trim readings off by up to 0.86 mV (fixed)
+------------------------------------------
+
+In the 30-sample run at typical (``signoff sim signoff/baitrim.toml trim
+--samples 30 --corner typical`` with the trim deck at 1e-4, bgr_core extracted,
+before the fix below), sample 29 read a step of
+1.39 mV from code 79 to 80 and -0.02 mV from code 81 to 82, so
+``trim_monotonic`` read 1 for that sample. Separate operating points of the same
+sample at codes 79 to 83 (hand runs of its code deck) read the same 1.39 mV with
+ngspice's ``reltol`` of 1e-4 and put code 81 0.86 mV below the sweep's reading.
+With ``reltol=1e-6`` the same operating points read 0.84, 0.71, 0.83 and
+0.71 mV for the four steps, as the ladder should. The readings of this
+many-loop circuit are thus certain only to a few tenths of a millivolt at the
+tolerance the benches use, which is also the path dependence noted above.
+Sample 29 lies outside the ten samples that CI runs, and every one of those
+met the step and monotonicity rows.
+
+Two tolerances were tried in the trim deck alone, each first on mismatch
+samples 1 and 2 at typical (``signoff sim signoff/baitrim.toml trim --samples 2
+--corner typical``, both samples at once on two threads; bgr_core extracted,
+every other cell from its schematic, as in every run of this section):
+
+- ``reltol=1e-6``: 236 s against 223 s at 1e-4, but the code sweep of sample 1
+  failed from scratch and converged only on the retry with node shunts, whose
+  log grew to 45 MB of model warnings. Not taken: the sweep must converge from
+  scratch.
+- ``reltol=1e-5``: 219 s, both code sweeps converged from scratch, and every
+  figure read as at 1e-4 to the printed digits. In the 30-sample run at typical
+  (the same command with ``--samples 30``, 1512 s on eight threads) sample 29
+  read 0.84, 0.70, 0.84 and 0.71 mV for the steps from code 79 to 83, within
+  0.01 mV of the separate operating points at 1e-6, ``trim_monotonic`` read 0
+  in all 30 samples and the largest step 1.21 mV. Ten of the 30 code sweeps
+  still needed the retry with node shunts (``trim_sample_time``).
+
+Fix: the trim deck sets ``reltol=1e-5``; every other bench keeps 1e-4.
+doc/trim_spread.rst is written from that 30-sample run.

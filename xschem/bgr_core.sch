@@ -4,26 +4,28 @@ K {}
 V {}
 S {}
 E {}
-T {Brokaw core with NMOS collector cascodes, R_PTAT ladder and base divider typed out by tools/gen_bgr_core.py, edit the script Self-heating is off in the npn instances: at a few uA it is below 0.1 K, and with it on the temperature sweeps stall at -40 C.} 0 -140 0 0 0.4 0.4 {}
+T {Brokaw core: npn array, R, R_PTAT with its ladder, cascoded mirror and collector cascodes typed out by tools/gen_bgr_core.py, edit the script Self-heating is off in the npn instances: at a few uA it is below 0.1 K, and with it on the temperature sweeps stall at -40 C. This cell is drawn (layout/bgr_core.py); the extraction brings its wire loads.} 0 -140 0 0 0.4 0.4 {}
 T {typed out by tools/spice2sch.py from xschem/src/bgr_core.spice, edit the source} 0 -100 0 0 0.25 0.25 {}
 C {iopin.sym} -300 0 0 0 {name=p0 lab=VDDA}
 C {iopin.sym} -300 20 0 0 {name=p1 lab=VSS}
 C {iopin.sym} -300 40 0 0 {name=p2 lab=VBG}
-C {iopin.sym} -300 60 0 0 {name=p3 lab=VBD}
-C {iopin.sym} -300 80 0 0 {name=p4 lab=VB}
-C {iopin.sym} -300 100 0 0 {name=p5 lab=PG}
-C {iopin.sym} -300 120 0 0 {name=p6 lab=IPTAT}
-C {iopin.sym} -300 140 0 0 {name=p7 lab=L0}
-C {iopin.sym} -300 160 0 0 {name=p8 lab=L1}
-C {iopin.sym} -300 180 0 0 {name=p9 lab=L2}
-C {iopin.sym} -300 200 0 0 {name=p10 lab=L3}
-C {iopin.sym} -300 220 0 0 {name=p11 lab=L4}
-C {iopin.sym} -300 240 0 0 {name=p12 lab=L5}
-C {iopin.sym} -300 260 0 0 {name=p13 lab=L6}
-C {iopin.sym} -300 280 0 0 {name=p14 lab=L7}
-C {iopin.sym} -300 300 0 0 {name=p15 lab=L8}
-C {iopin.sym} -300 320 0 0 {name=p16 lab=L9}
-C {iopin.sym} -300 340 0 0 {name=p17 lab=L10}
+C {iopin.sym} -300 60 0 0 {name=p3 lab=VB}
+C {iopin.sym} -300 80 0 0 {name=p4 lab=PG}
+C {iopin.sym} -300 100 0 0 {name=p5 lab=PC}
+C {iopin.sym} -300 120 0 0 {name=p6 lab=N2}
+C {iopin.sym} -300 140 0 0 {name=p7 lab=VCASN}
+C {iopin.sym} -300 160 0 0 {name=p8 lab=IPTAT}
+C {iopin.sym} -300 180 0 0 {name=p9 lab=L0}
+C {iopin.sym} -300 200 0 0 {name=p10 lab=L1}
+C {iopin.sym} -300 220 0 0 {name=p11 lab=L2}
+C {iopin.sym} -300 240 0 0 {name=p12 lab=L3}
+C {iopin.sym} -300 260 0 0 {name=p13 lab=L4}
+C {iopin.sym} -300 280 0 0 {name=p14 lab=L5}
+C {iopin.sym} -300 300 0 0 {name=p15 lab=L6}
+C {iopin.sym} -300 320 0 0 {name=p16 lab=L7}
+C {iopin.sym} -300 340 0 0 {name=p17 lab=L8}
+C {iopin.sym} -300 360 0 0 {name=p18 lab=L9}
+C {iopin.sym} -300 380 0 0 {name=p19 lab=L10}
 T {npn pair and third branch} 0 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 60 0 0 {name=Q1_0 model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 20 30 0 1 {name=lXQ1_0_0 lab=C1}
@@ -222,7 +224,7 @@ T {R} 1680 -40 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1680 60 0 0 {name=RR0 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 30 0 1 {name=lXRR0_0 lab=E1}
 C {lab_pin.sym} 1680 90 0 1 {name=lXRR0_1 lab=R_1}
-T {6 units, 8.8 kOhm} 1740 50 0 0 0.2 0.2 {}
+T {6 units, 5.8 kOhm} 1740 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1680 180 0 0 {name=RR1 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1680 150 0 1 {name=lXRR1_0 lab=R_1}
 C {lab_pin.sym} 1680 210 0 1 {name=lXRR1_1 lab=R_2}
@@ -525,404 +527,65 @@ C {lab_pin.sym} 5460 90 0 1 {name=lXRBIT030_1 lab=VSS}
 C {sg13g2_pr/rppd.sym} 5460 180 0 0 {name=RBIT031 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 5460 150 0 1 {name=lXRBIT031_0 lab=L10}
 C {lab_pin.sym} 5460 210 0 1 {name=lXRBIT031_1 lab=VSS}
-T {base divider} 5880 -40 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 5880 60 0 0 {name=RDT0a w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5880 30 0 1 {name=lXRDT0a_0 lab=VBG}
-C {lab_pin.sym} 5880 90 0 1 {name=lXRDT0a_1 lab=DT_1}
-T {9.25 units as pairs and a quad, puts the drift peak mid-range after trim} 5940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 5880 180 0 0 {name=RDT0b w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5880 150 0 1 {name=lXRDT0b_0 lab=VBG}
-C {lab_pin.sym} 5880 210 0 1 {name=lXRDT0b_1 lab=DT_1}
-C {sg13g2_pr/rppd.sym} 5880 300 0 0 {name=RDT1a w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5880 270 0 1 {name=lXRDT1a_0 lab=DT_1}
-C {lab_pin.sym} 5880 330 0 1 {name=lXRDT1a_1 lab=DT_2}
-C {sg13g2_pr/rppd.sym} 5880 420 0 0 {name=RDT1b w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5880 390 0 1 {name=lXRDT1b_0 lab=DT_1}
-C {lab_pin.sym} 5880 450 0 1 {name=lXRDT1b_1 lab=DT_2}
-C {sg13g2_pr/rppd.sym} 5880 540 0 0 {name=RDT2a w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5880 510 0 1 {name=lXRDT2a_0 lab=DT_2}
-C {lab_pin.sym} 5880 570 0 1 {name=lXRDT2a_1 lab=DT_3}
-C {sg13g2_pr/rppd.sym} 5880 660 0 0 {name=RDT2b w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5880 630 0 1 {name=lXRDT2b_0 lab=DT_2}
-C {lab_pin.sym} 5880 690 0 1 {name=lXRDT2b_1 lab=DT_3}
-C {sg13g2_pr/rppd.sym} 5880 780 0 0 {name=RDT3a w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5880 750 0 1 {name=lXRDT3a_0 lab=DT_3}
-C {lab_pin.sym} 5880 810 0 1 {name=lXRDT3a_1 lab=DT_4}
-C {sg13g2_pr/rppd.sym} 5880 900 0 0 {name=RDT3b w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5880 870 0 1 {name=lXRDT3b_0 lab=DT_3}
-C {lab_pin.sym} 5880 930 0 1 {name=lXRDT3b_1 lab=DT_4}
-C {sg13g2_pr/rppd.sym} 5880 1020 0 0 {name=RDT4a w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5880 990 0 1 {name=lXRDT4a_0 lab=DT_4}
-C {lab_pin.sym} 5880 1050 0 1 {name=lXRDT4a_1 lab=DT_5}
-C {sg13g2_pr/rppd.sym} 5880 1140 0 0 {name=RDT4b w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5880 1110 0 1 {name=lXRDT4b_0 lab=DT_4}
-C {lab_pin.sym} 5880 1170 0 1 {name=lXRDT4b_1 lab=DT_5}
-C {sg13g2_pr/rppd.sym} 5880 1260 0 0 {name=RDT5a w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5880 1230 0 1 {name=lXRDT5a_0 lab=DT_5}
-C {lab_pin.sym} 5880 1290 0 1 {name=lXRDT5a_1 lab=DT_6}
-C {sg13g2_pr/rppd.sym} 5880 1380 0 0 {name=RDT5b w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 5880 1350 0 1 {name=lXRDT5b_0 lab=DT_5}
-C {lab_pin.sym} 5880 1410 0 1 {name=lXRDT5b_1 lab=DT_6}
-C {sg13g2_pr/rppd.sym} 6300 60 0 0 {name=RDT6a w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 30 0 1 {name=lXRDT6a_0 lab=DT_6}
-C {lab_pin.sym} 6300 90 0 1 {name=lXRDT6a_1 lab=DT_7}
-C {sg13g2_pr/rppd.sym} 6300 180 0 0 {name=RDT6b w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 150 0 1 {name=lXRDT6b_0 lab=DT_6}
-C {lab_pin.sym} 6300 210 0 1 {name=lXRDT6b_1 lab=DT_7}
-C {sg13g2_pr/rppd.sym} 6300 300 0 0 {name=RDT7a w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 270 0 1 {name=lXRDT7a_0 lab=DT_7}
-C {lab_pin.sym} 6300 330 0 1 {name=lXRDT7a_1 lab=DT_8}
-C {sg13g2_pr/rppd.sym} 6300 420 0 0 {name=RDT7b w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 390 0 1 {name=lXRDT7b_0 lab=DT_7}
-C {lab_pin.sym} 6300 450 0 1 {name=lXRDT7b_1 lab=DT_8}
-C {sg13g2_pr/rppd.sym} 6300 540 0 0 {name=RDT8a w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 510 0 1 {name=lXRDT8a_0 lab=DT_8}
-C {lab_pin.sym} 6300 570 0 1 {name=lXRDT8a_1 lab=DT_9}
-C {sg13g2_pr/rppd.sym} 6300 660 0 0 {name=RDT8b w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 630 0 1 {name=lXRDT8b_0 lab=DT_8}
-C {lab_pin.sym} 6300 690 0 1 {name=lXRDT8b_1 lab=DT_9}
-C {sg13g2_pr/rppd.sym} 6300 780 0 0 {name=RDT9a w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 750 0 1 {name=lXRDT9a_0 lab=DT_9}
-C {lab_pin.sym} 6300 810 0 1 {name=lXRDT9a_1 lab=DT_10}
-C {sg13g2_pr/rppd.sym} 6300 900 0 0 {name=RDT9b w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 870 0 1 {name=lXRDT9b_0 lab=DT_9}
-C {lab_pin.sym} 6300 930 0 1 {name=lXRDT9b_1 lab=DT_10}
-C {sg13g2_pr/rppd.sym} 6300 1020 0 0 {name=RDT10a w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 990 0 1 {name=lXRDT10a_0 lab=DT_10}
-C {lab_pin.sym} 6300 1050 0 1 {name=lXRDT10a_1 lab=DT_11}
-C {sg13g2_pr/rppd.sym} 6300 1140 0 0 {name=RDT10b w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 1110 0 1 {name=lXRDT10b_0 lab=DT_10}
-C {lab_pin.sym} 6300 1170 0 1 {name=lXRDT10b_1 lab=DT_11}
-C {sg13g2_pr/rppd.sym} 6300 1260 0 0 {name=RDT11a w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 1230 0 1 {name=lXRDT11a_0 lab=DT_11}
-C {lab_pin.sym} 6300 1290 0 1 {name=lXRDT11a_1 lab=DT_12}
-C {sg13g2_pr/rppd.sym} 6300 1380 0 0 {name=RDT11b w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6300 1350 0 1 {name=lXRDT11b_0 lab=DT_11}
-C {lab_pin.sym} 6300 1410 0 1 {name=lXRDT11b_1 lab=DT_12}
-C {sg13g2_pr/rppd.sym} 6720 60 0 0 {name=RDT12a w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6720 30 0 1 {name=lXRDT12a_0 lab=DT_12}
-C {lab_pin.sym} 6720 90 0 1 {name=lXRDT12a_1 lab=DT_13}
-C {sg13g2_pr/rppd.sym} 6720 180 0 0 {name=RDT12b w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6720 150 0 1 {name=lXRDT12b_0 lab=DT_12}
-C {lab_pin.sym} 6720 210 0 1 {name=lXRDT12b_1 lab=DT_13}
-C {sg13g2_pr/rppd.sym} 6720 300 0 0 {name=RDT13a w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6720 270 0 1 {name=lXRDT13a_0 lab=DT_13}
-C {lab_pin.sym} 6720 330 0 1 {name=lXRDT13a_1 lab=DT_14}
-C {sg13g2_pr/rppd.sym} 6720 420 0 0 {name=RDT13b w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6720 390 0 1 {name=lXRDT13b_0 lab=DT_13}
-C {lab_pin.sym} 6720 450 0 1 {name=lXRDT13b_1 lab=DT_14}
-C {sg13g2_pr/rppd.sym} 6720 540 0 0 {name=RDT14a w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6720 510 0 1 {name=lXRDT14a_0 lab=DT_14}
-C {lab_pin.sym} 6720 570 0 1 {name=lXRDT14a_1 lab=DT_15}
-C {sg13g2_pr/rppd.sym} 6720 660 0 0 {name=RDT14b w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6720 630 0 1 {name=lXRDT14b_0 lab=DT_14}
-C {lab_pin.sym} 6720 690 0 1 {name=lXRDT14b_1 lab=DT_15}
-C {sg13g2_pr/rppd.sym} 6720 780 0 0 {name=RDT15a w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6720 750 0 1 {name=lXRDT15a_0 lab=DT_15}
-C {lab_pin.sym} 6720 810 0 1 {name=lXRDT15a_1 lab=DT_16}
-C {sg13g2_pr/rppd.sym} 6720 900 0 0 {name=RDT15b w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6720 870 0 1 {name=lXRDT15b_0 lab=DT_15}
-C {lab_pin.sym} 6720 930 0 1 {name=lXRDT15b_1 lab=DT_16}
-C {sg13g2_pr/rppd.sym} 6720 1020 0 0 {name=RDT16a w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6720 990 0 1 {name=lXRDT16a_0 lab=DT_16}
-C {lab_pin.sym} 6720 1050 0 1 {name=lXRDT16a_1 lab=DT_17}
-C {sg13g2_pr/rppd.sym} 6720 1140 0 0 {name=RDT16b w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6720 1110 0 1 {name=lXRDT16b_0 lab=DT_16}
-C {lab_pin.sym} 6720 1170 0 1 {name=lXRDT16b_1 lab=DT_17}
-C {sg13g2_pr/rppd.sym} 6720 1260 0 0 {name=RDT17a w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6720 1230 0 1 {name=lXRDT17a_0 lab=DT_17}
-C {lab_pin.sym} 6720 1290 0 1 {name=lXRDT17a_1 lab=DT_18}
-C {sg13g2_pr/rppd.sym} 6720 1380 0 0 {name=RDT17b w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 6720 1350 0 1 {name=lXRDT17b_0 lab=DT_17}
-C {lab_pin.sym} 6720 1410 0 1 {name=lXRDT17b_1 lab=DT_18}
-C {sg13g2_pr/rppd.sym} 7140 60 0 0 {name=RDQ0 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7140 30 0 1 {name=lXRDQ0_0 lab=DT_18}
-C {lab_pin.sym} 7140 90 0 1 {name=lXRDQ0_1 lab=VBD}
-C {sg13g2_pr/rppd.sym} 7140 180 0 0 {name=RDQ1 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7140 150 0 1 {name=lXRDQ1_0 lab=DT_18}
-C {lab_pin.sym} 7140 210 0 1 {name=lXRDQ1_1 lab=VBD}
-C {sg13g2_pr/rppd.sym} 7140 300 0 0 {name=RDQ2 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7140 270 0 1 {name=lXRDQ2_0 lab=DT_18}
-C {lab_pin.sym} 7140 330 0 1 {name=lXRDQ2_1 lab=VBD}
-C {sg13g2_pr/rppd.sym} 7140 420 0 0 {name=RDQ3 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7140 390 0 1 {name=lXRDQ3_0 lab=DT_18}
-C {lab_pin.sym} 7140 450 0 1 {name=lXRDQ3_1 lab=VBD}
-C {sg13g2_pr/rppd.sym} 7140 540 0 0 {name=RDB0 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7140 510 0 1 {name=lXRDB0_0 lab=VBD}
-C {lab_pin.sym} 7140 570 0 1 {name=lXRDB0_1 lab=DB_1}
-T {60 units, 18 uA} 7200 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 7140 660 0 0 {name=RDB1 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7140 630 0 1 {name=lXRDB1_0 lab=DB_1}
-C {lab_pin.sym} 7140 690 0 1 {name=lXRDB1_1 lab=DB_2}
-C {sg13g2_pr/rppd.sym} 7140 780 0 0 {name=RDB2 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7140 750 0 1 {name=lXRDB2_0 lab=DB_2}
-C {lab_pin.sym} 7140 810 0 1 {name=lXRDB2_1 lab=DB_3}
-C {sg13g2_pr/rppd.sym} 7140 900 0 0 {name=RDB3 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7140 870 0 1 {name=lXRDB3_0 lab=DB_3}
-C {lab_pin.sym} 7140 930 0 1 {name=lXRDB3_1 lab=DB_4}
-C {sg13g2_pr/rppd.sym} 7140 1020 0 0 {name=RDB4 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7140 990 0 1 {name=lXRDB4_0 lab=DB_4}
-C {lab_pin.sym} 7140 1050 0 1 {name=lXRDB4_1 lab=DB_5}
-C {sg13g2_pr/rppd.sym} 7140 1140 0 0 {name=RDB5 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7140 1110 0 1 {name=lXRDB5_0 lab=DB_5}
-C {lab_pin.sym} 7140 1170 0 1 {name=lXRDB5_1 lab=DB_6}
-C {sg13g2_pr/rppd.sym} 7140 1260 0 0 {name=RDB6 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7140 1230 0 1 {name=lXRDB6_0 lab=DB_6}
-C {lab_pin.sym} 7140 1290 0 1 {name=lXRDB6_1 lab=DB_7}
-C {sg13g2_pr/rppd.sym} 7140 1380 0 0 {name=RDB7 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7140 1350 0 1 {name=lXRDB7_0 lab=DB_7}
-C {lab_pin.sym} 7140 1410 0 1 {name=lXRDB7_1 lab=DB_8}
-C {sg13g2_pr/rppd.sym} 7560 60 0 0 {name=RDB8 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7560 30 0 1 {name=lXRDB8_0 lab=DB_8}
-C {lab_pin.sym} 7560 90 0 1 {name=lXRDB8_1 lab=DB_9}
-C {sg13g2_pr/rppd.sym} 7560 180 0 0 {name=RDB9 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7560 150 0 1 {name=lXRDB9_0 lab=DB_9}
-C {lab_pin.sym} 7560 210 0 1 {name=lXRDB9_1 lab=DB_10}
-C {sg13g2_pr/rppd.sym} 7560 300 0 0 {name=RDB10 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7560 270 0 1 {name=lXRDB10_0 lab=DB_10}
-C {lab_pin.sym} 7560 330 0 1 {name=lXRDB10_1 lab=DB_11}
-C {sg13g2_pr/rppd.sym} 7560 420 0 0 {name=RDB11 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7560 390 0 1 {name=lXRDB11_0 lab=DB_11}
-C {lab_pin.sym} 7560 450 0 1 {name=lXRDB11_1 lab=DB_12}
-C {sg13g2_pr/rppd.sym} 7560 540 0 0 {name=RDB12 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7560 510 0 1 {name=lXRDB12_0 lab=DB_12}
-C {lab_pin.sym} 7560 570 0 1 {name=lXRDB12_1 lab=DB_13}
-C {sg13g2_pr/rppd.sym} 7560 660 0 0 {name=RDB13 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7560 630 0 1 {name=lXRDB13_0 lab=DB_13}
-C {lab_pin.sym} 7560 690 0 1 {name=lXRDB13_1 lab=DB_14}
-C {sg13g2_pr/rppd.sym} 7560 780 0 0 {name=RDB14 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7560 750 0 1 {name=lXRDB14_0 lab=DB_14}
-C {lab_pin.sym} 7560 810 0 1 {name=lXRDB14_1 lab=DB_15}
-C {sg13g2_pr/rppd.sym} 7560 900 0 0 {name=RDB15 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7560 870 0 1 {name=lXRDB15_0 lab=DB_15}
-C {lab_pin.sym} 7560 930 0 1 {name=lXRDB15_1 lab=DB_16}
-C {sg13g2_pr/rppd.sym} 7560 1020 0 0 {name=RDB16 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7560 990 0 1 {name=lXRDB16_0 lab=DB_16}
-C {lab_pin.sym} 7560 1050 0 1 {name=lXRDB16_1 lab=DB_17}
-C {sg13g2_pr/rppd.sym} 7560 1140 0 0 {name=RDB17 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7560 1110 0 1 {name=lXRDB17_0 lab=DB_17}
-C {lab_pin.sym} 7560 1170 0 1 {name=lXRDB17_1 lab=DB_18}
-C {sg13g2_pr/rppd.sym} 7560 1260 0 0 {name=RDB18 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7560 1230 0 1 {name=lXRDB18_0 lab=DB_18}
-C {lab_pin.sym} 7560 1290 0 1 {name=lXRDB18_1 lab=DB_19}
-C {sg13g2_pr/rppd.sym} 7560 1380 0 0 {name=RDB19 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7560 1350 0 1 {name=lXRDB19_0 lab=DB_19}
-C {lab_pin.sym} 7560 1410 0 1 {name=lXRDB19_1 lab=DB_20}
-C {sg13g2_pr/rppd.sym} 7980 60 0 0 {name=RDB20 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7980 30 0 1 {name=lXRDB20_0 lab=DB_20}
-C {lab_pin.sym} 7980 90 0 1 {name=lXRDB20_1 lab=DB_21}
-C {sg13g2_pr/rppd.sym} 7980 180 0 0 {name=RDB21 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7980 150 0 1 {name=lXRDB21_0 lab=DB_21}
-C {lab_pin.sym} 7980 210 0 1 {name=lXRDB21_1 lab=DB_22}
-C {sg13g2_pr/rppd.sym} 7980 300 0 0 {name=RDB22 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7980 270 0 1 {name=lXRDB22_0 lab=DB_22}
-C {lab_pin.sym} 7980 330 0 1 {name=lXRDB22_1 lab=DB_23}
-C {sg13g2_pr/rppd.sym} 7980 420 0 0 {name=RDB23 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7980 390 0 1 {name=lXRDB23_0 lab=DB_23}
-C {lab_pin.sym} 7980 450 0 1 {name=lXRDB23_1 lab=DB_24}
-C {sg13g2_pr/rppd.sym} 7980 540 0 0 {name=RDB24 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7980 510 0 1 {name=lXRDB24_0 lab=DB_24}
-C {lab_pin.sym} 7980 570 0 1 {name=lXRDB24_1 lab=DB_25}
-C {sg13g2_pr/rppd.sym} 7980 660 0 0 {name=RDB25 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7980 630 0 1 {name=lXRDB25_0 lab=DB_25}
-C {lab_pin.sym} 7980 690 0 1 {name=lXRDB25_1 lab=DB_26}
-C {sg13g2_pr/rppd.sym} 7980 780 0 0 {name=RDB26 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7980 750 0 1 {name=lXRDB26_0 lab=DB_26}
-C {lab_pin.sym} 7980 810 0 1 {name=lXRDB26_1 lab=DB_27}
-C {sg13g2_pr/rppd.sym} 7980 900 0 0 {name=RDB27 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7980 870 0 1 {name=lXRDB27_0 lab=DB_27}
-C {lab_pin.sym} 7980 930 0 1 {name=lXRDB27_1 lab=DB_28}
-C {sg13g2_pr/rppd.sym} 7980 1020 0 0 {name=RDB28 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7980 990 0 1 {name=lXRDB28_0 lab=DB_28}
-C {lab_pin.sym} 7980 1050 0 1 {name=lXRDB28_1 lab=DB_29}
-C {sg13g2_pr/rppd.sym} 7980 1140 0 0 {name=RDB29 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7980 1110 0 1 {name=lXRDB29_0 lab=DB_29}
-C {lab_pin.sym} 7980 1170 0 1 {name=lXRDB29_1 lab=DB_30}
-C {sg13g2_pr/rppd.sym} 7980 1260 0 0 {name=RDB30 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7980 1230 0 1 {name=lXRDB30_0 lab=DB_30}
-C {lab_pin.sym} 7980 1290 0 1 {name=lXRDB30_1 lab=DB_31}
-C {sg13g2_pr/rppd.sym} 7980 1380 0 0 {name=RDB31 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 7980 1350 0 1 {name=lXRDB31_0 lab=DB_31}
-C {lab_pin.sym} 7980 1410 0 1 {name=lXRDB31_1 lab=DB_32}
-C {sg13g2_pr/rppd.sym} 8400 60 0 0 {name=RDB32 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8400 30 0 1 {name=lXRDB32_0 lab=DB_32}
-C {lab_pin.sym} 8400 90 0 1 {name=lXRDB32_1 lab=DB_33}
-C {sg13g2_pr/rppd.sym} 8400 180 0 0 {name=RDB33 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8400 150 0 1 {name=lXRDB33_0 lab=DB_33}
-C {lab_pin.sym} 8400 210 0 1 {name=lXRDB33_1 lab=DB_34}
-C {sg13g2_pr/rppd.sym} 8400 300 0 0 {name=RDB34 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8400 270 0 1 {name=lXRDB34_0 lab=DB_34}
-C {lab_pin.sym} 8400 330 0 1 {name=lXRDB34_1 lab=DB_35}
-C {sg13g2_pr/rppd.sym} 8400 420 0 0 {name=RDB35 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8400 390 0 1 {name=lXRDB35_0 lab=DB_35}
-C {lab_pin.sym} 8400 450 0 1 {name=lXRDB35_1 lab=DB_36}
-C {sg13g2_pr/rppd.sym} 8400 540 0 0 {name=RDB36 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8400 510 0 1 {name=lXRDB36_0 lab=DB_36}
-C {lab_pin.sym} 8400 570 0 1 {name=lXRDB36_1 lab=DB_37}
-C {sg13g2_pr/rppd.sym} 8400 660 0 0 {name=RDB37 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8400 630 0 1 {name=lXRDB37_0 lab=DB_37}
-C {lab_pin.sym} 8400 690 0 1 {name=lXRDB37_1 lab=DB_38}
-C {sg13g2_pr/rppd.sym} 8400 780 0 0 {name=RDB38 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8400 750 0 1 {name=lXRDB38_0 lab=DB_38}
-C {lab_pin.sym} 8400 810 0 1 {name=lXRDB38_1 lab=DB_39}
-C {sg13g2_pr/rppd.sym} 8400 900 0 0 {name=RDB39 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8400 870 0 1 {name=lXRDB39_0 lab=DB_39}
-C {lab_pin.sym} 8400 930 0 1 {name=lXRDB39_1 lab=DB_40}
-C {sg13g2_pr/rppd.sym} 8400 1020 0 0 {name=RDB40 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8400 990 0 1 {name=lXRDB40_0 lab=DB_40}
-C {lab_pin.sym} 8400 1050 0 1 {name=lXRDB40_1 lab=DB_41}
-C {sg13g2_pr/rppd.sym} 8400 1140 0 0 {name=RDB41 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8400 1110 0 1 {name=lXRDB41_0 lab=DB_41}
-C {lab_pin.sym} 8400 1170 0 1 {name=lXRDB41_1 lab=DB_42}
-C {sg13g2_pr/rppd.sym} 8400 1260 0 0 {name=RDB42 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8400 1230 0 1 {name=lXRDB42_0 lab=DB_42}
-C {lab_pin.sym} 8400 1290 0 1 {name=lXRDB42_1 lab=DB_43}
-C {sg13g2_pr/rppd.sym} 8400 1380 0 0 {name=RDB43 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8400 1350 0 1 {name=lXRDB43_0 lab=DB_43}
-C {lab_pin.sym} 8400 1410 0 1 {name=lXRDB43_1 lab=DB_44}
-C {sg13g2_pr/rppd.sym} 8820 60 0 0 {name=RDB44 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8820 30 0 1 {name=lXRDB44_0 lab=DB_44}
-C {lab_pin.sym} 8820 90 0 1 {name=lXRDB44_1 lab=DB_45}
-C {sg13g2_pr/rppd.sym} 8820 180 0 0 {name=RDB45 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8820 150 0 1 {name=lXRDB45_0 lab=DB_45}
-C {lab_pin.sym} 8820 210 0 1 {name=lXRDB45_1 lab=DB_46}
-C {sg13g2_pr/rppd.sym} 8820 300 0 0 {name=RDB46 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8820 270 0 1 {name=lXRDB46_0 lab=DB_46}
-C {lab_pin.sym} 8820 330 0 1 {name=lXRDB46_1 lab=DB_47}
-C {sg13g2_pr/rppd.sym} 8820 420 0 0 {name=RDB47 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8820 390 0 1 {name=lXRDB47_0 lab=DB_47}
-C {lab_pin.sym} 8820 450 0 1 {name=lXRDB47_1 lab=DB_48}
-C {sg13g2_pr/rppd.sym} 8820 540 0 0 {name=RDB48 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8820 510 0 1 {name=lXRDB48_0 lab=DB_48}
-C {lab_pin.sym} 8820 570 0 1 {name=lXRDB48_1 lab=DB_49}
-C {sg13g2_pr/rppd.sym} 8820 660 0 0 {name=RDB49 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8820 630 0 1 {name=lXRDB49_0 lab=DB_49}
-C {lab_pin.sym} 8820 690 0 1 {name=lXRDB49_1 lab=DB_50}
-C {sg13g2_pr/rppd.sym} 8820 780 0 0 {name=RDB50 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8820 750 0 1 {name=lXRDB50_0 lab=DB_50}
-C {lab_pin.sym} 8820 810 0 1 {name=lXRDB50_1 lab=DB_51}
-C {sg13g2_pr/rppd.sym} 8820 900 0 0 {name=RDB51 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8820 870 0 1 {name=lXRDB51_0 lab=DB_51}
-C {lab_pin.sym} 8820 930 0 1 {name=lXRDB51_1 lab=DB_52}
-C {sg13g2_pr/rppd.sym} 8820 1020 0 0 {name=RDB52 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8820 990 0 1 {name=lXRDB52_0 lab=DB_52}
-C {lab_pin.sym} 8820 1050 0 1 {name=lXRDB52_1 lab=DB_53}
-C {sg13g2_pr/rppd.sym} 8820 1140 0 0 {name=RDB53 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8820 1110 0 1 {name=lXRDB53_0 lab=DB_53}
-C {lab_pin.sym} 8820 1170 0 1 {name=lXRDB53_1 lab=DB_54}
-C {sg13g2_pr/rppd.sym} 8820 1260 0 0 {name=RDB54 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8820 1230 0 1 {name=lXRDB54_0 lab=DB_54}
-C {lab_pin.sym} 8820 1290 0 1 {name=lXRDB54_1 lab=DB_55}
-C {sg13g2_pr/rppd.sym} 8820 1380 0 0 {name=RDB55 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 8820 1350 0 1 {name=lXRDB55_0 lab=DB_55}
-C {lab_pin.sym} 8820 1410 0 1 {name=lXRDB55_1 lab=DB_56}
-C {sg13g2_pr/rppd.sym} 9240 60 0 0 {name=RDB56 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 9240 30 0 1 {name=lXRDB56_0 lab=DB_56}
-C {lab_pin.sym} 9240 90 0 1 {name=lXRDB56_1 lab=DB_57}
-C {sg13g2_pr/rppd.sym} 9240 180 0 0 {name=RDB57 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 9240 150 0 1 {name=lXRDB57_0 lab=DB_57}
-C {lab_pin.sym} 9240 210 0 1 {name=lXRDB57_1 lab=DB_58}
-C {sg13g2_pr/rppd.sym} 9240 300 0 0 {name=RDB58 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 9240 270 0 1 {name=lXRDB58_0 lab=DB_58}
-C {lab_pin.sym} 9240 330 0 1 {name=lXRDB58_1 lab=DB_59}
-C {sg13g2_pr/rppd.sym} 9240 420 0 0 {name=RDB59 w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 9240 390 0 1 {name=lXRDB59_0 lab=DB_59}
-C {lab_pin.sym} 9240 450 0 1 {name=lXRDB59_1 lab=VSS}
-T {cascoded PMOS mirror} 9660 -40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 9660 60 0 0 {name=MP1 w=90u l=6u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X as=1.86e-11 ad=1.86e-11 ps=0.0001037 pd=0.0001037 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 9680 90 0 1 {name=lXMP1_0 lab=M1}
-C {lab_pin.sym} 9640 60 0 0 {name=lXMP1_1 lab=PG}
-C {lab_pin.sym} 9680 30 0 1 {name=lXMP1_2 lab=VDDA}
-C {lab_pin.sym} 9680 60 0 1 {name=lXMP1_3 lab=VDDA}
-T {540 um2 for 0.2% match, 0.15 V overdrive at 9.5 uA} 9720 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 9660 180 0 0 {name=MP1C w=90u l=2u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X as=1.86e-11 ad=1.86e-11 ps=0.0001037 pd=0.0001037 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 9680 210 0 1 {name=lXMP1C_0 lab=PG}
-C {lab_pin.sym} 9640 180 0 0 {name=lXMP1C_1 lab=PC}
-C {lab_pin.sym} 9680 150 0 1 {name=lXMP1C_2 lab=M1}
-C {lab_pin.sym} 9680 180 0 1 {name=lXMP1C_3 lab=VDDA}
-T {low VSG keeps MP1 saturated} 9720 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 9660 300 0 0 {name=MP2 w=90u l=6u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X as=1.86e-11 ad=1.86e-11 ps=0.0001037 pd=0.0001037 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 9680 330 0 1 {name=lXMP2_0 lab=M2}
-C {lab_pin.sym} 9640 300 0 0 {name=lXMP2_1 lab=PG}
-C {lab_pin.sym} 9680 270 0 1 {name=lXMP2_2 lab=VDDA}
-C {lab_pin.sym} 9680 300 0 1 {name=lXMP2_3 lab=VDDA}
-T {matches MP1} 9720 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 9660 420 0 0 {name=MP2C w=90u l=2u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X as=1.86e-11 ad=1.86e-11 ps=0.0001037 pd=0.0001037 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 9680 450 0 1 {name=lXMP2C_0 lab=N2}
-C {lab_pin.sym} 9640 420 0 0 {name=lXMP2C_1 lab=PC}
-C {lab_pin.sym} 9680 390 0 1 {name=lXMP2C_2 lab=M2}
-C {lab_pin.sym} 9680 420 0 1 {name=lXMP2C_3 lab=VDDA}
-T {matches MP1C} 9720 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 9660 540 0 0 {name=MP4 w=30u l=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X as=7.2e-12 ad=7.2e-12 ps=4.144e-05 pd=4.144e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 9680 570 0 1 {name=lXMP4_0 lab=M4}
-C {lab_pin.sym} 9640 540 0 0 {name=lXMP4_1 lab=PG}
-C {lab_pin.sym} 9680 510 0 1 {name=lXMP4_2 lab=VDDA}
-C {lab_pin.sym} 9680 540 0 1 {name=lXMP4_3 lab=VDDA}
-T {one third of the branch for the cascode bias} 9720 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 9660 660 0 0 {name=MP4C w=30u l=2u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X as=7.2e-12 ad=7.2e-12 ps=4.144e-05 pd=4.144e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 9680 690 0 1 {name=lXMP4C_0 lab=VCASN}
-C {lab_pin.sym} 9640 660 0 0 {name=lXMP4C_1 lab=PC}
-C {lab_pin.sym} 9680 630 0 1 {name=lXMP4C_2 lab=M4}
-C {lab_pin.sym} 9680 660 0 1 {name=lXMP4C_3 lab=VDDA}
-T {matches MP4} 9720 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 9660 780 0 0 {name=RB w=1u l=122u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 9660 750 0 1 {name=lXRB_0 lab=PG}
-C {lab_pin.sym} 9660 810 0 1 {name=lXRB_1 lab=PC}
-T {32 kOhm drops 0.3 V at 9.5 uA for the cascode gates} 9720 770 0 0 0.2 0.2 {}
-T {collector cascodes} 10080 -40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 10080 60 0 0 {name=MNB w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 10100 30 0 1 {name=lXMNB_0 lab=VCASN}
-C {lab_pin.sym} 10060 60 0 0 {name=lXMNB_1 lab=VCASN}
-C {lab_pin.sym} 10100 90 0 1 {name=lXMNB_2 lab=VBG}
-C {lab_pin.sym} 10100 60 0 1 {name=lXMNB_3 lab=VSS}
-T {same current density as MN1 to MN3, so collectors sit at VBG} 10140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 10080 180 0 0 {name=MN1 w=12u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=4.08e-12 ad=2.28e-12 ps=2.536e-05 pd=1.276e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 10100 150 0 1 {name=lXMN1_0 lab=PC}
-C {lab_pin.sym} 10060 180 0 0 {name=lXMN1_1 lab=VCASN}
-C {lab_pin.sym} 10100 210 0 1 {name=lXMN1_2 lab=C1}
-C {lab_pin.sym} 10100 180 0 1 {name=lXMN1_3 lab=VSS}
-T {holds VCE1 near 0.8 V at any VDDA} 10140 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 10080 300 0 0 {name=MN2 w=12u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=4.08e-12 ad=2.28e-12 ps=2.536e-05 pd=1.276e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 10100 270 0 1 {name=lXMN2_0 lab=N2}
-C {lab_pin.sym} 10060 300 0 0 {name=lXMN2_1 lab=VCASN}
-C {lab_pin.sym} 10100 330 0 1 {name=lXMN2_2 lab=C2}
-C {lab_pin.sym} 10100 300 0 1 {name=lXMN2_3 lab=VSS}
-T {matches MN1, so VCE2 equals VCE1} 10140 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 10080 420 0 0 {name=MN3 w=6u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 10100 390 0 1 {name=lXMN3_0 lab=IPTAT}
-C {lab_pin.sym} 10060 420 0 0 {name=lXMN3_1 lab=VCASN}
-C {lab_pin.sym} 10100 450 0 1 {name=lXMN3_2 lab=C3}
-C {lab_pin.sym} 10100 420 0 1 {name=lXMN3_3 lab=VSS}
-T {passes the Q3 current to the bias} 10140 410 0 0 0.2 0.2 {}
-T {output follower and dominant pole} 10500 -40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 10500 60 0 0 {name=MNO w=40u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 10520 30 0 1 {name=lXMNO_0 lab=VDDA}
-C {lab_pin.sym} 10480 60 0 0 {name=lXMNO_1 lab=N2}
-C {lab_pin.sym} 10520 90 0 1 {name=lXMNO_2 lab=VBG}
-C {lab_pin.sym} 10520 60 0 1 {name=lXMNO_3 lab=VSS}
-T {20 uA, VGS near 0.95 V leaves headroom for the mirror} 10560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 10500 180 0 0 {name=CS1 model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
-C {lab_pin.sym} 10500 150 0 1 {name=lXCS1_0 lab=N2}
-C {lab_pin.sym} 10500 210 0 1 {name=lXCS1_1 lab=VSS}
-T {5.4 pF dominant pole} 10560 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 10500 300 0 0 {name=RD w=1u l=60u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 10500 270 0 1 {name=lXRD_0 lab=N2}
-C {lab_pin.sym} 10500 330 0 1 {name=lXRD_1 lab=ND}
-T {16 kOhm zero} 10560 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 10500 420 0 0 {name=CD model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 10500 390 0 1 {name=lXCD_0 lab=ND}
-C {lab_pin.sym} 10500 450 0 1 {name=lXCD_1 lab=VBG}
-T {0.6 pF damping} 10560 410 0 0 0.2 0.2 {}
-T {wire loads} 10920 -40 0 0 0.3 0.3 {}
-C {capa.sym} 10920 60 0 0 {name=Cw_pg value=30f m=1}
-C {lab_pin.sym} 10920 30 0 1 {name=lCw_pg_0 lab=PG}
-C {lab_pin.sym} 10920 90 0 1 {name=lCw_pg_1 lab=VSS}
-C {capa.sym} 10920 180 0 0 {name=Cw_vbg value=40f m=1}
-C {lab_pin.sym} 10920 150 0 1 {name=lCw_vbg_0 lab=VBG}
-C {lab_pin.sym} 10920 210 0 1 {name=lCw_vbg_1 lab=VSS}
-C {capa.sym} 10920 300 0 0 {name=Cw_vb value=40f m=1}
-C {lab_pin.sym} 10920 270 0 1 {name=lCw_vb_0 lab=VB}
-C {lab_pin.sym} 10920 330 0 1 {name=lCw_vb_1 lab=VSS}
-C {capa.sym} 10920 420 0 0 {name=Cw_x value=30f m=1}
-C {lab_pin.sym} 10920 390 0 1 {name=lCw_x_0 lab=X}
-C {lab_pin.sym} 10920 450 0 1 {name=lCw_x_1 lab=VSS}
+T {cascoded PMOS mirror} 5880 -40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5880 60 0 0 {name=MP1 w=90u l=6u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X as=1.86e-11 ad=1.86e-11 ps=0.0001037 pd=0.0001037 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 5900 90 0 1 {name=lXMP1_0 lab=M1}
+C {lab_pin.sym} 5860 60 0 0 {name=lXMP1_1 lab=PG}
+C {lab_pin.sym} 5900 30 0 1 {name=lXMP1_2 lab=VDDA}
+C {lab_pin.sym} 5900 60 0 1 {name=lXMP1_3 lab=VDDA}
+T {540 um2 for 0.2% match, 0.15 V overdrive at 9.5 uA} 5940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5880 180 0 0 {name=MP1C w=90u l=2u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X as=1.86e-11 ad=1.86e-11 ps=0.0001037 pd=0.0001037 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 5900 210 0 1 {name=lXMP1C_0 lab=PG}
+C {lab_pin.sym} 5860 180 0 0 {name=lXMP1C_1 lab=PC}
+C {lab_pin.sym} 5900 150 0 1 {name=lXMP1C_2 lab=M1}
+C {lab_pin.sym} 5900 180 0 1 {name=lXMP1C_3 lab=VDDA}
+T {low VSG keeps MP1 saturated} 5940 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5880 300 0 0 {name=MP2 w=90u l=6u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X as=1.86e-11 ad=1.86e-11 ps=0.0001037 pd=0.0001037 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 5900 330 0 1 {name=lXMP2_0 lab=M2}
+C {lab_pin.sym} 5860 300 0 0 {name=lXMP2_1 lab=PG}
+C {lab_pin.sym} 5900 270 0 1 {name=lXMP2_2 lab=VDDA}
+C {lab_pin.sym} 5900 300 0 1 {name=lXMP2_3 lab=VDDA}
+T {matches MP1} 5940 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5880 420 0 0 {name=MP2C w=90u l=2u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X as=1.86e-11 ad=1.86e-11 ps=0.0001037 pd=0.0001037 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 5900 450 0 1 {name=lXMP2C_0 lab=N2}
+C {lab_pin.sym} 5860 420 0 0 {name=lXMP2C_1 lab=PC}
+C {lab_pin.sym} 5900 390 0 1 {name=lXMP2C_2 lab=M2}
+C {lab_pin.sym} 5900 420 0 1 {name=lXMP2C_3 lab=VDDA}
+T {matches MP1C} 5940 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5880 540 0 0 {name=MP4 w=30u l=6u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X as=7.2e-12 ad=7.2e-12 ps=4.144e-05 pd=4.144e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 5900 570 0 1 {name=lXMP4_0 lab=M4}
+C {lab_pin.sym} 5860 540 0 0 {name=lXMP4_1 lab=PG}
+C {lab_pin.sym} 5900 510 0 1 {name=lXMP4_2 lab=VDDA}
+C {lab_pin.sym} 5900 540 0 1 {name=lXMP4_3 lab=VDDA}
+T {one third of the branch for the cascode bias} 5940 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5880 660 0 0 {name=MP4C w=30u l=2u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X as=7.2e-12 ad=7.2e-12 ps=4.144e-05 pd=4.144e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 5900 690 0 1 {name=lXMP4C_0 lab=VCASN}
+C {lab_pin.sym} 5860 660 0 0 {name=lXMP4C_1 lab=PC}
+C {lab_pin.sym} 5900 630 0 1 {name=lXMP4C_2 lab=M4}
+C {lab_pin.sym} 5900 660 0 1 {name=lXMP4C_3 lab=VDDA}
+T {matches MP4} 5940 650 0 0 0.2 0.2 {}
+T {collector cascodes} 6300 -40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6300 60 0 0 {name=MNB w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 6320 30 0 1 {name=lXMNB_0 lab=VCASN}
+C {lab_pin.sym} 6280 60 0 0 {name=lXMNB_1 lab=VCASN}
+C {lab_pin.sym} 6320 90 0 1 {name=lXMNB_2 lab=VBG}
+C {lab_pin.sym} 6320 60 0 1 {name=lXMNB_3 lab=VSS}
+T {same current density as MN1 to MN3, so collectors sit at VBG} 6360 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6300 180 0 0 {name=MN1 w=12u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=4.08e-12 ad=2.28e-12 ps=2.536e-05 pd=1.276e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 6320 150 0 1 {name=lXMN1_0 lab=PC}
+C {lab_pin.sym} 6280 180 0 0 {name=lXMN1_1 lab=VCASN}
+C {lab_pin.sym} 6320 210 0 1 {name=lXMN1_2 lab=C1}
+C {lab_pin.sym} 6320 180 0 1 {name=lXMN1_3 lab=VSS}
+T {holds VCE1 near 0.8 V at any VDDA} 6360 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6300 300 0 0 {name=MN2 w=12u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=4.08e-12 ad=2.28e-12 ps=2.536e-05 pd=1.276e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 6320 270 0 1 {name=lXMN2_0 lab=N2}
+C {lab_pin.sym} 6280 300 0 0 {name=lXMN2_1 lab=VCASN}
+C {lab_pin.sym} 6320 330 0 1 {name=lXMN2_2 lab=C2}
+C {lab_pin.sym} 6320 300 0 1 {name=lXMN2_3 lab=VSS}
+T {matches MN1, so VCE2 equals VCE1} 6360 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6300 420 0 0 {name=MN3 w=6u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 6320 390 0 1 {name=lXMN3_0 lab=IPTAT}
+C {lab_pin.sym} 6280 420 0 0 {name=lXMN3_1 lab=VCASN}
+C {lab_pin.sym} 6320 450 0 1 {name=lXMN3_2 lab=C3}
+C {lab_pin.sym} 6320 420 0 1 {name=lXMN3_3 lab=VSS}
+T {passes the Q3 current to the bias} 6360 410 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {folded-cascode follower with source-follower output} 0 -140 0 0 0.4 0.4 {}
+T {folded-cascode follower with a source-follower output and a sink boost The sink boost keeps MN5 conducting when VREF has to fall faster than MN6 alone can pull it. Once MN7, a replica finger of MN5, carries less than MP10's current, MN11 sinks 200 times the difference.} 0 -140 0 0 0.4 0.4 {}
 T {typed out by tools/spice2sch.py from xschem/src/bgr_ota.spice, edit the source} 0 -100 0 0 0.25 0.25 {}
 C {iopin.sym} -300 0 0 0 {name=p0 lab=VDDA}
 C {iopin.sym} -300 20 0 0 {name=p1 lab=VSS}
@@ -123,22 +123,80 @@ C {lab_pin.sym} 2500 180 0 0 {name=lXMN6_1 lab=VBN}
 C {lab_pin.sym} 2540 210 0 1 {name=lXMN6_2 lab=VSS}
 C {lab_pin.sym} 2540 180 0 1 {name=lXMN6_3 lab=VSS}
 T {15 uA, short so VBN charges fast} 2580 170 0 0 0.2 0.2 {}
-T {wire loads} 2940 -40 0 0 0.3 0.3 {}
-C {capa.sym} 2940 60 0 0 {name=Cw_TAIL value=20f m=1}
-C {lab_pin.sym} 2940 30 0 1 {name=lCw_TAIL_0 lab=TAIL}
-C {lab_pin.sym} 2940 90 0 1 {name=lCw_TAIL_1 lab=VSS}
-C {capa.sym} 2940 180 0 0 {name=Cw_F1 value=20f m=1}
-C {lab_pin.sym} 2940 150 0 1 {name=lCw_F1_0 lab=F1}
-C {lab_pin.sym} 2940 210 0 1 {name=lCw_F1_1 lab=VSS}
-C {capa.sym} 2940 300 0 0 {name=Cw_F2 value=20f m=1}
-C {lab_pin.sym} 2940 270 0 1 {name=lCw_F2_0 lab=F2}
-C {lab_pin.sym} 2940 330 0 1 {name=lCw_F2_1 lab=VSS}
-C {capa.sym} 2940 420 0 0 {name=Cw_D value=20f m=1}
-C {lab_pin.sym} 2940 390 0 1 {name=lCw_D_0 lab=D}
-C {lab_pin.sym} 2940 450 0 1 {name=lCw_D_1 lab=VSS}
-C {capa.sym} 2940 540 0 0 {name=Cw_X value=20f m=1}
-C {lab_pin.sym} 2940 510 0 1 {name=lCw_X_0 lab=X}
-C {lab_pin.sym} 2940 570 0 1 {name=lCw_X_1 lab=VSS}
-C {capa.sym} 2940 660 0 0 {name=Cw_VREF value=50f m=1}
-C {lab_pin.sym} 2940 630 0 1 {name=lCw_VREF_0 lab=VREF}
-C {lab_pin.sym} 2940 690 0 1 {name=lCw_VREF_1 lab=VSS}
+T {sink boost} 2940 -40 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 60 0 0 {name=MN7 w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4e-12 ad=3.4e-12 ps=2.068e-05 pd=2.068e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2960 30 0 1 {name=lXMN7_0 lab=SENSE}
+C {lab_pin.sym} 2920 60 0 0 {name=lXMN7_1 lab=X}
+C {lab_pin.sym} 2960 90 0 1 {name=lXMN7_2 lab=VREF}
+C {lab_pin.sym} 2960 60 0 1 {name=lXMN7_3 lab=VSS}
+T {one finger of MN5 with a drain of its own, so MN5's stays on VDDA} 3000 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2940 180 0 0 {name=MP8 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2960 210 0 1 {name=lXMP8_0 lab=SENSE}
+C {lab_pin.sym} 2920 180 0 0 {name=lXMP8_1 lab=SENSE}
+C {lab_pin.sym} 2960 150 0 1 {name=lXMP8_2 lab=VDDA}
+C {lab_pin.sym} 2960 180 0 1 {name=lXMP8_3 lab=VDDA}
+T {0.4 uA} 3000 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2940 300 0 0 {name=MP9 w=2u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2960 330 0 1 {name=lXMP9_0 lab=COPY}
+C {lab_pin.sym} 2920 300 0 0 {name=lXMP9_1 lab=SENSE}
+C {lab_pin.sym} 2960 270 0 1 {name=lXMP9_2 lab=VDDA}
+C {lab_pin.sym} 2960 300 0 1 {name=lXMP9_3 lab=VDDA}
+T {matches MP8} 3000 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 420 0 0 {name=MN8 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2960 390 0 1 {name=lXMN8_0 lab=COPY}
+C {lab_pin.sym} 2920 420 0 0 {name=lXMN8_1 lab=COPY}
+C {lab_pin.sym} 2960 450 0 1 {name=lXMN8_2 lab=VSS}
+C {lab_pin.sym} 2960 420 0 1 {name=lXMN8_3 lab=VSS}
+T {matches MN9} 3000 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 540 0 0 {name=MN9 w=2u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2960 510 0 1 {name=lXMN9_0 lab=BOOST}
+C {lab_pin.sym} 2920 540 0 0 {name=lXMN9_1 lab=COPY}
+C {lab_pin.sym} 2960 570 0 1 {name=lXMN9_2 lab=VSS}
+C {lab_pin.sym} 2960 540 0 1 {name=lXMN9_3 lab=VSS}
+T {holds BOOST near VSS while the copy exceeds MP10} 3000 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2940 660 0 0 {name=MP10 w=2u l=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2960 690 0 1 {name=lXMP10_0 lab=BOOST}
+C {lab_pin.sym} 2920 660 0 0 {name=lXMP10_1 lab=VBP}
+C {lab_pin.sym} 2960 630 0 1 {name=lXMP10_2 lab=VDDA}
+C {lab_pin.sym} 2960 660 0 1 {name=lXMP10_3 lab=VDDA}
+T {0.23 uA, the boost starts near 60 % of MN5's current} 3000 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 780 0 0 {name=MN10 w=0.5u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2960 750 0 1 {name=lXMN10_0 lab=BOOST}
+C {lab_pin.sym} 2920 780 0 0 {name=lXMN10_1 lab=BOOST}
+C {lab_pin.sym} 2960 810 0 1 {name=lXMN10_2 lab=VSS}
+C {lab_pin.sym} 2960 780 0 1 {name=lXMN10_3 lab=VSS}
+T {small and short, so BOOST stays fast} 3000 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2940 900 0 0 {name=MN11 w=100u l=0.5u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X as=2.2e-11 ad=1.9e-11 ps=0.0001244 pd=0.0001038 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 2960 870 0 1 {name=lXMN11_0 lab=VREF}
+C {lab_pin.sym} 2920 900 0 0 {name=lXMN11_1 lab=BOOST}
+C {lab_pin.sym} 2960 930 0 1 {name=lXMN11_2 lab=VSS}
+C {lab_pin.sym} 2960 900 0 1 {name=lXMN11_3 lab=VSS}
+T {200 times MN10} 3000 890 0 0 0.2 0.2 {}
+T {wire loads} 3360 -40 0 0 0.3 0.3 {}
+C {capa.sym} 3360 60 0 0 {name=Cw_TAIL value=20f m=1}
+C {lab_pin.sym} 3360 30 0 1 {name=lCw_TAIL_0 lab=TAIL}
+C {lab_pin.sym} 3360 90 0 1 {name=lCw_TAIL_1 lab=VSS}
+C {capa.sym} 3360 180 0 0 {name=Cw_F1 value=20f m=1}
+C {lab_pin.sym} 3360 150 0 1 {name=lCw_F1_0 lab=F1}
+C {lab_pin.sym} 3360 210 0 1 {name=lCw_F1_1 lab=VSS}
+C {capa.sym} 3360 300 0 0 {name=Cw_F2 value=20f m=1}
+C {lab_pin.sym} 3360 270 0 1 {name=lCw_F2_0 lab=F2}
+C {lab_pin.sym} 3360 330 0 1 {name=lCw_F2_1 lab=VSS}
+C {capa.sym} 3360 420 0 0 {name=Cw_D value=20f m=1}
+C {lab_pin.sym} 3360 390 0 1 {name=lCw_D_0 lab=D}
+C {lab_pin.sym} 3360 450 0 1 {name=lCw_D_1 lab=VSS}
+C {capa.sym} 3360 540 0 0 {name=Cw_X value=20f m=1}
+C {lab_pin.sym} 3360 510 0 1 {name=lCw_X_0 lab=X}
+C {lab_pin.sym} 3360 570 0 1 {name=lCw_X_1 lab=VSS}
+C {capa.sym} 3360 660 0 0 {name=Cw_VREF value=50f m=1}
+C {lab_pin.sym} 3360 630 0 1 {name=lCw_VREF_0 lab=VREF}
+C {lab_pin.sym} 3360 690 0 1 {name=lCw_VREF_1 lab=VSS}
+C {capa.sym} 3360 780 0 0 {name=Cw_SENSE value=10f m=1}
+C {lab_pin.sym} 3360 750 0 1 {name=lCw_SENSE_0 lab=SENSE}
+C {lab_pin.sym} 3360 810 0 1 {name=lCw_SENSE_1 lab=VSS}
+C {capa.sym} 3360 900 0 0 {name=Cw_COPY value=10f m=1}
+C {lab_pin.sym} 3360 870 0 1 {name=lCw_COPY_0 lab=COPY}
+C {lab_pin.sym} 3360 930 0 1 {name=lCw_COPY_1 lab=VSS}
+C {capa.sym} 3360 1020 0 0 {name=Cw_BOOST value=10f m=1}
+C {lab_pin.sym} 3360 990 0 1 {name=lCw_BOOST_0 lab=BOOST}
+C {lab_pin.sym} 3360 1050 0 1 {name=lCw_BOOST_1 lab=VSS}

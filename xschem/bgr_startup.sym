@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -10 100 -10 {}
-L 4 -100 90 100 90 {}
-L 4 -100 -10 -100 90 {}
-L 4 100 -10 100 90 {}
+L 4 -100 110 100 110 {}
+L 4 -100 -10 -100 110 {}
+L 4 100 -10 100 110 {}
 T {@symname} -60 -40 0 0 0.3 0.3 {}
 T {@name} -60 -60 0 0 0.2 0.2 {}
 B 5 -102.5 7.5 -97.5 12.5 {name=VDDA dir=inout}
@@ -25,3 +25,6 @@ T {VBG} -95 44 0 0 0.2 0.2 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=PG dir=inout}
 L 4 -120 70 -100 70 {}
 T {PG} -95 64 0 0 0.2 0.2 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=VCASN dir=inout}
+L 4 -120 90 -100 90 {}
+T {VCASN} -95 84 0 0 0.2 0.2 {}

@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 30 0 1 {name=lXMS0_0 lab=L0}
 C {lab_pin.sym} -20 60 0 0 {name=lXMS0_1 lab=G0}
 C {lab_pin.sym} 20 90 0 1 {name=lXMS0_2 lab=L1}
 C {lab_pin.sym} 20 60 0 1 {name=lXMS0_3 lab=VSS}
-T {23 Ohm, four times a binary switch} 60 50 0 0 0.2 0.2 {}
+T {23 Ohm, 0.77 LSB at 27 C} 60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 180 0 0 {name=MS1 w=60u l=0.45u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X as=1.44e-11 ad=1.14e-11 ps=8.288e-05 pd=6.228e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 150 0 1 {name=lXMS1_0 lab=L1}
 C {lab_pin.sym} -20 180 0 0 {name=lXMS1_1 lab=G1}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 440 30 0 1 {name=lXMS7_0 lab=L7}
 C {lab_pin.sym} 400 60 0 0 {name=lXMS7_1 lab=G7}
 C {lab_pin.sym} 440 90 0 1 {name=lXMS7_2 lab=L8}
 C {lab_pin.sym} 440 60 0 1 {name=lXMS7_3 lab=VSS}
-T {5.6 Ohm, an eighth of an LSB} 480 50 0 0 0.2 0.2 {}
+T {5.6 Ohm, 0.185 LSB at 27 C} 480 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 180 0 0 {name=MS8 w=250u l=0.45u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X as=4.9e-11 ad=4.9e-11 ps=0.0002698 pd=0.0002698 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 150 0 1 {name=lXMS8_0 lab=L8}
 C {lab_pin.sym} 400 180 0 0 {name=lXMS8_1 lab=G8}

@@ -1,18 +1,20 @@
 Brokaw core at code 64 with start-up, ladder switches and range divider
 .include xschem/src/bgr_core.spice
+.include xschem/src/bgr_follow.spice
 .include xschem/src/bgr_trim_sw.spice
 .include xschem/src/bgr_startup.spice
 .include xschem/src/bgr_range.spice
 .param code=64 gon={vdd}
 
 Vdda vdda 0 {vdd}
-Xcore vdda 0 vbg vb vb pg iptat l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 bgr_core
+Xcore vdda 0 vbg vb pg pc n2 vcasn iptat l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 bgr_core
+Xfol vdda 0 n2 vbg vb pg pc bgr_follow
 Xsw 0 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 bgr_trim_sw
-Xsu vdda 0 vbg pg bgr_startup
+Xsu vdda 0 vbg pg vcasn bgr_startup
 Xrange vdda 0 vbg vin 0 vdda bgr_range
 
-* bias stand-in, a PMOS diode as in the bias cell
-XMB iptat iptat vdda vdda sg13_hv_pmos w=60u l=6u ng=6
+* bias stand-in, the PMOS diode of the bias cell
+XMB iptat iptat vdda vdda sg13_hv_pmos w=10u l=4u ng=2
 
 * switch gates from the code; a segment is shorted when its line is 0
 Vg0 g0 0 {(floor(code/16) > 0) ? 0 : gon}
@@ -33,7 +35,7 @@ let idd_ua = -i(vdda)*1e6
 echo "vbg_v = $&v(vbg)"
 echo "vb_v = $&v(vb)"
 echo "vin_v = $&v(vin)"
-echo "n2_v = $&v(xcore.n2)"
+echo "n2_v = $&v(n2)"
 echo "pg_v = $&v(pg)"
 echo "iptat_v = $&v(iptat)"
 echo "idd_ua = $&idd_ua"

@@ -1,19 +1,24 @@
-Core start-up from a VDDA ramp with start-up, ladder switches and range divider
+Core start-up from a VDDA ramp, or from a state set by .ic, with its neighbours
 .include xschem/src/bgr_core.spice
+.include xschem/src/bgr_follow.spice
 .include xschem/src/bgr_trim_sw.spice
 .include xschem/src/bgr_startup.spice
 .include xschem/src/bgr_range.spice
 .param code=64
+* start 0: VDDA ramp from 0 V; 1: supplies up, mirror gate line at VDDA, VBG at 0 V;
+* 2: supplies up, gate line and N2 at VDDA, VCASN at 0 V
+.param start=0
+.param tramp={start == 0 ? 1u : 1n}
 
-Vdda vdda 0 pwl(0 0 {tramp} {vdd})
-.param tramp=1u
-Xcore vdda 0 vbg vb vb pg iptat l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 bgr_core
+Vdda vdda 0 pwl(0 {start == 0 ? 0 : vdd} {tramp} {vdd})
+Xcore vdda 0 vbg vb pg pc n2 vcasn iptat l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 bgr_core
+Xfol vdda 0 n2 vbg vb pg pc bgr_follow
 Xsw 0 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 bgr_trim_sw
-Xsu vdda 0 vbg pg bgr_startup
+Xsu vdda 0 vbg pg vcasn bgr_startup
 Xrange vdda 0 vbg vin 0 vdda bgr_range
 
-* bias stand-in, a PMOS diode as in the bias cell
-XMB iptat iptat vdda vdda sg13_hv_pmos w=60u l=6u ng=6
+* bias stand-in, the PMOS diode of the bias cell
+XMB iptat iptat vdda vdda sg13_hv_pmos w=10u l=4u ng=2
 
 * switch gates from the code; a segment is shorted when its line is 0
 Eg0 g0 0 vdda 0 {(floor(code/16) > 0) ? 0 : 1}
@@ -28,12 +33,25 @@ Eg8 g8 0 vdda 0 {(floor(code/4) - 2*floor(code/8)) > 0 ? 0 : 1}
 Eg9 g9 0 vdda 0 {(floor(code/2) - 2*floor(code/4)) > 0 ? 0 : 1}
 Eg10 g10 0 vdda 0 {(code - 2*floor(code/2)) > 0 ? 0 : 1}
 
+.ic v(pg)={start == 0 ? 0 : vdd} v(n2)={start == 2 ? vdd : 0} v(vcasn)=0 v(vbg)={start == 2 ? 2.1 : 0}
+
 .options method=gear reltol=1e-4
+.csparam start={start}
 .control
-tran 20n 60u uic
-meas tran tsettle when v(vbg)=1.188 cross=last
-echo "tsettle_us = $&tsettle"
+* a ramp starts from every node at 0 V; a state set by .ic starts from an operating point
+* that holds those nodes, so the rest of the circuit is consistent with them
+if start = 0
+  tran 20n 200u uic
+else
+  tran 20n 200u
+end
 let vend = v(vbg)[length(v(vbg))-1]
 echo "vbg_end = $&vend"
+* settled once VBG stays within 1 % of its final value
+let outside = abs(v(vbg) - vend) gt 0.01*vend
+meas tran tsettle when outside=0.5 cross=last
+echo "tsettle_us = $&tsettle"
+let pg_end = v(pg)[length(v(vbg))-1]
+echo "pg_end = $&pg_end"
 .endc
 .end

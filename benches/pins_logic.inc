@@ -1,6 +1,5 @@
-* Static pins through 1 kOhm, latches transparent
+* Static logic pins through 1 kOhm from VDDD, latches transparent
 .param code=64 range_sel=0
-Vvddd VDDD 0 {vddd}
 Vload_drv load_drv 0 {vddd}
 Rload_drv load_drv LOAD 1k
 Vrst_drv rst_drv 0 {vddd}

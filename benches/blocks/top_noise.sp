@@ -1,0 +1,27 @@
+Whole circuit output noise, 10 Hz to 100 kHz, 1.2 V range, from the cell sources
+.include xschem/src/bgr_core.spice
+.include xschem/src/bgr_follow.spice
+.include xschem/src/bgr_trim_sw.spice
+.include xschem/src/bgr_startup.spice
+.include xschem/src/bgr_range.spice
+.include xschem/src/bgr_ota.spice
+.include xschem/src/bgr_bias.spice
+.include xschem/src/bgr_ls.spice
+.include xschem/src/bgr_vddd_detect.spice
+.include build/bgr_ctrl.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include spice/baitrim.spice
+.include benches/pins_logic.inc
+Vvddd VDDD 0 {vddd}
+.options sparse
+
+Vvdda VDDA 0 dc {vdd} ac 0
+Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF baitrim
+
+.control
+noise v(vref) vvdda dec 20 10 100k
+setplot noise2
+let vn_uv = onoise_total*1e6
+echo "vn_uv = $&vn_uv"
+.endc
+.end

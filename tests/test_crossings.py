@@ -1,0 +1,30 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import crossings  # noqa: E402
+
+
+def test_parse_takes_the_wanted_figures():
+    stdout = "tsettle             =  4.1e-06\ntsettle_us = 4.15922E-06\nvbg_end = 1.20131\n"
+    assert crossings.parse(stdout, ["tsettle_us", "vbg_end"]) == {"tsettle_us": "4.159e-06", "vbg_end": "1.201"}
+
+
+def test_parse_marks_missing_and_garbled_figures():
+    values = crossings.parse("vbg_end = 1.2.3\n", ["vbg_end", "tsettle_us"])
+    assert values == {"vbg_end": "unreadable", "tsettle_us": "missing"}
+
+
+def test_variant_sets_one_parameter(tmp_path):
+    deck = crossings.variant("core_start", {"start": 2})
+    assert ".param start=2\n" in deck.read_text()
+    assert ".param start=0\n" not in deck.read_text()
+
+
+def test_variant_without_the_parameter_fails():
+    with pytest.raises(crossings.CrossingError):
+        crossings.variant("core_dc", {"start": 2})

@@ -28,51 +28,83 @@ latches, their decoder and the level shifters run from a 1.2 V logic supply, VDD
 
 ## Results
 
-Every figure comes from the schematic: no block is drawn yet. Each is from
-`signoff sim signoff/baitrim.toml BENCH --corner typical` on the bench named beside it,
-nominal devices unless the run says samples (`--samples 10`, the trim rows' own seeds).
-`signoff run signoff/baitrim.toml`, which CI runs, judges every row at typical, slow_cold
-and fast_hot as well; ls_stress sets its own corner (sf devices, VDDA 3.6 V, VDDD 1.08 V,
--40 C). Rows marked (own) are the project's, on top of the specification's.
+bgr_core is drawn (layout/bgr_core.py, [doc/bgr_core.png](doc/bgr_core.png)) and every bench
+of the whole circuit simulates its extraction (capacitance only, with dummies dropped and
+parallel fingers merged by tools/merge_extracted.py); every other cell is simulated from its
+schematic with estimated wire loads. The figures below come from the
+`signoff run signoff/baitrim.toml` of `.ci/run` on a clean clone (the whole of `.ci/run` took 21.6
+and 24.4 min on 8 cores in two runs that read the same figures), which judges every row at typical,
+slow_cold and fast_hot; the trim rows use 10 mismatch samples at each corner, and ls_stress
+sets its own corner (sf devices, VDDA 3.6 V, VDDD 1.08 V, -40 C). Rows marked (own) are the
+project's, on top of the specification's.
 
-| Row | Limit | Typical | Run |
+| Row | Limit | Typical | Worst of the three corners |
 |---|---|---|---|
-| function_typical | at most 1 % | 0.110 % | function, typical |
-| function | at most 2 % | 0.110 % | function, typical |
-| vce_max | at most 1.4 V | 0.877 V | function, typical |
-| trim_step | at most 1.5 mV | 1.166 mV, worst of 10 samples | trim, typical, 10 samples |
-| trim_cover | at least 0 mV | 17.9 mV, least of 10 | trim, typical, 10 samples |
-| accuracy_1v2 | within 0.5 % | -0.218 %, worst of 10 | trim, typical, 10 samples |
-| accuracy_0v6 | within 0.5 % | -0.237 %, worst of 10 | trim, typical, 10 samples |
-| drift_1v2 (stretch 25) | at most 50 ppm/C | 13.5 ppm/C, worst of 10 | trim, typical, 10 samples |
-| drift_0v6 (stretch 25) | at most 50 ppm/C | 13.3 ppm/C, worst of 10 | trim, typical, 10 samples |
-| noise (stretch 40 uV, missed) | at most 60 uV | 45.5 uV | noise, typical |
-| psrr | at least 40 dB | 60.8 dB | psrr, typical |
-| buffer_pm | at least 55 deg | 63.4 deg, DC loop gain 97.3 dB | buffer, typical |
-| core_pm | at least 45 deg | 88.0 deg | core_loop, typical |
-| startup | at most 50 us | 10.3 us, worst of 8 ramps and ranges | startup, typical |
-| supply_current | at most 120 uA | 89.6 uA | supply, typical |
-| model_agreement | at most 1.5 mV | not built | - |
-| logic_bench, logic_reset | 0 | not built | - |
-| flow_setup, flow_hold, flow_violations | 0 ns, 0 | not built | - |
-| sequence_settle (own) | at most 50 us | 7.4 us, worst of 4 cases | sequence, typical |
-| sequence_error (own) | at most 2 % | 0.111 %, worst of 4 | sequence, typical |
-| sequence_peak (own) | at most 10 % | 3.76 %, worst of 4 | sequence, typical |
-| trim_monotonic (own) | 0 steps | 0 in every sample | trim, typical, 10 samples |
-| noise_rppd_silent (own) | 0 parts | 0 | noise, typical |
-| ls_stress (own) | 0 lines | 0 stuck, 24 ns worst delay | ls_stress, its own corner |
+| function_typical | at most 1 % | 0.110 % | - |
+| function | at most 2 % | 0.110 % | 0.482 % (fast_hot) |
+| vce_max | at most 1.4 V | 0.898 V | 0.982 V (slow_cold) |
+| trim_step | at most 1.5 mV | 1.212 mV | 1.217 mV (slow_cold sample 2) |
+| trim_cover | at least 0 mV | 7.70 mV | 0.97 mV (slow_cold sample 2) |
+| accuracy_1v2 | within 0.5 % | -0.196 % | -0.196 % (typical sample 10) |
+| accuracy_0v6 | within 0.5 % | -0.218 % | -0.259 % (fast_hot sample 1) |
+| drift_1v2 (stretch 25, met) | at most 50 ppm/C | 11.1 ppm/C | 11.4 ppm/C (slow_cold sample 2) |
+| drift_0v6 (stretch 25, met) | at most 50 ppm/C | 10.9 ppm/C | 11.2 ppm/C (slow_cold sample 2) |
+| noise (stretch 40 uV, missed) | at most 60 uV | 45.4 uV | 50.8 uV (fast_hot) |
+| psrr | at least 40 dB | 59.8 dB | 58.8 dB (slow_cold) |
+| buffer_pm | at least 55 deg | 63.4 deg | 60.7 deg (fast_hot) |
+| core_pm | at least 45 deg | 87.7 deg | 86.5 deg (fast_hot) |
+| startup | at most 50 us | 10.4 us | 15.9 us (slow_cold, 1 us ramp) |
+| supply_current | at most 120 uA | 90.1 uA | - |
+| startup_error (own) | at most 2 % | 0.110 % | 0.482 % (fast_hot) |
+| range_excursion (own) | at most 2 % | 0.150 % | 0.349 % (fast_hot, 0.6 V to 1.2 V) |
+| range_settle (own) | at most 20 us | 5.56 us | 6.46 us (slow_cold, 1.2 V to 0.6 V) |
+| sequence_settle (own) | at most 50 us | 7.47 us | 12.0 us (slow_cold, VDDD first) |
+| sequence_error (own) | at most 2 % | 0.111 % | 0.481 % (fast_hot) |
+| sequence_lines (own) | 0 lines | 0 | 0 |
+| sequence_peak (own) | at most 10 % | 3.78 % | 5.32 % (fast_hot, VDDD first) |
+| trim_monotonic (own) | 0 steps | 0 | 0 in every sample |
+| noise_rppd_silent (own) | 0 parts | 0 | 0 |
+| ls_stress (own) | 0 lines | 0 stuck, 24 ns worst delay | - |
+| model_agreement, logic_bench, logic_reset, flow rows | | not built | - |
+
+signoff/bgr_core.toml judges the drawn core alone: `signoff run signoff/bgr_core.toml`
+ends in SIGNOFF PASS with zero DRC errors, an LVS match (145 devices, 20 ports), its planted
+layout fault caught, and core_pm of 87.7, 88.3 and 86.5 deg at typical, slow_cold and
+fast_hot on the extracted cell, which measures 235 um by 108 um and adds 1152 fF of wiring. Our own measure of the
+kit's LU.b and wide-line spacing rules (`python3 layout/rules.py build/gds/bgr_core.gds
+bgr_core`, run by `make test`) finds no violation. Against the schematic, the extracted
+core moves little: at typical the untrimmed error reads 0.1102 % against 0.1104 % and the
+noise 45.43 uV against 45.48 uV (schematic: `signoff sim ... --schematic` on the revision
+with the buffer repair). core_pm on bgr_core alone read 88.45 deg on the schematic and
+88.41 deg extracted before VCASN became a port, and 87.7 deg extracted after.
+
+Block benches at twelve crossings of process, supply, temperature and passives that the
+three corners miss are in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside
+CI, on the schematic netlists of every cell). The tightest is the output noise at ss, 125 C and 3.0 V with passives at wcs, 56.1 uV
+against 60 uV. The spread of 30 mismatch samples at typical is in
+[doc/trim_spread.rst](doc/trim_spread.rst): the untrimmed error has a sigma of 21.4 mV,
+wider than the plan's 13.8 mV, and every sample meets the accuracy, drift, step and
+monotonicity rows. The trim deck reads its codes at reltol 1e-5, because at 1e-4 one
+sample read a step that does not rise, a reading error of the solver (doc/failures.rst).
 
 Rows not met yet, and every part of the specification not built yet, stand in
 [signoff/pending](signoff/pending), which `make test` prints.
 
 ## Commands
 
-    make sim     # the function bench at typical: VREF after reset and on both ranges
-    make test    # pytest, then `signoff run` on every configuration in signoff/
+    make sim        # the function bench at typical: VREF after reset and on both ranges
+    make layout     # build/gds/bgr_core.gds from layout/bgr_core.py
+    make layout-png # doc/bgr_core.png
+    make test       # pytest, our own rule check, then `signoff run` on every configuration
+    make crossings  # block benches at the crossings, writes doc/crossings.rst (about 16 min)
 
 `make` builds every netlist from source into build/: the xschem schematics (typed from the
-sources in xschem/src by tools/spice2sch.py, core from tools/gen_bgr_core.py) and bgr_ctrl
-mapped by Yosys onto the kit's standard cells. `tools/blocksim benches/blocks/X.sp CORNER`
+sources in xschem/src by tools/spice2sch.py, bgr_core and bgr_follow from
+tools/gen_bgr_core.py) and bgr_ctrl mapped by Yosys onto the kit's standard cells.
+`make test` also draws the core and extracts it (`signoff extract`, then
+tools/merge_extracted.py into build/pex/), and compares that merged netlist with the
+schematic by netgen (tools/compare_merged.py; signoff's own LVS compares Magic's unmerged
+extraction, see `pex_merged_check` in signoff/pending). `tools/blocksim benches/blocks/X.sp CORNER`
 runs a block bench.
 
 The project needs `signoff`, the sign-off command installed on this machine, beside
@@ -84,7 +116,14 @@ failed stands in signoff/pending.
 
 - Q3 is half of Q2 (2 units) and its collector current feeds bgr_bias, which mirrors the
   core's PTAT current to the buffer.
-- The core's output device is an NMOS follower (40 um / 1 um) driving VBG.
+- The core's output device is an NMOS follower (40 um / 1 um) driving VBG. It sits with the
+  dominant-pole capacitor, the damping network, the cascode-gate resistor and the base
+  divider in bgr_follow, which stays schematic; bgr_core holds the matched parts that are
+  drawn.
+- bgr_startup also holds the collector-cascode gate VCASN up with 0.6 uA, so the core
+  cannot rest off with VBG high (R3-2 in doc/design_review.rst).
+- The buffer's output stage has a sink boost that keeps the output follower conducting when
+  VREF must fall (R3-1).
 - Each Brokaw branch runs 9.5 uA, on an rppd unit of w = 2 um, l = 7.2 um, for noise
   (see doc/failures.rst).
 - The sequence, trim-monotonicity, rppd-noise and level-shifter stress rows are the
@@ -94,6 +133,9 @@ failed stands in signoff/pending.
 
 - [doc/design_review.rst](doc/design_review.rst): the review's findings and what covers each.
 - [doc/failures.rst](doc/failures.rst): each design failure met, with its cause and fix.
+- [doc/error_budget.rst](doc/error_budget.rst): the error left after trim, term by term.
+- [doc/crossings.rst](doc/crossings.rst): block benches at the crossings (generated).
+- [doc/trim_spread.rst](doc/trim_spread.rst): the trim over 30 mismatch samples (generated).
 
 The trim and its error budget follow the first-order error analysis of the Brokaw cell in
 Gupta and Rincón-Mora, "Predicting the effects of error sources in bandgap reference
