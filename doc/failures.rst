@@ -182,7 +182,8 @@ corners, with up to eight runs sharing eight cores: 15 of the 20 slow_cold and f
 samples finished within 100 s, the ten typical ones took 122 to 464 s,
 and 7 of the 30 needed the retry with node shunts. A second such run, with the
 same figures, took 80 to 502 s a sample, 11 of 20 slow_cold and fast_hot
-samples within 100 s, and the same 7 retries.
+samples within 100 s, and the same 7 retries. A third took 77 to 532 s a sample,
+13 of 20 slow_cold and fast_hot samples within 100 s, and the same 7 retries.
 
 Range change undershoot
 -----------------------

@@ -32,8 +32,8 @@ bgr_core is drawn (layout/bgr_core.py, [doc/bgr_core.png](doc/bgr_core.png)) and
 of the whole circuit simulates its extraction (capacitance only, with dummies dropped and
 parallel fingers merged by tools/merge_extracted.py); every other cell is simulated from its
 schematic with estimated wire loads. The figures below come from the
-`signoff run signoff/baitrim.toml` of `.ci/run` on a clean clone (the whole of `.ci/run` took 21.6
-and 24.4 min on 8 cores in two runs that read the same figures), which judges every row at typical,
+`signoff run signoff/baitrim.toml` of `.ci/run` on a clean clone (the whole of `.ci/run` took 21.6,
+24.4 and 25.6 min on 8 cores in three runs; the figures are the third run's), which judges every row at typical,
 slow_cold and fast_hot; the trim rows use 10 mismatch samples at each corner, and ls_stress
 sets its own corner (sf devices, VDDA 3.6 V, VDDD 1.08 V, -40 C). Rows marked (own) are the
 project's, on top of the specification's.
@@ -53,10 +53,10 @@ project's, on top of the specification's.
 | psrr | at least 40 dB | 59.8 dB | 58.8 dB (slow_cold) |
 | buffer_pm | at least 55 deg | 63.4 deg | 60.7 deg (fast_hot) |
 | core_pm | at least 45 deg | 87.7 deg | 86.5 deg (fast_hot) |
-| startup | at most 50 us | 10.4 us | 15.9 us (slow_cold, 1 us ramp) |
+| startup | at most 50 us | 10.4 us | 15.8 us (slow_cold, 1 us ramp) |
 | supply_current | at most 120 uA | 90.1 uA | - |
 | startup_error (own) | at most 2 % | 0.110 % | 0.482 % (fast_hot) |
-| range_excursion (own) | at most 2 % | 0.150 % | 0.349 % (fast_hot, 0.6 V to 1.2 V) |
+| range_excursion (own) | at most 2 % | 0.150 % | 0.348 % (fast_hot, 0.6 V to 1.2 V) |
 | range_settle (own) | at most 20 us | 5.56 us | 6.46 us (slow_cold, 1.2 V to 0.6 V) |
 | sequence_settle (own) | at most 50 us | 7.47 us | 12.0 us (slow_cold, VDDD first) |
 | sequence_error (own) | at most 2 % | 0.111 % | 0.481 % (fast_hot) |
