@@ -219,14 +219,24 @@ def single(spacing):
     return spacing[0]
 
 
+def expect_spacing(spacing, expected, layer, figures=None):
+    # `expected` violations (0 or 1); for one, its layer and its gap, run, width and limit
+    assert len(spacing) == expected, spacing
+    if not expected:
+        return None
+    match = single(spacing)
+    assert match.group(1) == layer
+    if figures is not None:
+        assert numbers(match, 2, 5) == pytest.approx(figures, abs=1e-4)
+    return match
+
+
 @pytest.mark.parametrize("gap, expected", [(0.21, 1), (0.23, 0)])
 def test_metal1_wide_line(tmp_path, gap, expected):
     latchup, spacing = measure(tmp_path, background() + pair(METAL1, 0.4, 2, gap))
-    assert not latchup and len(spacing) == expected
-    if expected:
-        match = single(spacing)
-        assert match.group(1) == "Metal1"
-        assert numbers(match, 2, 5) == pytest.approx([0.21, 2.0, 0.3, 0.22], abs=1e-4)
+    assert not latchup
+    match = expect_spacing(spacing, expected, "Metal1", [0.21, 2.0, 0.3, 0.22])
+    if match:
         assert numbers(match, 6, 9) == pytest.approx([0.4, 0, 0.61, 2], abs=1e-4)
 
 
@@ -260,11 +270,7 @@ def test_metal1_two_wide_lines_give_one_violation(tmp_path):
 @pytest.mark.parametrize("gap, expected", [(0.55, 1), (0.65, 0)])
 def test_metal1_very_wide_line(tmp_path, gap, expected):
     _, spacing = measure(tmp_path, background() + pair(METAL1, 12, 12, gap))
-    assert len(spacing) == expected
-    if expected:
-        match = single(spacing)
-        assert match.group(1) == "Metal1"
-        assert numbers(match, 2, 5) == pytest.approx([0.55, 12, 10, 0.6], abs=1e-4)
+    expect_spacing(spacing, expected, "Metal1", [0.55, 12, 10, 0.6])
 
 
 def test_metal1_very_wide_tier_needs_width(tmp_path):
@@ -287,11 +293,7 @@ def test_metal1_very_wide_tier_needs_run(tmp_path, run, expected):
 @pytest.mark.parametrize("gap, expected", [(0.23, 1), (0.25, 0)])
 def test_upper_metal_wide_line(tmp_path, name, layer, gap, expected):
     _, spacing = measure(tmp_path, background() + pair(layer, 0.42, 2, gap))
-    assert len(spacing) == expected
-    if expected:
-        match = single(spacing)
-        assert match.group(1) == name
-        assert numbers(match, 2, 5) == pytest.approx([0.23, 2.0, 0.39, 0.24], abs=1e-4)
+    expect_spacing(spacing, expected, name, [0.23, 2.0, 0.39, 0.24])
 
 
 def test_metal2_line_of_metal1_width_is_exempt(tmp_path):
@@ -302,19 +304,14 @@ def test_metal2_line_of_metal1_width_is_exempt(tmp_path):
 @pytest.mark.parametrize("gap, expected", [(0.55, 1), (0.65, 0)])
 def test_metal2_very_wide_line(tmp_path, gap, expected):
     _, spacing = measure(tmp_path, background() + pair(METAL2, 12, 12, gap))
-    assert len(spacing) == expected
-    if expected:
-        assert single(spacing).group(1) == "Metal2"
+    expect_spacing(spacing, expected, "Metal2", [0.55, 12, 10, 0.6])
 
 
 @pytest.mark.parametrize("gap, expected", [(4.9, 1), (5.1, 0)])
 def test_topmetal2_wide_line(tmp_path, gap, expected):
     _, spacing = measure(tmp_path, background() + pair(TOPMETAL2, 6, 60, gap, neighbour=2))
-    assert len(spacing) == expected
-    if expected:
-        match = single(spacing)
-        assert match.group(1) == "TopMetal2"
-        assert numbers(match, 2, 5) == pytest.approx([4.9, 60, 5, 5], abs=1e-4)
+    match = expect_spacing(spacing, expected, "TopMetal2", [4.9, 60, 5, 5])
+    if match:
         assert numbers(match, 6, 9) == pytest.approx([6, 0, 10.9, 60], abs=1e-4)
 
 
