@@ -96,7 +96,7 @@ Rows not met yet, and every part of the specification not built yet, stand in
     make layout     # build/gds/bgr_core.gds from layout/bgr_core.py
     make layout-png # doc/bgr_core.png
     make test       # pytest, our own rule check, then `signoff run` on every configuration
-    make crossings  # block benches at the crossings, writes doc/crossings.rst (about 16 min)
+    make crossings  # block benches at the crossings, writes doc/crossings.rst (about 12 min on 3 cores)
 
 `make` builds every netlist from source into build/: the xschem schematics (typed from the
 sources in xschem/src by tools/spice2sch.py, bgr_core and bgr_follow from
