@@ -85,5 +85,5 @@ clean:
 	rm -rf build
 
 # block benches at the crossings of the specification's ranges, outside CI (about 12 minutes on 3 cores)
-crossings:
+crossings: build/bgr_ctrl.spice
 	python3 tools/crossings.py -j 3

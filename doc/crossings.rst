@@ -226,49 +226,49 @@ core_start, start 0: core start from a 1 us VDDA ramp
      - tsettle_us
      - vbg_end
    * - typical
-     - 2.226e-06
+     - 2.226
      - 1.201
    * - slow_cold
-     - 2.516e-06
+     - 2.516
      - 1.205
    * - fast_hot
-     - 2.351e-06
+     - 2.351
      - 1.194
    * - ss_hot_3v0
-     - 2.594e-06
+     - 2.594
      - 1.209
    * - ff_cold_3v6
-     - 2.332e-06
+     - 2.332
      - 1.197
    * - ff_hot_3v0
-     - 2.531e-06
+     - 2.531
      - 1.195
    * - ss_cold_3v6
-     - 2.463e-06
+     - 2.463
      - 1.205
    * - ss_bcs_cold
-     - 2.053e-06
+     - 2.053
      - 1.197
    * - ss_bcs_hot
-     - 2.599e-06
+     - 2.599
      - 1.195
    * - ff_wcs_cold
-     - 2.387e-06
+     - 2.387
      - 1.205
    * - ff_wcs_hot
-     - 2.847e-06
+     - 2.847
      - 1.208
    * - sf_cold
-     - 2.316e-06
+     - 2.316
      - 1.2
    * - sf_hot
-     - 2.833e-06
+     - 2.833
      - 1.2
    * - fs_cold
-     - 2.262e-06
+     - 2.262
      - 1.2
    * - fs_hot
-     - 3.085e-06
+     - 3.085
      - 1.2
 
 core_start, start 2: core start with VBG high and the cascodes off
@@ -281,49 +281,49 @@ core_start, start 2: core start with VBG high and the cascodes off
      - tsettle_us
      - vbg_end
    * - typical
-     - 1.409e-06
+     - 1.409
      - 1.201
    * - slow_cold
-     - 9.859e-07
+     - 0.9859
      - 1.205
    * - fast_hot
-     - 1.559e-06
+     - 1.559
      - 1.194
    * - ss_hot_3v0
-     - 8.852e-07
+     - 0.8852
      - 1.209
    * - ff_cold_3v6
-     - 1.228e-06
+     - 1.228
      - 1.197
    * - ff_hot_3v0
-     - 1.029e-06
+     - 1.029
      - 1.195
    * - ss_cold_3v6
-     - 1.752e-06
+     - 1.752
      - 1.205
    * - ss_bcs_cold
-     - 1.346e-06
+     - 1.346
      - 1.197
    * - ss_bcs_hot
-     - 1.573e-06
+     - 1.573
      - 1.195
    * - ff_wcs_cold
-     - 1.797e-06
+     - 1.797
      - 1.205
    * - ff_wcs_hot
-     - 2.192e-06
+     - 2.192
      - 1.208
    * - sf_cold
-     - 9.718e-07
+     - 0.9718
      - 1.2
    * - sf_hot
-     - 7.59e-07
+     - 0.759
      - 1.2
    * - fs_cold
-     - 9.422e-07
+     - 0.9422
      - 1.2
    * - fs_hot
-     - 8.243e-07
+     - 0.8243
      - 1.2
 
 trim_switch: closed ladder switches in LSB at -40 and 125 C

@@ -329,3 +329,20 @@ every other cell from its schematic, as in every run of this section):
 
 Fix: the trim deck sets ``reltol=1e-5``; every other bench keeps 1e-4.
 doc/trim_spread.rst is written from that 30-sample run.
+
+Core start time printed in seconds under a microsecond label (fixed)
+--------------------------------------------------------------------
+
+``benches/blocks/core_start.sp`` echoed ngspice's ``tsettle``, a time in
+seconds, as ``tsettle_us``, so the two core_start tables of doc/crossings.rst
+read values such as 2.226e-06 where 2.226 us was meant (seen by reading the
+table against the bench). The bench now scales the figure by 1e6 before it
+prints it (``tools/blocksim benches/blocks/core_start.sp typical`` reads
+``tsettle_us = 2.22602``), and doc/crossings.rst was written again by
+``make crossings``. No row of sign-off reads this figure.
+
+The first rerun of ``make crossings`` in a fresh checkout failed all 30 runs of
+ctrl_latch and top_noise: both benches include ``build/bgr_ctrl.spice``, which
+the target did not make (``Could not find include file``). The target now
+depends on it, and ``tools/crossings.py`` now exits 1 when any run failed
+(it still writes the document, with the failed runs marked).

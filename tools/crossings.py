@@ -146,7 +146,8 @@ def main():
     write(args.out, results)
     failed = sum(failed for _, rows in results for _, (_, failed) in rows)
     print(f"crossings: {len(benches) * len(CORNERS)} runs, {failed} failed, written to {args.out}")
-    return 0
+    # the document lists a failed run as such, and the command fails with it
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -50,7 +50,8 @@ echo "vbg_end = $&vend"
 * settled once VBG stays within 1 % of its final value
 let outside = abs(v(vbg) - vend) gt 0.01*vend
 meas tran tsettle when outside=0.5 cross=last
-echo "tsettle_us = $&tsettle"
+let tsettle_us = tsettle*1e6
+echo "tsettle_us = $&tsettle_us"
 let pg_end = v(pg)[length(v(vbg))-1]
 echo "pg_end = $&pg_end"
 .endc
