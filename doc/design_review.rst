@@ -30,8 +30,9 @@ stand in ``signoff/pending``.
        reverses the base current at 3.6 V and 125 C.
      - serious
      - An sg13_hv NMOS cascode in every npn13G2 collector (bgr_core), gates at
-       VBG plus one VGS. VCE reads 0.78 to 0.88 V (schematic, ``signoff sim
-       signoff/baitrim.toml function --corner typical``).
+       VBG plus one VGS. VCE reads 0.79 to 0.89 V (schematic, ``signoff sim
+       signoff/baitrim.toml function --corner typical --schematic`` on
+       revision 038218e).
      - Row ``vce_max`` at every corner; the function bench prints each VCE and
        each branch's base current through power-up, reset, loads on both
        ranges and VDDA steps to 3.6 and 3.0 V; row ``psrr``.
@@ -99,7 +100,8 @@ stand in ``signoff/pending``.
        at 27 C (``tools/blocksim benches/blocks/trim_switch.sp typical``), so
        the largest step is from code 7 to 8 (and each x7 to x8), not at the
        MSB boundary; it read 1.095 mV (schematic, ``signoff sim
-       signoff/baitrim.toml trim --corner typical --samples 0``).
+       signoff/baitrim.toml trim --corner typical --samples 0 --schematic``
+       on revision 038218e).
      - Row ``trim_step``, 10 seeds at three corners; row ``trim_monotonic``.
    * - R2-1
      - After a VDDD dropout with LOAD low, or with VDDD after VDDA, the latches
@@ -189,8 +191,8 @@ stand in ``signoff/pending``.
      - The start-up bench runs from every node at 0 V with ``uic`` and the
        ramp unchanged, and prints the settled error against the range's
        target. At slow_cold all eight ramps and ranges settle within
-       15.7 us to 0.42 % (schematic, ``signoff sim signoff/baitrim.toml
-       startup --corner slow_cold``).
+       15.9 us to 0.42 % (schematic, ``signoff sim signoff/baitrim.toml
+       startup --corner slow_cold --schematic`` on revision 038218e).
      - Rows ``startup`` and ``startup_error`` (at most 2 %, the function
        row's limit).
    * - R3-5

@@ -60,8 +60,11 @@ unit, their sum goes from 2.44 LSB at -40 C to 4.09 LSB at 125 C, and is
 3.05 LSB at 27 C from the single-switch figures below; at code 0 all eleven are closed and the sum goes from 4.90
 to 8.22 LSB (schematic, ``tools/blocksim benches/blocks/trim_switch.sp
 typical``, which also gives 0.77 LSB for one thermometer switch and 0.185 LSB
-for one binary switch at 27 C). Slow_cold and fast_hot give 2.45 to 4.23 and
-2.44 to 4.00 LSB at code 64.
+for one binary switch at 27 C). The same bench at slow_cold and fast_hot gives
+2.45 to 4.23 and 2.44 to 4.00 LSB at code 64. Over the crossings of
+doc/crossings.rst (``make crossings``, schematic) the widest swing is at ss
+with passives at bcs, 2.98 to 5.13 LSB at code 64, which is 1.3 times the
+swing at typical.
 
 One LSB moves VREF by 0.79 mV on average at 27 C (the trim bench's 128
 readings, ``signoff sim signoff/baitrim.toml trim --corner typical --samples

@@ -115,7 +115,7 @@ bench caught it, but the core then has no PTAT operating point and the run took
 units in place of 32, a slip of the same kind: VREF reads 1.053 V on the 1.2 V
 range and the row function_typical misses by 12.2% in 52 s (``signoff sim
 signoff/baitrim.toml function --corner typical`` on a patched clone), and the
-fault check of the CI run catches it in 46 s.
+fault check of the ``.ci/run`` of a clean clone caught it in 46 s then (79 s on revision 038218e).
 
 Start-up operating point at slow_cold
 -------------------------------------
@@ -126,8 +126,9 @@ converged only by ngspice's transient fallback, in all eight runs. Adding 1 TOhm
 from every node to ground, as in the sequence bench, made the operating point
 fail outright on the 1.2 V range. The bench now starts from every node at 0 V
 with ``uic`` and needs no operating point; all eight runs at slow_cold settle
-within 15.7 us to within 0.43 % of their target (``signoff sim
-signoff/baitrim.toml startup --corner slow_cold``).
+within 15.9 us to within 0.43 % of their target (``signoff sim
+signoff/baitrim.toml startup --corner slow_cold --schematic`` on revision
+038218e).
 
 Trim bench over 100 s for some samples, and readings that depend on the path (open)
 -----------------------------------------------------------------------------------
@@ -141,7 +142,7 @@ but took 505 s (a hand run of that sample's code deck on one thread), and its re
 codes 4 to 7 and by less than 0.05 mV elsewhere, while every switch gate and
 the range select sat at its expected rail in both (read for all 128 codes).
 The DC solution of this many-loop circuit is thus certain to about a third of
-an LSB, inside the step limit (largest step 1.17 mV against 1.5 mV in the CI run) and far
+an LSB, inside the step limit (largest step 1.22 mV against 1.5 mV in the ``.ci/run`` of a clean clone of revision 038218e, bgr_core extracted) and far
 inside the accuracy rows, but not better. The tolerance was the cause of the
 largest such reading error found (see "Trim readings off by up to 0.86 mV"
 below: the trim deck now reads at ``reltol=1e-5``); a sample under 100 s is
@@ -346,3 +347,53 @@ ctrl_latch and top_noise: both benches include ``build/bgr_ctrl.spice``, which
 the target did not make (``Could not find include file``). The target now
 depends on it, and ``tools/crossings.py`` now exits 1 when any run failed
 (it still writes the document, with the failed runs marked).
+
+Noise stretch goal of 40 uV missed (open)
+-----------------------------------------
+
+The noise row reads 50.8 uV at fast_hot against the stretch goal of 40 uV
+(``.ci/run`` of a clean clone, bgr_core extracted; 50.89 uV with every cell on
+its schematic, ``signoff sim signoff/baitrim.toml noise --corner
+typical,fast_hot,slow_cold --schematic``, which reads 45.48 uV at typical and
+41.24 uV at slow_cold). The device shares that the same run lists at fast_hot
+put 95.5 % of the noise power in bgr_core: 29 % from the body thermal noise of
+its rppd units (nearly all from the six units of R), 26 % from the collector shot noise of the
+npns, 24 % from the channel noise of the mirror MP1 and MP2, 10 % from their
+flicker noise and 6 % from their gate-induced noise. The buffer gives 3.4 %
+(9.3 uV) and the follower's divider 0.8 %. Every core term falls roughly as
+one over the square root of the branch current, so the goal asks for about
+1.7 times the current.
+
+Three attempts were made, each in a scratch copy of the sources and on the
+schematic of every cell, with the noise bench at typical, fast_hot and
+slow_cold and the supply bench at typical as above:
+
+1. The rppd unit shortened from l = 7.2 um to 4.4 um, so every ratio stays
+   and each branch runs 1.65 times its current: 40.47 uV at fast_hot,
+   36.03 uV at typical, 32.67 uV at slow_cold. The bias of the buffer, fed
+   from Q3, rose with it, and the supply current read 140.4 uA against the
+   limit of 120 uA. VREF at code 64 read 1.45 % high at typical (function
+   bench), because VBE rises with the current, so R_PTAT would have to be
+   set again.
+2. The same, with bgr_bias's input device widened from 2.5 to 4.1 units so
+   the buffer keeps its current: 40.76 uV at fast_hot, 36.25 uV at typical,
+   and 114.4 uA of supply current (the supply deck started from 0 V with
+   ``uic`` in the scratch copy, because its operating point failed).
+3. The same, with the mirror MP1, MP2 and MP4 at half their width, for less
+   channel noise: 40.83 uV at fast_hot and 35.95 uV at typical, no better,
+   while the mirror's matching area halves.
+
+From attempts 1 and 2, the core's noise falls as the current ratio to the
+power of about -0.46, and the supply current grows by about 37 uA for each
+unit of the ratio. Meeting 40 uV at fast_hot thus needs a ratio near 1.8 and
+about 120 uA at typical, the specification's limit. The shorter unit also
+makes each closed ladder switch larger against the LSB: a thermometer switch
+reads 1.23 LSB against 0.77 LSB, and the switch drift at code 64 grows from
+2.44 to 4.09 LSB into 3.89 to 6.56 LSB over -40 to 125 C
+(``tools/blocksim benches/blocks/trim_switch.sp typical`` with the shorter unit
+and 39.6 uA), so the switches would have to grow too. An RC filter at the
+buffer's input would cut the white noise instead, but with a corner near
+20 kHz its time constant of 8 us would cost about 37 us to settle within 1 %,
+against the start-up row's 50 us and the range-change row's 20 us (worked
+out by hand). The circuit stays as it is and ``noise_stretch`` stays in
+signoff/pending with its best figure.

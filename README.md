@@ -32,8 +32,9 @@ bgr_core is drawn (layout/bgr_core.py, [doc/bgr_core.png](doc/bgr_core.png)) and
 of the whole circuit simulates its extraction (capacitance only, with dummies dropped and
 parallel fingers merged by tools/merge_extracted.py); every other cell is simulated from its
 schematic with estimated wire loads. The figures below come from the
-`signoff run signoff/baitrim.toml` of `.ci/run` on a clean clone (the whole of `.ci/run` took 21.6,
-24.4 and 25.6 min on 8 cores in three runs; the figures are the third run's), which judges every row at typical,
+`signoff run signoff/baitrim.toml` of `.ci/run` on a clean clone of revision 038218e (the
+whole of `.ci/run` took 19 min on 8 cores; earlier clean-clone runs of the same circuit took 21.6
+to 40.3 min as the host's load varied), which judges every row at typical,
 slow_cold and fast_hot; the trim rows use 10 mismatch samples at each corner, and ls_stress
 sets its own corner (sf devices, VDDA 3.6 V, VDDD 1.08 V, -40 C). Rows marked (own) are the
 project's, on top of the specification's.
@@ -73,10 +74,12 @@ layout fault caught, and core_pm of 87.7, 88.3 and 86.5 deg at typical, slow_col
 fast_hot on the extracted cell, which measures 235 um by 108 um and adds 1152 fF of wiring. Our own measure of the
 kit's LU.b and wide-line spacing rules (`python3 layout/rules.py build/gds/bgr_core.gds
 bgr_core`, run by `make test`) finds no violation. Against the schematic, the extracted
-core moves little: at typical the untrimmed error reads 0.1102 % against 0.1104 % and the
-noise 45.43 uV against 45.48 uV (schematic: `signoff sim ... --schematic` on the revision
-with the buffer repair). core_pm on bgr_core alone read 88.45 deg on the schematic and
-88.41 deg extracted before VCASN became a port, and 87.7 deg extracted after.
+core moves little. At typical the function row reads 0.1102 % on both, since the extraction
+adds only capacitance and the row is a settled level; the noise reads 45.43 uV extracted
+against 45.48 uV on the schematic, and core_pm on bgr_core alone 87.73 deg against
+87.74 deg (extracted figures from the `.ci/run` above; schematic figures from `signoff sim
+signoff/baitrim.toml function --corner typical --schematic`, the same with `noise`, and
+`signoff sim signoff/bgr_core.toml core_loop --corner typical --schematic`, on revision 038218e).
 
 Block benches at twelve crossings of process, supply, temperature and passives that the
 three corners miss are in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside
