@@ -345,8 +345,9 @@ prints it (``tools/blocksim benches/blocks/core_start.sp typical`` reads
 The first rerun of ``make crossings`` in a fresh checkout failed all 30 runs of
 ctrl_latch and top_noise: both benches include ``build/bgr_ctrl.spice``, which
 the target did not make (``Could not find include file``). The target now
-depends on it, and ``tools/crossings.py`` now exits 1 when any run failed
-(it still writes the document, with the failed runs marked).
+depends on it, and ``tools/crossings.py`` now exits 1 when any run failed, and
+still writes the document with the failed runs marked (tested in
+``tests/test_crossings.py``).
 
 Noise stretch goal of 40 uV missed (open)
 -----------------------------------------

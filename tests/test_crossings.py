@@ -28,3 +28,18 @@ def test_variant_sets_one_parameter(tmp_path):
 def test_variant_without_the_parameter_fails():
     with pytest.raises(crossings.CrossingError):
         crossings.variant("core_dc", {"start": 2})
+
+
+@pytest.mark.parametrize("failed_corner, code", [(None, 0), ("fast_hot", 1), ("fs_hot", 1)])
+def test_main_fails_when_a_run_fails(tmp_path, monkeypatch, failed_corner, code):
+    def fake_run(deck, corner, wanted):
+        return {name: "1" for name in wanted}, corner == failed_corner
+
+    out = tmp_path / "crossings.rst"
+    monkeypatch.setattr(crossings, "run", fake_run)
+    monkeypatch.setattr(sys, "argv", ["crossings.py", "--bench", "core_loop", "--out", str(out)])
+    assert crossings.main() == code
+    text = out.read_text()
+    assert text.count("(run failed)") == (0 if failed_corner is None else 1)
+    if failed_corner:
+        assert f"   * - {failed_corner} (run failed)" in text
