@@ -9,31 +9,11 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists schematics typed sim test clean crossings
+.PHONY: all netlists sim test clean crossings
 
-all: netlists typed
+all: netlists
 
 netlists: $(CELLS:%=build/xschem/%.spice) build/bgr_ctrl.spice
-
-# schematics are typed out from the cell sources and committed
-schematics: $(CELLS:%=xschem/%.sch)
-
-xschem/src/bgr_core.spice xschem/src/bgr_follow.spice &: tools/gen_bgr_core.py
-	python3 tools/gen_bgr_core.py xschem/src
-
-xschem/%.sch xschem/%.sym: xschem/src/%.spice tools/spice2sch.py
-	python3 tools/spice2sch.py $<
-
-# the same typing into build/typed, which sign-off compares with the committed copies
-typed: build/typed/bgr_core.spice $(CELLS:%=build/typed/%.sch)
-
-build/typed/bgr_core.spice build/typed/bgr_follow.spice &: tools/gen_bgr_core.py
-	@mkdir -p build/typed
-	python3 tools/gen_bgr_core.py build/typed
-
-build/typed/%.sch: xschem/src/%.spice tools/spice2sch.py
-	@mkdir -p build/typed
-	python3 tools/spice2sch.py --out build/typed $<
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
@@ -73,7 +53,7 @@ build/pex/bgr_core.spice: build/gds/bgr_core.gds build/xschem/bgr_core.spice too
 doc/bgr_core.png: build/gds/bgr_core.gds
 	python3 layout/bgr_core.py --png $@
 
-test: netlists typed layout build/pex/bgr_core.spice
+test: netlists layout build/pex/bgr_core.spice
 	python3 -m pytest -q tests
 	python3 layout/rules.py build/gds/bgr_core.gds bgr_core
 	python3 tools/compare_merged.py build/pex/bgr_core.spice build/xschem/bgr_core.spice
@@ -85,5 +65,5 @@ clean:
 	rm -rf build
 
 # block benches at the crossings of the specification's ranges, outside CI (about 12 minutes on 3 cores)
-crossings: build/bgr_ctrl.spice
+crossings: netlists
 	python3 tools/crossings.py -j 3

@@ -115,7 +115,7 @@ def write(path, results):
     lines = ["Crossings", "=========", "",
              "Written by ``tools/crossings.py`` (``make crossings``), which runs every block bench of",
              "``benches/blocks`` below with ``tools/blocksim`` at each corner listed here, schematic",
-             "netlists from ``xschem/src``, nominal devices. Do not edit it by hand. A run that failed",
+             "netlists made by xschem from the schematics, nominal devices. Do not edit it by hand. A run that failed",
              "or printed no figure is marked, and its log is in ``build/blocks``.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Devices, supply, temperature"]
     for corner in CORNERS:

@@ -1,9 +1,9 @@
 Brokaw loop gain, opened between the divider tap and the bases with start-up, ladder switches and range divider
-.include xschem/src/bgr_core.spice
-.include xschem/src/bgr_follow.spice
-.include xschem/src/bgr_trim_sw.spice
-.include xschem/src/bgr_startup.spice
-.include xschem/src/bgr_range.spice
+.include build/xschem/bgr_core.spice
+.include build/xschem/bgr_follow.spice
+.include build/xschem/bgr_trim_sw.spice
+.include build/xschem/bgr_startup.spice
+.include build/xschem/bgr_range.spice
 .param code=64 gon={vdd}
 
 Vdda vdda 0 {vdd}

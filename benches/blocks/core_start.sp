@@ -1,9 +1,9 @@
 Core start-up from a VDDA ramp, or from a state set by .ic, with its neighbours
-.include xschem/src/bgr_core.spice
-.include xschem/src/bgr_follow.spice
-.include xschem/src/bgr_trim_sw.spice
-.include xschem/src/bgr_startup.spice
-.include xschem/src/bgr_range.spice
+.include build/xschem/bgr_core.spice
+.include build/xschem/bgr_follow.spice
+.include build/xschem/bgr_trim_sw.spice
+.include build/xschem/bgr_startup.spice
+.include build/xschem/bgr_range.spice
 .param code=64
 * start 0: VDDA ramp from 0 V; 1: supplies up, mirror gate line at VDDA, VBG at 0 V;
 * 2: supplies up, gate line and N2 at VDDA, VCASN at 0 V

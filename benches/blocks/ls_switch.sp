@@ -1,5 +1,5 @@
 bgr_ls switching and forcing
-.include xschem/src/bgr_ls.spice
+.include build/xschem/bgr_ls.spice
 
 .options method=gear reltol=1e-4
 

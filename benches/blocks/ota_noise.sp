@@ -1,6 +1,6 @@
 Follower output noise from 10 Hz to 100 kHz and supply rejection at 10 kHz, both ranges
-.include xschem/src/bgr_bias.spice
-.include xschem/src/bgr_ota.spice
+.include build/xschem/bgr_bias.spice
+.include build/xschem/bgr_ota.spice
 
 .param vin=1.2
 .options method=gear reltol=1e-4

@@ -1,6 +1,6 @@
 Follower input offset, closed loop
-.include xschem/src/bgr_bias.spice
-.include xschem/src/bgr_ota.spice
+.include build/xschem/bgr_bias.spice
+.include build/xschem/bgr_ota.spice
 
 .param vin=1.2 iscale=1
 .options method=gear reltol=1e-4

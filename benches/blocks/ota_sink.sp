@@ -1,6 +1,6 @@
 Follower loop gain with current forced into VREF, so that the sink boost carries it
-.include xschem/src/bgr_bias.spice
-.include xschem/src/bgr_ota.spice
+.include build/xschem/bgr_bias.spice
+.include build/xschem/bgr_ota.spice
 
 .param iforce=0
 .options method=gear reltol=1e-4

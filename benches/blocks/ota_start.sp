@@ -1,6 +1,6 @@
 Follower settling after the core current appears
-.include xschem/src/bgr_bias.spice
-.include xschem/src/bgr_ota.spice
+.include build/xschem/bgr_bias.spice
+.include build/xschem/bgr_ota.spice
 
 .param vin=1.2 iscale=1 tstep=10u
 .options method=gear reltol=1e-4

@@ -1,6 +1,6 @@
 Follower range step, 1.2 V to 0.6 V and back, into 100 pF and 1 MOhm
-.include xschem/src/bgr_bias.spice
-.include xschem/src/bgr_ota.spice
+.include build/xschem/bgr_bias.spice
+.include build/xschem/bgr_ota.spice
 
 .param iscale=1
 .options method=gear reltol=1e-4

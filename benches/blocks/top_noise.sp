@@ -1,13 +1,13 @@
 Whole circuit output noise, 10 Hz to 100 kHz, 1.2 V range, from the cell sources
-.include xschem/src/bgr_core.spice
-.include xschem/src/bgr_follow.spice
-.include xschem/src/bgr_trim_sw.spice
-.include xschem/src/bgr_startup.spice
-.include xschem/src/bgr_range.spice
-.include xschem/src/bgr_ota.spice
-.include xschem/src/bgr_bias.spice
-.include xschem/src/bgr_ls.spice
-.include xschem/src/bgr_vddd_detect.spice
+.include build/xschem/bgr_core.spice
+.include build/xschem/bgr_follow.spice
+.include build/xschem/bgr_trim_sw.spice
+.include build/xschem/bgr_startup.spice
+.include build/xschem/bgr_range.spice
+.include build/xschem/bgr_ota.spice
+.include build/xschem/bgr_bias.spice
+.include build/xschem/bgr_ls.spice
+.include build/xschem/bgr_vddd_detect.spice
 .include build/bgr_ctrl.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/baitrim.spice

@@ -1,5 +1,5 @@
 Closed ladder switches against one LSB over temperature
-.include xschem/src/bgr_trim_sw.spice
+.include build/xschem/bgr_trim_sw.spice
 
 * one thermometer switch (MS0) and one binary switch (MS7) closed, each carrying the
 * 24 uA of R_PTAT near ground, and one rppd unit beside them for the LSB (32 units in parallel)

@@ -1,5 +1,5 @@
 bgr_vddd_detect thresholds, VDDA ramp and VDDD dropout
-.include xschem/src/bgr_vddd_detect.spice
+.include build/xschem/bgr_vddd_detect.spice
 
 .options method=gear reltol=1e-4
 
