@@ -67,3 +67,8 @@ clean:
 # block benches at the crossings of the specification's ranges, outside CI (about 12 minutes on 3 cores)
 crossings: netlists
 	python3 tools/crossings.py -j 3
+
+# bgr_ctrl placed and routed by the stock OpenROAD flow, then its slack at each corner (about a minute)
+.PHONY: flow
+flow:
+	flow/run.sh build/flow

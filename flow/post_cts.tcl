@@ -1,0 +1,6 @@
+# timing repair once the clock tree is built
+set ::clock_tree_built 1
+source $::env(BGR_CTRL_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
