@@ -111,9 +111,10 @@ module bgr_ctrl_reset_tb;
         from_loaded(3, 1'b1, 1'b0, "loaded, rst_n");
         from_loaded(4, 1'b0, 1'b1, "loaded, por_n");
 
+        if (setup_errors != 0)
+            $fatal(1, "%0d power-up cases started with known outputs", setup_errors);
         $display("checks = %0d", checks);
-        if (setup_errors == 0)
-            $display("unknown_outputs = %0d", unknown_outputs);
+        $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end
 
