@@ -9,7 +9,7 @@ work=$(cd "$work" && pwd)
 
 export TMPDIR=/tmp TERM=xterm
 export NUM_CORES=${NUM_CORES:-2}
-orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
+orfs=(make -C "${FLOW_HOME:?FLOW_HOME is not set}" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
 
 flow_variable() {
     "${orfs[@]}" -s "print-$1" | sed -n "s/^$1: //p"

@@ -57,7 +57,7 @@ module bgr_ctrl_reset_tb;
     endtask
 
     // with the reset held, every other input goes unknown
-    task automatic blur(input int n);
+    task automatic inputs_unknown(input int n);
         trim[n] = 'x;
         range_sel[n] = 1'bx;
         load[n] = 1'bx;
@@ -96,7 +96,7 @@ module bgr_ctrl_reset_tb;
         if (assert_por)
             por_n[n] = 1'b0;
         check(n, {what, ", asserted"});
-        blur(n);
+        inputs_unknown(n);
         check(n, {what, ", inputs unknown"});
         load[n] = 1'b0;
         #10;
