@@ -113,9 +113,9 @@ process, supply or temperature.
      - 0
 
 These figures come from ``signoff sim signoff/baitrim.toml logic --corner typical`` at
-revision d709f3e, which took about 1 s. The same testbench also passed (856 checks, no
-failure) on the flow's routed netlist ``6_final.v`` in a single run by hand at that revision.
-This is not part of the bench.
+revision 59af62f, which took about 1 s. The same testbench also passed (856 checks, no
+failure) on the flow's routed netlist ``6_final.v`` in one run by hand at revision d709f3e.
+That run is not part of the bench.
 
 Place and route
 ---------------
@@ -206,7 +206,7 @@ sg13g2_buf_1 and 12 sg13g2_dlygate4sd3_1 from the timing repair. The detailed ro
 violations in its fourth iteration.
 
 These figures come from ``signoff sim signoff/baitrim.toml flow --corner typical`` at
-revision d709f3e, which ran in 39 s on 2 cores. The flow's own merged report gave the same
+revision 59af62f, which ran in 42 s on 2 cores. The flow's own merged report gave the same
 setup slack (4.638 ns) and a hold slack of 0.182 ns.
 
 Planted fault
@@ -216,5 +216,6 @@ Planted fault
 ``k <= trim[6:4]``, so every code turns on one thermometer segment too many. Its
 ``[[fault]]`` entry rebuilds the Yosys netlist (``make -B build/bgr_ctrl.spice``) and must
 fail the row logic_bench. In ``signoff run signoff/baitrim.toml --only faults -j 2`` at
-revision 327f2b6 it was caught with 1376 failed checks (688 on the RTL and 688 on the
-netlist), and the reset test still found no unknown output.
+revision 59af62f it was caught with 1376 failed checks (688 on the RTL and 688 on the
+netlist), while the reset test still found no unknown output. The whole ``signoff run`` was
+not run for these figures.
