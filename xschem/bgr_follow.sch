@@ -13,7 +13,7 @@ N -250 0 -170 0 {}
 N -170 0 -60 0 {}
 N -60 0 -20 0 {}
 N 20 -200 20 -30 {}
-N 20 0 60 0 {}
+N 20 0 100 0 {}
 N -250 0 -250 70 {}
 N -250 130 -250 800 {}
 N -170 0 -170 70 {}
@@ -59,7 +59,7 @@ C {iopin.sym} 880 120 0 0 {name=p6 lab=PC}
 T {bgr_follow: Brokaw loop output} -300 -380 0 0 0.6 0.6 {}
 T {Follower, dominant pole, damping, cascode gate drop and base divider} -300 -330 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNO w=40u l=1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X as=1.06e-11 ad=7.6e-12 ps=6.212e-05 pd=4.152e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 60 0 0 1 {name=l1 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 100 0 0 1 {name=l1 sig_type=std_logic lab=VSS}
 T {MNO: 20 uA, VGS near 0.95 V} 130 -60 0 0 0.25 0.25 {}
 T {leaves headroom for the mirror} 130 -35 0 0 0.25 0.25 {}
 C {capa.sym} -250 100 0 0 {name=Cw_n2 value=30f m=1}

@@ -16,14 +16,18 @@ N -270 290 -270 320 {}
 N -200 200 -160 200 {}
 N -160 200 -160 230 {}
 N -160 290 -160 320 {}
-N 120 -70 120 -30 {}
+N 120 -60 120 -30 {}
+N 100 -60 120 -60 {}
 N 40 0 80 0 {}
-N 120 30 120 70 {}
-N 120 0 170 0 {}
-N 520 -70 520 -30 {}
-N 440 0 480 0 {}
-N 520 30 520 70 {}
-N 520 0 570 0 {}
+N 120 30 120 60 {}
+N 100 60 120 60 {}
+N 120 0 200 0 {}
+N 720 -60 720 -30 {}
+N 700 -60 720 -60 {}
+N 640 0 680 0 {}
+N 720 30 720 60 {}
+N 700 60 720 60 {}
+N 720 0 800 0 {}
 C {iopin.sym} -420 320 0 1 {name=p0 lab=VSS}
 C {iopin.sym} -420 200 0 1 {name=p1 lab=L0}
 C {iopin.sym} -420 -190 0 1 {name=p2 lab=L1}
@@ -56,17 +60,17 @@ C {capa.sym} -270 260 0 0 {name=Cw_g0 value=15f m=1}
 C {capa.sym} -160 260 0 0 {name=Cw_g10 value=15f m=1}
 T {estimated wire loads until the cell is drawn} -480 360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=MS[0:6] w=60u l=0.45u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X as=1.44e-11 ad=1.14e-11 ps=8.288e-05 pd=6.228e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 120 -70 1 0 {name=l1 sig_type=std_logic lab=L0,L1,L2,L3,L4,L5,L6}
+C {lab_pin.sym} 100 -60 0 0 {name=l1 sig_type=std_logic lab=L0,L1,L2,L3,L4,L5,L6}
 C {lab_pin.sym} 40 0 0 0 {name=l2 sig_type=std_logic lab=G0,G1,G2,G3,G4,G5,G6}
-C {lab_pin.sym} 120 70 3 0 {name=l3 sig_type=std_logic lab=L1,L2,L3,L4,L5,L6,L7}
-C {lab_pin.sym} 170 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {MS0 to MS6, 16-LSB segments:} 60 170 0 0 0.25 0.25 {}
-T {23 Ohm, 0.77 LSB at 27 C} 60 195 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=MS[7:10] w=250u l=0.45u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X as=4.9e-11 ad=4.9e-11 ps=0.0002698 pd=0.0002698 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 520 -70 1 0 {name=l5 sig_type=std_logic lab=L7,L8,L9,L10}
-C {lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=G7,G8,G9,G10}
-C {lab_pin.sym} 520 70 3 0 {name=l7 sig_type=std_logic lab=L8,L9,L10,VSS}
-C {lab_pin.sym} 570 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {MS7 to MS10, 8, 4, 2 and 1 LSB:} 460 170 0 0 0.25 0.25 {}
-T {5.6 Ohm, 0.185 LSB at 27 C} 460 195 0 0 0.25 0.25 {}
+C {lab_pin.sym} 100 60 0 0 {name=l3 sig_type=std_logic lab=L1,L2,L3,L4,L5,L6,L7}
+C {lab_pin.sym} 200 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {MS0 to MS6, 16-LSB segments:} -120 120 0 0 0.25 0.25 {}
+T {23 Ohm, 0.77 LSB at 27 C} -120 145 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MS[7:10] w=250u l=0.45u ng=25 m=1 model=sg13_hv_nmos spiceprefix=X as=4.9e-11 ad=4.9e-11 ps=0.0002698 pd=0.0002698 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 700 -60 0 0 {name=l5 sig_type=std_logic lab=L7,L8,L9,L10}
+C {lab_pin.sym} 640 0 0 0 {name=l6 sig_type=std_logic lab=G7,G8,G9,G10}
+C {lab_pin.sym} 700 60 0 0 {name=l7 sig_type=std_logic lab=L8,L9,L10,VSS}
+C {lab_pin.sym} 800 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {MS7 to MS10, 8, 4, 2 and 1 LSB:} 480 120 0 0 0.25 0.25 {}
+T {5.6 Ohm, 0.185 LSB at 27 C} 480 145 0 0 0.25 0.25 {}
 C {devices/title.sym} -480 520 0 0 {name=l0 author="Baitrim"}
