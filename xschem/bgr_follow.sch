@@ -88,7 +88,7 @@ T {give 9.25 units, which puts the} -150 530 0 0 0.25 0.25 {}
 T {drift peak mid-range after trim} -150 555 0 0 0.25 0.25 {}
 T {RDB: 60 units, 18 uA} -150 690 0 0 0.25 0.25 {}
 T {Cw: estimated wire loads} 600 640 0 0 0.25 0.25 {}
-T {until the cell is drawn} 600 665 0 0 0.25 0.25 {}
+T {until the cell has a layout} 600 665 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 760 60 0 0 {name=RB w=1u l=122u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {RB: 32 kOhm drops 0.3 V at 9.5 uA} 700 -120 0 0 0.25 0.25 {}
 T {for the cascode gates} 700 -95 0 0 0.25 0.25 {}

@@ -58,7 +58,7 @@ T {gate lines} -280 -260 0 0 0.3 0.3 {}
 C {capa.sym} -380 260 0 0 {name=Cw_l0 value=20f m=1}
 C {capa.sym} -270 260 0 0 {name=Cw_g0 value=15f m=1}
 C {capa.sym} -160 260 0 0 {name=Cw_g10 value=15f m=1}
-T {estimated wire loads until the cell is drawn} -480 360 0 0 0.25 0.25 {}
+T {estimated wire loads until the cell has a layout} -480 360 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=MS[0:6] w=60u l=0.45u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X as=1.44e-11 ad=1.14e-11 ps=8.288e-05 pd=6.228e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 100 -60 0 0 {name=l1 sig_type=std_logic lab=L0,L1,L2,L3,L4,L5,L6}
 C {lab_pin.sym} 40 0 0 0 {name=l2 sig_type=std_logic lab=G0,G1,G2,G3,G4,G5,G6}
