@@ -28,8 +28,9 @@ BLOCKS = """\
 Baitrim model, blocks over temperature
 .include {header}
 .include {netlist}
-* VBE must be good to a few uV, well under what reltol 1e-4 gives
-.options reltol=1e-7 vntol=1e-10 abstol=1e-16
+* VBE must be good to a few uV, well under what reltol 1e-4 gives; at 1e-7 the follower lost its
+* operating point in one mismatch sample at slow_cold
+.options reltol=1e-6 vntol=1e-10 abstol=1e-16
 Vvdda VDDA 0 {{vdd}}
 
 * npn units at the Q2 and Q1 densities, collector 0.2 V above the base as in the core
@@ -93,7 +94,7 @@ MISMATCH = """\
 Baitrim model, block mismatch sample {seed}
 .include {header}
 .include {netlist}
-.options reltol=1e-7 vntol=1e-10 abstol=1e-16
+.options reltol=1e-6 vntol=1e-10 abstol=1e-16
 Vvdda VDDA 0 {{vdd}}
 
 * the pair at the core's current, Q1 and Q2 as arrays of units
