@@ -112,72 +112,40 @@ Vn2 n2 0 {{vdd-1.15}}
 * R and R_PTAT at code 64, units as in the core
 {resistors}
 
-* base divider, range divider and follower
+* base divider and range divider
 Vbg_a vbg_a 0 1.2
 Xdiv_a VDDA 0 0 vbg_a vbd_a VDDA VDDA bgr_follow
 Vbg_r vbg_r 0 1.2
 Xrange VDDA 0 vbg_r vin_r VDDA 0 bgr_range
-Iiptat_h iptat_h 0 {iptat}
-Xbias_h VDDA 0 iptat_h vbp_h vbpc_h vbn_h vbnc_h bgr_bias
-Vin_h vin_h 0 1.2
-Xota_h VDDA 0 vin_h vref_h vref_h vbp_h vbpc_h vbn_h vbnc_h bgr_ota
-Rload_h vref_h 0 1meg
 
-.nodeset v(vref_h)=1.2
 .control
 set numdgt=12
 op
-print v(b1) v(b2) i(vn2) v(r_top) v(p_top) v(vbd_a) v(vin_r) v(vref_h)
+print v(b1) v(b2) i(vn2) v(r_top) v(p_top) v(vbd_a) v(vin_r)
 .endc
 .end
 """
 
-
-# source densities at this corner's temperature: the mirror pair's output current (through a
-# 1 Ohm transresistance, so V^2/Hz reads as A^2/Hz) and the follower with a quiet input
-NOISE = """\
-Baitrim model, source noise densities
+# An operating point of the follower alone settled in another state in some samples, so its
+# supply ramps up instead and the last point is read.
+FOLLOWER = """\
+Baitrim model, follower mismatch sample {seed}
 .include {header}
 .include {netlist}
-.options sparse
-Vvdda VDDA 0 dc {{vdd}} ac 0
-
-Iref pref 0 {branch}
-XMPR pref pref VDDA VDDA sg13_hv_pmos w=90u l=6u ng=9
-XMPO drain pref VDDA VDDA sg13_hv_pmos w=90u l=6u ng=9
-Vsense drain held 0
-Vheld held 0 {{vdd-1.15}}
-Hsense mirror 0 Vsense 1
-
+.options reltol=1e-6 vntol=1e-10 abstol=1e-16
+Vvdda VDDA 0 {{vdd}}
 Iiptat iptat 0 {iptat}
 Xbias VDDA 0 iptat vbp vbpc vbn vbnc bgr_bias
 Vin vin 0 1.2
 Xota VDDA 0 vin vref vref vbp vbpc vbn vbnc bgr_ota
-Cload vref 0 100p
 Rload vref 0 1meg
-.nodeset v(vref)=1.2
 
 .control
-noise v(mirror) vvdda dec 20 10 100k
-setplot noise1
-wrdata noise_mirror.txt onoise_spectrum
-setplot const
-noise v(vref) vvdda dec 20 10 100k
-setplot noise3
-wrdata noise_follower.txt onoise_spectrum
+dc vvdda 0 {{vdd}} 0.05
+wrdata follower.txt v(vref)
 .endc
 .end
 """
-
-
-def source_noise():
-    run_deck("noise", NOISE.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                                   branch=BRANCH, iptat=IPTAT))
-    frequency, mirror = measure.read_table("noise_mirror.txt", ["onoise_spectrum"])
-    frequency_f, follower = measure.read_table("noise_follower.txt", ["onoise_spectrum"])
-    if not np.allclose(frequency, frequency_f):
-        raise measure.MeasureError("the two noise runs swept other frequencies")
-    return frequency, mirror["onoise_spectrum"] ** 2, follower["onoise_spectrum"] ** 2
 
 
 def pair_and_resistors():
@@ -273,20 +241,25 @@ def mismatch(params):
         header.write_text(mismatch_header(seed) if seed else header_text())
         log = run_deck(f"mismatch_{seed}", MISMATCH.format(
             seed=seed, header=header.resolve(), netlist=os.environ["SIGNOFF_NETLIST"], pair=pair,
-            resistors=resistors, branch=BRANCH, iptat=IPTAT))
+            resistors=resistors, branch=BRANCH))
         values = {}
         for name, value in PRINTED.findall(log):
             try:
                 values[name.lower()] = float(value)
             except ValueError:
                 raise measure.MeasureError(f"mismatch_{seed}.log: {name} = {value} is no number") from None
-        need = ["v(b1)", "v(b2)", "i(vn2)", "v(r_top)", "v(p_top)", "v(vbd_a)", "v(vin_r)", "v(vref_h)"]
+        need = ["v(b1)", "v(b2)", "i(vn2)", "v(r_top)", "v(p_top)", "v(vbd_a)", "v(vin_r)"]
         missing = [name for name in need if name not in values]
         if missing:
             raise measure.MeasureError(f"mismatch_{seed}.log prints no {', '.join(missing)}")
+
+        run_deck(f"follower_{seed}", FOLLOWER.format(seed=seed, header=header.resolve(),
+                                                     netlist=os.environ["SIGNOFF_NETLIST"], iptat=IPTAT))
+        supply, columns = measure.read_table("follower.txt", ["vref"])
+        values["v(vref_h)"] = float(columns["vref"][-1])
         # a follower that settled in another state would pass for a huge offset
-        if abs(values["v(vref_h)"] - 1.2) > 0.02:
-            raise measure.MeasureError(f"mismatch_{seed}.log: the follower reads {values['v(vref_h)']} V for 1.2 V")
+        if abs(values["v(vref_h)"] - 1.2) > 0.02 or abs(supply[-1] - float(os.environ["SIGNOFF_VDD"])) > 1e-6:
+            raise measure.MeasureError(f"follower_{seed}.log: the follower reads {values['v(vref_h)']} V for 1.2 V")
         samples.append(values)
     *drawn, nominal = samples
     vt = float(model.thermal_voltage(model.T_TRIM))
@@ -310,25 +283,35 @@ def mismatch(params):
     return spread
 
 
+def read_codes(low, high):
+    trim.run("codes", f"codes {low} to {high} at 27 C", f"dc vcode {low}.5 {high}.5 1 temp 27 27 1\n"
+             "wrdata codes.txt v(vref)\n")
+    codes, columns = measure.read_table("codes.txt", ["vref"])
+    if len(codes) != high - low + 1 or np.any(np.floor(codes) != np.arange(low, high + 1)):
+        raise measure.MeasureError(f"read {len(codes)} of the {high - low + 1} codes {low} to {high}")
+    return columns["vref"]
+
+
 def circuit(code_model):
-    """The transistors trimmed as the tester does: the code nearest 1.200 V at 27 C, then over temperature."""
-    low = max(code_model - 4, 0)
-    while True:
-        high = min(low + 8, model.CODES - 1)
-        trim.run("codes", f"codes {low} to {high} at 27 C", f"dc vcode {low}.5 {high}.5 1 temp 27 27 1\n"
-                 "wrdata codes.txt v(vref)\n")
-        codes, columns = measure.read_table("codes.txt", ["vref"])
-        if len(codes) != high - low + 1:
-            raise measure.MeasureError(f"read {len(codes)} of {high - low + 1} codes")
-        readings = columns["vref"]
-        # a reading above target at the bottom or below it at the top: the nearest code lies outside
-        if readings[0] > model.TARGET["1v2"] and low > 0:
+    """The transistors trimmed as the tester does: the code nearest 1.200 V at 27 C, then over temperature.
+
+    Nine codes around the model's choice are read first. Where 1.200 V lies outside them the window
+    moves, and where it does not settle in three moves every code is read.
+    """
+    target = model.TARGET["1v2"]
+    low = min(max(code_model - 4, 0), model.CODES - 9)
+    for _ in range(3):
+        readings = read_codes(low, low + 8)
+        if readings[0] > target and low > 0:
             low = max(low - 8, 0)
-        elif readings[-1] < model.TARGET["1v2"] and high < model.CODES - 1:
-            low = high
+        elif readings[-1] < target and low + 8 < model.CODES - 1:
+            low = min(low + 8, model.CODES - 9)
         else:
             break
-    code = low + int(np.argmin(np.abs(readings - model.TARGET["1v2"])))
+    else:
+        low = 0
+        readings = read_codes(0, model.CODES - 1)
+    code = low + int(np.argmin(np.abs(readings - target)))
     return code, trim.sweep(code)
 
 
