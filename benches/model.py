@@ -141,7 +141,7 @@ Xota VDDA 0 vin vref vref vbp vbpc vbn vbnc bgr_ota
 Rload vref 0 1meg
 
 .control
-dc vvdda 0 {{vdd}} 0.05
+dc vvdda 0 {supply} 0.05
 wrdata follower.txt v(vref)
 .endc
 .end
@@ -253,8 +253,9 @@ def mismatch(params):
         if missing:
             raise measure.MeasureError(f"mismatch_{seed}.log prints no {', '.join(missing)}")
 
-        run_deck(f"follower_{seed}", FOLLOWER.format(seed=seed, header=header.resolve(),
-                                                     netlist=os.environ["SIGNOFF_NETLIST"], iptat=IPTAT))
+        run_deck(f"follower_{seed}", FOLLOWER.format(seed=seed, header=header.resolve(), iptat=IPTAT,
+                                                     netlist=os.environ["SIGNOFF_NETLIST"],
+                                                     supply=os.environ["SIGNOFF_VDD"]))
         supply, columns = measure.read_table("follower.txt", ["vref"])
         values["v(vref_h)"] = float(columns["vref"][-1])
         # a follower that settled in another state would pass for a huge offset
