@@ -1,76 +1,107 @@
-v {xschem version=3.4.8RC file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {level shifter, VDDD to VDDA, with force pull-downs} 0 -140 0 0 0.4 0.4 {}
-T {typed out by tools/spice2sch.py from xschem/src/bgr_ls.spice, edit the source} 0 -100 0 0 0.25 0.25 {}
-C {iopin.sym} -300 0 0 0 {name=p0 lab=VDDA}
-C {iopin.sym} -300 20 0 0 {name=p1 lab=VDDD}
-C {iopin.sym} -300 40 0 0 {name=p2 lab=VSS}
-C {iopin.sym} -300 60 0 0 {name=p3 lab=IN}
-C {iopin.sym} -300 80 0 0 {name=p4 lab=OUT}
-C {iopin.sym} -300 100 0 0 {name=p5 lab=OUT_B}
-C {iopin.sym} -300 120 0 0 {name=p6 lab=FRC0}
-C {iopin.sym} -300 140 0 0 {name=p7 lab=FRC1}
-T {input inverter} 0 -40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=MPI w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 90 0 1 {name=lXMPI_0 lab=IN_B}
-C {lab_pin.sym} -20 60 0 0 {name=lXMPI_1 lab=IN}
-C {lab_pin.sym} 20 30 0 1 {name=lXMPI_2 lab=VDDD}
-C {lab_pin.sym} 20 60 0 1 {name=lXMPI_3 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=MNI w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 150 0 1 {name=lXMNI_0 lab=IN_B}
-C {lab_pin.sym} -20 180 0 0 {name=lXMNI_1 lab=IN}
-C {lab_pin.sym} 20 210 0 1 {name=lXMNI_2 lab=VSS}
-C {lab_pin.sym} 20 180 0 1 {name=lXMNI_3 lab=VSS}
-T {pull-downs} 420 -40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 60 0 0 {name=MN1 w=4u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 440 30 0 1 {name=lXMN1_0 lab=OUT_B}
-C {lab_pin.sym} 400 60 0 0 {name=lXMN1_1 lab=IN}
-C {lab_pin.sym} 440 90 0 1 {name=lXMN1_2 lab=VSS}
-C {lab_pin.sym} 440 60 0 1 {name=lXMN1_3 lab=VSS}
-T {4.5x the load PMOS at 1.08 V gate, sf -40 C} 480 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 180 0 0 {name=MN2 w=4u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 440 150 0 1 {name=lXMN2_0 lab=OUT}
-C {lab_pin.sym} 400 180 0 0 {name=lXMN2_1 lab=IN_B}
-C {lab_pin.sym} 440 210 0 1 {name=lXMN2_2 lab=VSS}
-C {lab_pin.sym} 440 180 0 1 {name=lXMN2_3 lab=VSS}
-T {4.5x the load PMOS at 1.08 V gate, sf -40 C} 480 170 0 0 0.2 0.2 {}
-T {cross-coupled load} 840 -40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 60 0 0 {name=MP1 w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 90 0 1 {name=lXMP1_0 lab=OUT_B}
-C {lab_pin.sym} 820 60 0 0 {name=lXMP1_1 lab=OUT}
-C {lab_pin.sym} 860 30 0 1 {name=lXMP1_2 lab=VDDA}
-C {lab_pin.sym} 860 60 0 1 {name=lXMP1_3 lab=VDDA}
-T {long, 35 uA at 3.6 V, sf -40 C} 900 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 180 0 0 {name=MP2 w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 860 210 0 1 {name=lXMP2_0 lab=OUT}
-C {lab_pin.sym} 820 180 0 0 {name=lXMP2_1 lab=OUT_B}
-C {lab_pin.sym} 860 150 0 1 {name=lXMP2_2 lab=VDDA}
-C {lab_pin.sym} 860 180 0 1 {name=lXMP2_3 lab=VDDA}
-T {long, 35 uA at 3.6 V, sf -40 C} 900 170 0 0 0.2 0.2 {}
-T {force pull-downs} 1260 -40 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 60 0 0 {name=MF0 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1280 30 0 1 {name=lXMF0_0 lab=OUT}
-C {lab_pin.sym} 1240 60 0 0 {name=lXMF0_1 lab=FRC0}
-C {lab_pin.sym} 1280 90 0 1 {name=lXMF0_2 lab=VSS}
-C {lab_pin.sym} 1280 60 0 1 {name=lXMF0_3 lab=VSS}
-T {VDDA on the gate, 16x the load PMOS} 1320 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 180 0 0 {name=MF1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 1280 150 0 1 {name=lXMF1_0 lab=OUT_B}
-C {lab_pin.sym} 1240 180 0 0 {name=lXMF1_1 lab=FRC1}
-C {lab_pin.sym} 1280 210 0 1 {name=lXMF1_2 lab=VSS}
-C {lab_pin.sym} 1280 180 0 1 {name=lXMF1_3 lab=VSS}
-T {VDDA on the gate, 16x the load PMOS} 1320 170 0 0 0.2 0.2 {}
-T {wiring} 1680 -40 0 0 0.3 0.3 {}
-C {capa.sym} 1680 60 0 0 {name=Cw_OUT value=5f m=1}
-C {lab_pin.sym} 1680 30 0 1 {name=lCw_OUT_0 lab=OUT}
-C {lab_pin.sym} 1680 90 0 1 {name=lCw_OUT_1 lab=VSS}
-C {capa.sym} 1680 180 0 0 {name=Cw_OUT_B value=5f m=1}
-C {lab_pin.sym} 1680 150 0 1 {name=lCw_OUT_B_0 lab=OUT_B}
-C {lab_pin.sym} 1680 210 0 1 {name=lCw_OUT_B_1 lab=VSS}
-C {capa.sym} 1680 300 0 0 {name=Cw_IN_B value=2f m=1}
-C {lab_pin.sym} 1680 270 0 1 {name=lCw_IN_B_0 lab=IN_B}
-C {lab_pin.sym} 1680 330 0 1 {name=lCw_IN_B_1 lab=VSS}
+C {iopin.sym} 0 -320 0 1 {name=p10 lab=VDDA}
+C {iopin.sym} 0 -260 0 1 {name=p3 lab=VDDD}
+C {iopin.sym} 0 320 0 1 {name=p14 lab=VSS}
+C {iopin.sym} 0 10 0 1 {name=p1 lab=IN}
+C {iopin.sym} 1100 10 0 0 {name=p5 lab=OUT}
+C {iopin.sym} 480 10 0 1 {name=p4 lab=OUT_B}
+C {iopin.sym} 1060 140 0 0 {name=p9 lab=FRC0}
+C {iopin.sym} 340 140 0 1 {name=p8 lab=FRC1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 150 -120 0 0 {name=MPI w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 140 0 0 {name=MNI w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 260 10 0 1 {name=l2 sig_type=std_logic lab=IN_B}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 140 0 0 {name=MF1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 140 0 0 {name=MN1 w=4u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -120 0 1 {name=MP1 w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -120 0 0 {name=MP2 w=0.5u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.7e-13 ad=1.7e-13 ps=1.68e-06 pd=1.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 840 140 0 1 {name=MN2 w=4u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36e-12 ad=7.6e-13 ps=9.36e-06 pd=4.76e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 140 0 1 {name=MF0 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4e-13 ad=3.4e-13 ps=2.68e-06 pd=2.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 520 140 0 0 {name=l6 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 880 140 0 1 {name=l7 sig_type=std_logic lab=IN_B}
+C {capa.sym} 1250 100 0 0 {name=Cw_OUT value=5f m=1}
+C {lab_pin.sym} 1250 40 0 1 {name=l11 sig_type=std_logic lab=OUT}
+C {capa.sym} 1350 100 0 0 {name=Cw_OUT_B value=5f m=1}
+C {lab_pin.sym} 1350 40 0 1 {name=l12 sig_type=std_logic lab=OUT_B}
+C {capa.sym} 1450 100 0 0 {name=Cw_IN_B value=2f m=1}
+C {lab_pin.sym} 1450 40 0 1 {name=l13 sig_type=std_logic lab=IN_B}
+T {wire loads} 1240 -20 0 0 0.3 0.3 {}
+T {MP1, MP2: long,
+35 uA at 3.6 V, sf -40 C} 620 -290 0 0 0.2 0.2 {}
+T {MN1, MN2: 4.5x the
+load PMOS at 1.08 V
+gate, sf -40 C} 640 230 0 0 0.2 0.2 {}
+T {MF0, MF1: VDDA on the
+gate, 16x the load PMOS} 260 200 0 0 0.2 0.2 {}
+T {bgr_ls: level shifter, VDDD to VDDA, with force pull-downs} 0 -460 0 0 0.4 0.4 {}
+T {FRC0 high pulls OUT low and FRC1 high pulls OUT_B low, whatever IN is, while VDDD is missing.} 0 -410 0 0 0.25 0.25 {}
+C {title.sym} 0 440 0 0 {name=l0 author="Baitrim"}
+N 170 -150 170 -260 {}
+N 170 -120 210 -120 {}
+N 210 -120 210 -260 {}
+N 170 170 170 320 {}
+N 170 140 210 140 {}
+N 210 140 210 320 {}
+N 130 -120 100 -120 {}
+N 100 -120 100 10 {}
+N 100 10 100 140 {}
+N 100 140 130 140 {}
+N 0 10 100 10 {}
+N 170 -90 170 10 {}
+N 170 10 170 110 {}
+N 170 10 260 10 {}
+N 0 -260 210 -260 {}
+N 580 -150 580 -320 {}
+N 580 -120 540 -120 {}
+N 540 -120 540 -320 {}
+N 820 -150 820 -320 {}
+N 820 -120 860 -120 {}
+N 860 -120 860 -320 {}
+N 420 170 420 320 {}
+N 420 140 460 140 {}
+N 460 140 460 320 {}
+N 580 170 580 320 {}
+N 580 140 620 140 {}
+N 620 140 620 320 {}
+N 820 170 820 320 {}
+N 820 140 780 140 {}
+N 780 140 780 320 {}
+N 980 170 980 320 {}
+N 980 140 940 140 {}
+N 940 140 940 320 {}
+N 580 -90 580 -40 {}
+N 580 -40 580 10 {}
+N 580 10 580 60 {}
+N 580 60 580 110 {}
+N 420 110 420 60 {}
+N 420 60 580 60 {}
+N 820 -90 820 -10 {}
+N 820 -10 820 10 {}
+N 820 10 820 60 {}
+N 820 60 820 110 {}
+N 980 110 980 60 {}
+N 980 60 820 60 {}
+N 580 -40 740 -40 {}
+N 740 -40 740 -120 {}
+N 740 -120 780 -120 {}
+N 820 -10 660 -10 {}
+N 660 -10 660 -120 {}
+N 660 -120 620 -120 {}
+N 580 10 480 10 {}
+N 820 10 1100 10 {}
+N 540 140 520 140 {}
+N 860 140 880 140 {}
+N 380 140 340 140 {}
+N 1020 140 1060 140 {}
+N 0 -320 860 -320 {}
+N 1250 70 1250 40 {}
+N 1250 130 1250 320 {}
+N 1350 70 1350 40 {}
+N 1350 130 1350 320 {}
+N 1450 70 1450 40 {}
+N 1450 130 1450 320 {}
+N 0 320 1450 320 {}
