@@ -4,6 +4,97 @@ K {}
 V {}
 S {}
 E {}
+T {wire loads} 1240 -20 0 0 0.3 0.3 {}
+T {MP1, MP2: long,
+35 uA at 3.6 V, sf -40 C} 620 -290 0 0 0.2 0.2 {}
+T {MN1, MN2: 4.5x the
+load PMOS at 1.08 V
+gate, sf -40 C} 640 230 0 0 0.2 0.2 {}
+T {MF0, MF1: VDDA on the
+gate, 16x the load PMOS} 260 200 0 0 0.2 0.2 {}
+T {bgr_ls: level shifter, VDDD to VDDA, with force pull-downs} 0 -460 0 0 0.4 0.4 {}
+T {FRC0 high pulls OUT low and FRC1 high pulls OUT_B low, whatever IN is, while VDDD is missing.} 0 -410 0 0 0.25 0.25 {}
+N 170 -260 170 -150 {}
+N 170 -120 210 -120 {}
+N 210 -260 210 -120 {}
+N 170 170 170 320 {}
+N 170 140 210 140 {}
+N 210 140 210 320 {}
+N 100 -120 130 -120 {}
+N 100 -120 100 10 {}
+N 100 10 100 140 {}
+N 100 140 130 140 {}
+N 0 10 100 10 {}
+N 170 -90 170 10 {}
+N 170 10 170 110 {}
+N 170 10 260 10 {}
+N 170 -260 210 -260 {}
+N 580 -320 580 -150 {}
+N 540 -120 580 -120 {}
+N 540 -320 540 -120 {}
+N 820 -320 820 -150 {}
+N 820 -120 860 -120 {}
+N 860 -320 860 -120 {}
+N 420 170 420 320 {}
+N 420 140 460 140 {}
+N 460 140 460 320 {}
+N 580 170 580 320 {}
+N 580 140 620 140 {}
+N 620 140 620 320 {}
+N 820 170 820 320 {}
+N 780 140 820 140 {}
+N 780 140 780 320 {}
+N 980 170 980 320 {}
+N 940 140 980 140 {}
+N 940 140 940 320 {}
+N 580 -90 580 -40 {}
+N 580 -40 580 10 {}
+N 580 10 580 60 {}
+N 580 60 580 110 {}
+N 420 60 420 110 {}
+N 420 60 580 60 {}
+N 820 -90 820 -10 {}
+N 820 -10 820 10 {}
+N 820 10 820 60 {}
+N 820 60 820 110 {}
+N 980 60 980 110 {}
+N 820 60 980 60 {}
+N 580 -40 740 -40 {}
+N 740 -120 740 -40 {}
+N 740 -120 780 -120 {}
+N 660 -10 820 -10 {}
+N 660 -120 660 -10 {}
+N 620 -120 660 -120 {}
+N 480 10 580 10 {}
+N 820 10 1100 10 {}
+N 520 140 540 140 {}
+N 860 140 880 140 {}
+N 340 140 380 140 {}
+N 1020 140 1060 140 {}
+N 820 -320 860 -320 {}
+N 1250 40 1250 70 {}
+N 1250 130 1250 320 {}
+N 1350 40 1350 70 {}
+N 1350 130 1350 320 {}
+N 1450 40 1450 70 {}
+N 1450 130 1450 320 {}
+N 1350 320 1450 320 {}
+N 0 -260 170 -260 {}
+N 0 320 170 320 {}
+N 170 320 210 320 {}
+N 540 -320 580 -320 {}
+N 0 -320 540 -320 {}
+N 580 -320 820 -320 {}
+N 210 320 420 320 {}
+N 420 320 460 320 {}
+N 460 320 580 320 {}
+N 580 320 620 320 {}
+N 780 320 820 320 {}
+N 620 320 780 320 {}
+N 940 320 980 320 {}
+N 820 320 940 320 {}
+N 980 320 1250 320 {}
+N 1250 320 1350 320 {}
 C {iopin.sym} 0 -320 0 1 {name=p10 lab=VDDA}
 C {iopin.sym} 0 -260 0 1 {name=p3 lab=VDDD}
 C {iopin.sym} 0 320 0 1 {name=p14 lab=VSS}
@@ -29,79 +120,4 @@ C {capa.sym} 1350 100 0 0 {name=Cw_OUT_B value=5f m=1}
 C {lab_pin.sym} 1350 40 0 1 {name=l12 sig_type=std_logic lab=OUT_B}
 C {capa.sym} 1450 100 0 0 {name=Cw_IN_B value=2f m=1}
 C {lab_pin.sym} 1450 40 0 1 {name=l13 sig_type=std_logic lab=IN_B}
-T {wire loads} 1240 -20 0 0 0.3 0.3 {}
-T {MP1, MP2: long,
-35 uA at 3.6 V, sf -40 C} 620 -290 0 0 0.2 0.2 {}
-T {MN1, MN2: 4.5x the
-load PMOS at 1.08 V
-gate, sf -40 C} 640 230 0 0 0.2 0.2 {}
-T {MF0, MF1: VDDA on the
-gate, 16x the load PMOS} 260 200 0 0 0.2 0.2 {}
-T {bgr_ls: level shifter, VDDD to VDDA, with force pull-downs} 0 -460 0 0 0.4 0.4 {}
-T {FRC0 high pulls OUT low and FRC1 high pulls OUT_B low, whatever IN is, while VDDD is missing.} 0 -410 0 0 0.25 0.25 {}
 C {title.sym} 0 440 0 0 {name=l0 author="Baitrim"}
-N 170 -150 170 -260 {}
-N 170 -120 210 -120 {}
-N 210 -120 210 -260 {}
-N 170 170 170 320 {}
-N 170 140 210 140 {}
-N 210 140 210 320 {}
-N 130 -120 100 -120 {}
-N 100 -120 100 10 {}
-N 100 10 100 140 {}
-N 100 140 130 140 {}
-N 0 10 100 10 {}
-N 170 -90 170 10 {}
-N 170 10 170 110 {}
-N 170 10 260 10 {}
-N 0 -260 210 -260 {}
-N 580 -150 580 -320 {}
-N 580 -120 540 -120 {}
-N 540 -120 540 -320 {}
-N 820 -150 820 -320 {}
-N 820 -120 860 -120 {}
-N 860 -120 860 -320 {}
-N 420 170 420 320 {}
-N 420 140 460 140 {}
-N 460 140 460 320 {}
-N 580 170 580 320 {}
-N 580 140 620 140 {}
-N 620 140 620 320 {}
-N 820 170 820 320 {}
-N 820 140 780 140 {}
-N 780 140 780 320 {}
-N 980 170 980 320 {}
-N 980 140 940 140 {}
-N 940 140 940 320 {}
-N 580 -90 580 -40 {}
-N 580 -40 580 10 {}
-N 580 10 580 60 {}
-N 580 60 580 110 {}
-N 420 110 420 60 {}
-N 420 60 580 60 {}
-N 820 -90 820 -10 {}
-N 820 -10 820 10 {}
-N 820 10 820 60 {}
-N 820 60 820 110 {}
-N 980 110 980 60 {}
-N 980 60 820 60 {}
-N 580 -40 740 -40 {}
-N 740 -40 740 -120 {}
-N 740 -120 780 -120 {}
-N 820 -10 660 -10 {}
-N 660 -10 660 -120 {}
-N 660 -120 620 -120 {}
-N 580 10 480 10 {}
-N 820 10 1100 10 {}
-N 540 140 520 140 {}
-N 860 140 880 140 {}
-N 380 140 340 140 {}
-N 1020 140 1060 140 {}
-N 0 -320 860 -320 {}
-N 1250 70 1250 40 {}
-N 1250 130 1250 320 {}
-N 1350 70 1350 40 {}
-N 1350 130 1350 320 {}
-N 1450 70 1450 40 {}
-N 1450 130 1450 320 {}
-N 0 320 1450 320 {}
