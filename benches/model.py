@@ -148,6 +148,53 @@ wrdata follower.txt v(vref)
 """
 
 
+# source densities at this corner's temperature: the mirror pair's output current (through a
+# 1 Ohm transresistance, so V^2/Hz reads as A^2/Hz) and the follower with a quiet input
+NOISE = """\
+Baitrim model, source noise densities
+.include {header}
+.include {netlist}
+.options sparse
+Vvdda VDDA 0 dc {{vdd}} ac 0
+
+Iref pref 0 {branch}
+XMPR pref pref VDDA VDDA sg13_hv_pmos w=90u l=6u ng=9
+XMPO drain pref VDDA VDDA sg13_hv_pmos w=90u l=6u ng=9
+Vsense drain held 0
+Vheld held 0 {{vdd-1.15}}
+Hsense mirror 0 Vsense 1
+
+Iiptat iptat 0 {iptat}
+Xbias VDDA 0 iptat vbp vbpc vbn vbnc bgr_bias
+Vin vin 0 1.2
+Xota VDDA 0 vin vref vref vbp vbpc vbn vbnc bgr_ota
+Cload vref 0 100p
+Rload vref 0 1meg
+.nodeset v(vref)=1.2
+
+.control
+noise v(mirror) vvdda dec 20 10 100k
+setplot noise1
+wrdata noise_mirror.txt onoise_spectrum
+setplot const
+noise v(vref) vvdda dec 20 10 100k
+setplot noise3
+wrdata noise_follower.txt onoise_spectrum
+.endc
+.end
+"""
+
+
+def source_noise():
+    run_deck("noise", NOISE.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                                   branch=BRANCH, iptat=IPTAT))
+    frequency, mirror = measure.read_table("noise_mirror.txt", ["onoise_spectrum"])
+    frequency_f, follower = measure.read_table("noise_follower.txt", ["onoise_spectrum"])
+    if not np.allclose(frequency, frequency_f):
+        raise measure.MeasureError("the two noise runs swept other frequencies")
+    return frequency, mirror["onoise_spectrum"] ** 2, follower["onoise_spectrum"] ** 2
+
+
 def pair_and_resistors():
     pair = ["Iq1 0 c1 {branch}", "Bq1 b1_drive 0 V=v(c1)-0.2", "Vb1 b1_drive b1 0",
             "Iq2 0 c2 {branch}", "Bq2 b2_drive 0 V=v(c2)-0.2", "Vb2 b2_drive b2 0"]
