@@ -22,7 +22,7 @@ Q1_UNIT = BRANCH / 32
 LADDER = 2.5 * BRANCH
 IPTAT = BRANCH / 2
 DIVIDER_LOAD = 100e-9
-SEEDS = range(1, 9)
+SEEDS = range(1, 21)
 
 BLOCKS = """\
 Baitrim model, blocks over temperature
@@ -97,7 +97,7 @@ Baitrim model, block mismatch sample {seed}
 .options reltol=1e-6 vntol=1e-10 abstol=1e-16
 Vvdda VDDA 0 {{vdd}}
 
-* the pair at the core's current, Q1 and Q2 as arrays of units
+* Q1, Q2 and Q3 as arrays of units at their currents in the core
 {pair}
 
 * cascoded mirror: MP1 as a diode through its cascode, MP2 into a held drain
@@ -121,7 +121,7 @@ Xrange VDDA 0 vbg_r vin_r VDDA 0 bgr_range
 .control
 set numdgt=12
 op
-print v(b1) v(b2) i(vn2) v(r_top) v(p_top) v(vbd_a) v(vin_r)
+print v(b1) v(b2) v(b3) i(vn2) v(r_top) v(p_top) v(vbd_a) v(vin_r)
 .endc
 .end
 """
@@ -196,10 +196,11 @@ def source_noise():
 
 
 def pair_and_resistors():
-    pair = ["Iq1 0 c1 {branch}", "Bq1 b1_drive 0 V=v(c1)-0.2", "Vb1 b1_drive b1 0",
-            "Iq2 0 c2 {branch}", "Bq2 b2_drive 0 V=v(c2)-0.2", "Vb2 b2_drive b2 0"]
-    pair += [f"XQ1_{k} c1 b1 0 0 npn13G2 Nx=1 selft=0" for k in range(32)]
-    pair += [f"XQ2_{k} c2 b2 0 0 npn13G2 Nx=1 selft=0" for k in range(4)]
+    pair = []
+    for name, units, current in (("1", 32, BRANCH), ("2", 4, BRANCH), ("3", 2, IPTAT)):
+        pair += [f"Iq{name} 0 c{name} {current}", f"Bq{name} b{name}_drive 0 V=v(c{name})-0.2",
+                 f"Vb{name} b{name}_drive b{name} 0"]
+        pair += [f"XQ{name}_{k} c{name} b{name} 0 0 npn13G2 Nx=1 selft=0" for k in range(units)]
     unit = "rppd w=2u l=7.2u b=0"
     resistors = ["Ir 0 r_top 10u", "Ip 0 p_top 10u"]
     nodes = ["r_top"] + [f"r{k}" for k in range(1, 6)] + ["0"]
@@ -211,7 +212,7 @@ def pair_and_resistors():
     ladder = ["l0", "l1", "l2", "l3", "0"]
     for segment in range(4):
         resistors += [f"XM{segment}_{k} {ladder[segment]} {ladder[segment + 1]} 0 {unit}" for k in range(2)]
-    return "\n".join(pair).format(branch=BRANCH), "\n".join(resistors)
+    return "\n".join(pair), "\n".join(resistors)
 
 
 def header_text():
@@ -295,7 +296,7 @@ def mismatch(params):
                 values[name.lower()] = float(value)
             except ValueError:
                 raise measure.MeasureError(f"mismatch_{seed}.log: {name} = {value} is no number") from None
-        need = ["v(b1)", "v(b2)", "i(vn2)", "v(r_top)", "v(p_top)", "v(vbd_a)", "v(vin_r)"]
+        need = ["v(b1)", "v(b2)", "v(b3)", "i(vn2)", "v(r_top)", "v(p_top)", "v(vbd_a)", "v(vin_r)"]
         missing = [name for name in need if name not in values]
         if missing:
             raise measure.MeasureError(f"mismatch_{seed}.log prints no {', '.join(missing)}")
@@ -317,10 +318,10 @@ def mismatch(params):
     def sigma(name, values):
         spread[name] = float(np.std(values, ddof=1))
 
-    # delta VBE of the pair, referred to the area ratio; Q2's own VBE to its saturation current
-    dvbe = lambda s: s["v(b2)"] - s["v(b1)"]  # noqa: E731
-    sigma("area_ratio", [np.expm1((dvbe(s) - dvbe(nominal)) / (ideality * vt)) for s in drawn])
-    sigma("saturation_current", [np.expm1(-(s["v(b2)"] - nominal["v(b2)"]) / (ideality * vt)) for s in drawn])
+    # each npn array's saturation current from its own VBE at a fixed current
+    for name in ("1", "2", "3"):
+        base = f"v(b{name})"
+        sigma(f"npn_q{name}", [np.expm1(-(s[base] - nominal[base]) / (ideality * vt)) for s in drawn])
     sigma("mirror_ratio", [s["i(vn2)"] / nominal["i(vn2)"] - 1 for s in drawn])
     ratio = lambda s: s["v(p_top)"] / s["v(r_top)"]  # noqa: E731
     sigma("resistor_ratio", [ratio(s) / ratio(nominal) - 1 for s in drawn])

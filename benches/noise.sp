@@ -11,6 +11,8 @@ Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF
 * benches/noise_post.py reads to show that every rppd part is noisy.
 .control
 noise v(vref) vvdda dec 20 10 100k 1
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let vn_uv = onoise_total*1e6
 echo "vn_uv = $&vn_uv"

@@ -9,6 +9,7 @@ Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF
 .control
 ac dec 10 100 100k
 meas ac gain_1v2 find vdb(vref) at=10k
+wrdata psrr_1v2.txt vdb(vref)
 let psrr_1v2 = -gain_1v2
 echo "psrr_1v2_db = $&psrr_1v2"
 set psrr_1v2 = "$&psrr_1v2"
@@ -16,6 +17,7 @@ alterparam range_sel=1
 reset
 ac dec 10 100 100k
 meas ac gain_0v6 find vdb(vref) at=10k
+wrdata psrr_0v6.txt vdb(vref)
 let psrr_0v6 = -gain_0v6
 let psrr_db = min($psrr_1v2, psrr_0v6)
 echo "psrr_0v6_db = $&psrr_0v6"

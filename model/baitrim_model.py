@@ -189,6 +189,7 @@ class Errors:
     resistor_tc1: float = 0.0        # every resistor, added TC (Section 3.3), 1/K
     resistor_tc2: float = 0.0        # 1/K^2
     area_ratio: float = 0.0          # Is(Q1)/Is(Q2) against 8 (Section 3.4)
+    q3_ratio: float = 0.0            # Is(Q3)/Is(Q2) against 1/2, Q3's share of R_PTAT
     mirror_ratio: float = 0.0        # I(MP2)/I(MP1) - 1 (Section 3.5)
     saturation_current: float = 0.0  # every npn Is together
     buffer_offset: float = 0.0       # V, at the follower input
@@ -233,7 +234,7 @@ def core(temp_c, code, params, errors=Errors(), r_ptat_scale=1.0):
     delta_vbe = ideality * vt * np.log(d.area_ratio * (1 + errors.mirror_ratio) * (1 + errors.area_ratio))
     ic1 = delta_vbe / (r * (1 + inv_beta1))
     ic2 = ic1 * (1 + errors.mirror_ratio)
-    ic3 = ic2 * d.q3_units / d.q2_units
+    ic3 = ic2 * d.q3_units / d.q2_units * (1 + errors.q3_ratio)
 
     # Q2 sets VB, the three emitter currents run through R_PTAT
     unit_current = ic2 / d.q2_units / (1 + errors.saturation_current)
@@ -325,9 +326,24 @@ def step_max_mv(params, errors=Errors(), temps=TEMPS):
     return float(np.max(np.abs(np.diff(table, axis=0)))) * 1e3
 
 
-# sources whose spread comes from mismatch runs, and the systematic ones that the corner fixes
-RANDOM = ("resistor_ratio", "resistor_tolerance", "area_ratio", "saturation_current", "mirror_ratio",
+# Random sources, each one device's or one pair's own draw, so their terms add as a root sum of
+# squares. An npn array's draw is its saturation current: Q1's moves the area ratio, Q2's the
+# area ratio, VBE2 and Q3's share, Q3's its share alone.
+RANDOM = ("npn_q1", "npn_q2", "npn_q3", "mirror_ratio", "resistor_ratio", "resistor_tolerance",
           "buffer_offset", "divider_ratio", "range_ratio")
+
+
+def random_errors(source, size):
+    """The model's error terms for a draw of one random source."""
+    if source == "npn_q1":
+        return Errors(area_ratio=size)
+    if source == "npn_q2":
+        return Errors(area_ratio=1 / (1 + size) - 1, saturation_current=size, q3_ratio=1 / (1 + size) - 1)
+    if source == "npn_q3":
+        return Errors(q3_ratio=size)
+    if source in RANDOM:
+        return Errors(**{source: size})
+    raise ModelError(f"no random source {source!r}")
 
 
 def systematic(params):
@@ -347,7 +363,7 @@ def split(params, spread, code=64):
     missing = [name for name in RANDOM if name not in spread]
     if missing:
         raise ModelError(f"no spread for {', '.join(missing)}")
-    terms = [term(name, params, Errors(**{name: _finite(name, spread[name]).item()}), code) for name in RANDOM]
+    terms = [term(name, params, random_errors(name, _finite(name, spread[name]).item()), code) for name in RANDOM]
     terms += [term(name, params, errors, code) for name, errors in systematic(params).items()]
     return terms
 
