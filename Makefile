@@ -26,8 +26,10 @@ build/bgr_ctrl.spice: rtl/bgr_ctrl.sv rtl/bgr_ctrl.ys tools/ctrl_netlist.py
 	TERM=xterm yosys -q -s rtl/bgr_ctrl.ys
 	python3 tools/ctrl_netlist.py build/bgr_ctrl_yosys.spice $@
 
-sim: netlists
-	signoff sim signoff/baitrim.toml function --corner typical
+# the function bench at typical on the extracted core, then VREF on both ranges in one line
+sim: netlists build/pex/bgr_core.spice
+	signoff sim signoff/baitrim.toml function --corner typical --out build/signoff/sim
+	@python3 tools/vref_summary.py build/signoff/sim/spec/function/typical/run.log
 
 # LU.b and wide-line spacing on the drawn core, by our own script
 .PHONY: rules
