@@ -74,3 +74,8 @@ crossings: netlists
 .PHONY: flow
 flow:
 	flow/run.sh build/flow
+
+# doc/datasheet.md and its plots, from the last `signoff run signoff/baitrim.toml` and the model
+.PHONY: datasheet
+datasheet:
+	python3 model/datasheet.py

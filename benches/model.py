@@ -404,6 +404,8 @@ def main():
     for name, share in shares.items():
         print(f"noise_share_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')} = {share:.4f}")
 
+    for name, value in spread.items():
+        print(f"{name}_sigma = {value:.6g}")
     terms = model.split(params, spread)
     for term in terms:
         print(f"{term.source}_untrimmed_mv = {term.untrimmed_mv:.4f}")

@@ -2,8 +2,8 @@ Design failures
 ===============
 
 Each entry gives what failed, the run that showed it, the cause and the fix.
-Every figure here comes from the schematic unless it names the extracted core;
-there is no model yet. A figure worked out by hand says so.
+Every figure here comes from the schematic unless it names the extracted core
+or the model. A figure worked out by hand says so.
 
 Temperature sweep of the core stalls at -40 C
 ---------------------------------------------
@@ -398,3 +398,48 @@ buffer's input would cut the white noise instead, but with a corner near
 against the start-up row's 50 us and the range-change row's 20 us (worked
 out by hand). The circuit stays as it is and ``noise_stretch`` stays in
 signoff/pending with its best figure.
+
+VBE fit off by 2.7 mV
+---------------------
+
+The first fit of VG0 and eta to one npn unit's VBE from -40 to 125 C left a
+residual of 2.7 mV, with VG0 at 0.873 V and eta at 8.3, far from the kit's
+figures. The fit held the curve through its 27 C point, but the sweep's grid in
+5 C steps has no 27 C point, so it was anchored at the 25 C reading. The fit is
+now anchored at the grid point nearest 27 C, and VBE at 27 C comes from the
+fitted curve. It gives VG0 0.983 V and eta 4.01 with a residual of 0.079 mV at
+typical (model bench, ``signoff sim signoff/baitrim.toml model --corner
+typical``).
+
+Model noise twice the transistors' shot noise
+---------------------------------------------
+
+The first noise model put 56.2 uV at typical against 45.4 uV from the noise
+bench, half of it npn shot noise. It referred each collector's shot noise to
+the pair as a mirror error, which also sends the extra current through Q2's
+and Q3's emitters into R_PTAT. A collector's shot noise flows out of its own
+emitter instead, so it acts on the pair as an area error. With that change the
+model reads 43.3 uV at typical, 4.6 % under the bench.
+
+Follower lost its operating point in the mismatch runs
+------------------------------------------------------
+
+The model bench's mismatch runs took the follower's offset from an operating
+point of the follower alone. At reltol 1e-7 and again at 1e-6 some samples
+settled with VREF at 0.85 V or 1.07 V for a 1.2 V input (sample 2 at
+slow_cold, sample 4 at typical), which the bench refused. The follower's runs
+now ramp VDDA from 0 V to the corner's supply in a DC sweep and read the last
+point. All 20 samples at the three corners read within 1 mV of the input.
+
+Untrimmed spread of the model under the samples'
+------------------------------------------------
+
+With the pair's draws split into an area ratio and a saturation current, each
+from 8 samples, the model gave an untrimmed sigma of 8.2 mV at typical, against
+21.4 mV from 30 trim samples (doc/trim_spread.rst). Q2's draw acts on the area
+ratio, on VBE2 and on Q3's share of R_PTAT together, so the two terms were not
+independent, and Q3's own draw was missing. Each npn array's saturation current
+is now a source of its own, Q3's included, from 20 samples, and the model gives
+16.4 mV at typical (model bench at typical). Eight seeds of the core alone read
+16.9 mV (``tools/blocksim benches/blocks/core_dc.sp typical --seed 1`` to 8).
+

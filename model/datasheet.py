@@ -1,0 +1,430 @@
+#!/usr/bin/env python3
+"""Write doc/datasheet.md and its plots from the last sign-off run and the error model."""
+
+import argparse
+import csv
+import importlib.util
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
+import baitrim_model as model  # noqa: E402
+import measure  # noqa: E402
+
+# the model bench's own fit, loaded by path because the folder model/ shares its name
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+CORNERS = ("typical", "slow_cold", "fast_hot")
+COLOURS = {"typical": "tab:green", "slow_cold": "tab:blue", "fast_hot": "tab:red"}
+
+PINS = [
+    ("VDDA", "supply", "3.0 to 3.6 V", "analog supply"),
+    ("VDDD", "supply", "1.08 to 1.32 V", "logic supply of the trim latches and the level-shifter inputs"),
+    ("VSS", "ground", "0 V", "common ground"),
+    ("TRIM[6:0]", "input", "VDDD", "trim code, 0 to 127; a higher code gives a higher VREF"),
+    ("RANGE", "input", "VDDD", "0 selects 1.200 V, 1 selects 0.600 V"),
+    ("LOAD", "input", "VDDD", "latches follow TRIM and RANGE while high and hold while low"),
+    ("RST_N", "input", "VDDD", "low forces code 64 on the 0.600 V range"),
+    ("VREF", "output", "1.200 or 0.600 V", "buffered reference, 100 pF and 1 MOhm load"),
+]
+
+SOURCES = {
+    "npn_q1": "npn Q1 array (area ratio)",
+    "npn_q2": "npn Q2 array (area ratio, VBE2, Q3 share)",
+    "npn_q3": "npn Q3 array (its share of R_PTAT)",
+    "mirror_ratio": "PMOS mirror MP1 to MP2",
+    "resistor_ratio": "R against R_PTAT",
+    "resistor_tolerance": "R, local tolerance",
+    "buffer_offset": "follower offset",
+    "divider_ratio": "base divider",
+    "range_ratio": "range divider (0.6 V only)",
+    "resistor_tc": "rppd TC through VBE2",
+    "switch_tc": "closed ladder switches' TC",
+    "base_current": "npn base current in the divider",
+    "end_tc": "rppd end resistance (one unit length everywhere)",
+}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def rows_of_spec():
+    rows = []
+    for path in ("signoff/baitrim.limits.toml", "signoff/baitrim.toml"):
+        rows += tomllib.loads((ROOT / path).read_text()).get("spec", [])
+    return rows
+
+
+def read_values(run):
+    path = run / "spec/values.csv"
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing: run `signoff run signoff/baitrim.toml` first")
+    values = {}
+    with path.open() as handle:
+        for line in csv.DictReader(handle):
+            try:
+                values.setdefault(line["row"], []).append(
+                    (line["where"], float(line["value"]), line["netlist"]))
+            except (KeyError, ValueError) as error:
+                raise DatasheetError(f"{path}: unreadable line {line}") from error
+    return values
+
+
+def figures(path):
+    try:
+        return measure.read_figures(path.read_text())
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+
+
+def corner_of(where):
+    for corner in CORNERS:
+        if where.startswith(corner):
+            return corner
+    return where
+
+
+def worst(row, entries):
+    """The entry furthest into its limit's direction: largest for a max, smallest for a min, furthest from 0 for both."""
+    if "min" in row and "max" in row:
+        return max(entries, key=lambda entry: abs(entry[1]))
+    if "min" in row:
+        return min(entries, key=lambda entry: entry[1])
+    return max(entries, key=lambda entry: entry[1])
+
+
+def limit_text(row):
+    unit = row.get("unit", "")
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g} {unit}"
+    if "min" in row:
+        return f"at least {row['min']:g} {unit}"
+    return f"at most {row['max']:g} {unit}"
+
+
+def source_text(row, netlists):
+    bench_name = row["figure"].split(".")[0]
+    if bench_name == "model":
+        return "model against the extracted core" if row["name"] == "model_agreement" else "model"
+    if bench_name == "logic":
+        return "RTL and gate netlist (Icarus)"
+    if bench_name == "flow":
+        return "routed bgr_ctrl (OpenROAD)"
+    if "extracted" in netlists:
+        return "transistors, bgr_core extracted"
+    return "transistors, " + "/".join(sorted(netlists))
+
+
+def spec_table(values):
+    lines = ["| Row | What | Limit | Typical | Worst | Source |", "|---|---|---|---|---|---|"]
+    for row in rows_of_spec():
+        entries = values.get(row["name"])
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        if not entries:
+            lines.append(f"| {name} | {row.get('about', '')} | {limit_text(row)} | not in the run | | |")
+            continue
+        unit = row.get("unit", "")
+        typical = [entry for entry in entries if corner_of(entry[0]) == "typical"]
+        typical_text = f"{worst(row, typical)[1]:.4g} {unit}" if typical else "-"
+        where, value, _ = worst(row, entries)
+        lines.append(f"| {name} | {row.get('about', '')} | {limit_text(row)} | {typical_text} | "
+                     f"{value:.4g} {unit} ({where}) | {source_text(row, {entry[2] for entry in entries})} |")
+    return "\n".join(lines)
+
+
+def model_runs(run):
+    """Per corner: the model bench's printed figures and its parameters, fitted again from its block table."""
+    result = {}
+    for corner in CORNERS:
+        folder = run / "spec/model" / corner
+        printed = figures(folder / "command.log")
+        temps, table = measure.read_table(folder / "blocks.txt", bench.BLOCK_COLUMNS)
+        params, _ = bench.fit(temps, table)
+        result[corner] = (printed, params, folder)
+    return result
+
+
+def trim_samples(run):
+    """Every trim sample of the run: its corner, printed figures, 27 C code readings and swept VREF."""
+    samples = []
+    for folder in sorted((run / "spec/trim").glob("*_sample_*")):
+        printed = figures(folder / "command.log")
+        _, codes = measure.read_table(folder / "codes.txt", ["vref"])
+        sweeps = {label: measure.read_table(folder / f"sweep_{label}.txt", ["vref"]) for label in ("1v2", "0v6")}
+        samples.append((corner_of(folder.name), printed, codes["vref"], sweeps))
+    if not samples:
+        raise DatasheetError(f"no trim samples under {run / 'spec/trim'}")
+    return samples
+
+
+def plot_vref(models, samples, path):
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4))
+    for axis, label in zip(axes, ("1v2", "0v6")):
+        target = model.TARGET[label]
+        for corner, _, _, sweeps in samples:
+            temps, columns = sweeps[label]
+            axis.plot(temps, (columns["vref"] - target) * 1e3, color=COLOURS[corner], lw=0.6, alpha=0.6)
+        for corner, (printed, params, _) in models.items():
+            untrimmed = model.vref(model.TEMPS, 64, params)[label]
+            axis.plot(model.TEMPS, (untrimmed - target) * 1e3, color=COLOURS[corner], ls="--", lw=1.2,
+                      label=f"{corner}, model, code 64")
+        axis.set_title(f"{target:.1f} V range: trimmed samples (solid), untrimmed model (dashed)", fontsize=8)
+        axis.set_xlabel("temperature (C)")
+        axis.set_ylabel("VREF - target (mV)")
+        axis.grid(alpha=0.3)
+    axes[0].legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_split(terms, path):
+    import matplotlib.pyplot as plt
+    names = [SOURCES[term.source] for term in terms]
+    removed = [abs(term.untrimmed_mv) for term in terms]
+    left = [max(abs(term.left_mv), abs(term.left_0v6_mv)) for term in terms]
+    figure, axis = plt.subplots(figsize=(7, 3.6))
+    places = np.arange(len(terms))
+    axis.barh(places + 0.2, removed, height=0.4, color="tab:gray", label="at 27 C before trim (1.2 V range)")
+    axis.barh(places - 0.2, left, height=0.4, color="tab:red", label="left after trim, worst of -40 to 125 C")
+    axis.set_yticks(places, names, fontsize=7)
+    axis.set_xscale("symlog", linthresh=0.01)
+    axis.set_xlabel("mV (random sources: one sigma)")
+    axis.legend(fontsize=7)
+    axis.invert_yaxis()
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_noise(run, models, path):
+    import matplotlib.pyplot as plt
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for corner in CORNERS:
+        frequency, columns = measure.read_table(run / "spec/noise" / corner / "noise_density.txt",
+                                                ["onoise_spectrum"])
+        axis.loglog(frequency, columns["onoise_spectrum"] * 1e9, color=COLOURS[corner], label=f"{corner}, transistors")
+    printed, params, folder = models["typical"]
+    frequency, mirror = measure.read_table(folder / "noise_mirror.txt", ["onoise_spectrum"])
+    _, follower = measure.read_table(folder / "noise_follower.txt", ["onoise_spectrum"])
+    densities = model.noise_densities(params, model.T_TRIM, frequency, mirror["onoise_spectrum"] ** 2,
+                                      follower["onoise_spectrum"] ** 2, int(printed["code_model"]))
+    total = np.sqrt(sum(densities.values()))
+    axis.loglog(frequency, total * 1e9, color="black", ls="--", label="typical, model")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/rtHz)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_psrr(run, path):
+    import matplotlib.pyplot as plt
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for corner in CORNERS:
+        for label, style in (("1v2", "-"), ("0v6", ":")):
+            frequency, columns = measure.read_table(run / "spec/psrr" / corner / f"psrr_{label}.txt",
+                                                    ["vdb(vref)"])
+            axis.semilogx(frequency, -columns["vdb(vref)"], color=COLOURS[corner], ls=style,
+                          label=f"{corner}, {label.replace('v', '.')} V range")
+    axis.axhline(40, color="gray", lw=0.8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR (dB)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_startup(run, path):
+    import matplotlib.pyplot as plt
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    found = 0
+    for corner in CORNERS:
+        for folder in sorted((run / "spec/startup").glob(f"{corner}*")):
+            if not re.search(r"tramp=1e-0?5", folder.name):
+                continue
+            time, columns = measure.read_table(folder / "startup.txt", ["vref"])
+            axis.plot(time * 1e6, columns["vref"], color=COLOURS[corner], lw=0.9,
+                      ls="-" if re.search(r"range_sel=0", folder.name) else ":", label=folder.name)
+            found += 1
+    if not found:
+        raise DatasheetError(f"no start-up runs with a 10 us ramp under {run / 'spec/startup'}")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("VREF (V)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=5)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def revision():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    return result.stdout.strip() or "an unknown revision"
+
+
+def write(run, out):
+    values = read_values(run)
+    models = model_runs(run)
+    samples = trim_samples(run)
+    typical_printed, typical_params, _ = models["typical"]
+    terms = model.split(typical_params, {name: abs(typical_printed[f"{name}_sigma"]) for name in model.RANDOM})
+    terms = [term for term in terms if term.source != "end_tc"] + [term for term in terms if term.source == "end_tc"]
+
+    out.mkdir(parents=True, exist_ok=True)
+    plot_vref(models, samples, out / "datasheet_vref.png")
+    plot_split(terms, out / "datasheet_split.png")
+    plot_noise(run, models, out / "datasheet_noise.png")
+    plot_psrr(run, out / "datasheet_psrr.png")
+    plot_startup(run, out / "datasheet_startup.png")
+
+    text = [
+        "<!-- Written by `make datasheet` (model/datasheet.py) from the values of the last "
+        "`signoff run signoff/baitrim.toml` (build/signoff/baitrim/spec/values.csv), its run folders and "
+        f"the error model, on revision {revision()}. Edit the writer, not this file. -->",
+        "",
+        "# Baitrim",
+        "",
+        "Baitrim is a buffered Brokaw bandgap reference in IHP SG13G2 for the analog rails of a processor "
+        "die. It runs from 3.0 to 3.6 V on sg13_hv devices from -40 to 125 C and gives 1.200 V or 0.600 V "
+        "at VREF, chosen by the RANGE pin. One 7-bit trim of the PTAT resistor at 27 C takes out the "
+        "error of every PTAT source, and a first-order model of the cell says which sources it leaves.",
+        "",
+        "## Pins",
+        "",
+        "| Pin | Direction | Level | Function |",
+        "|---|---|---|---|",
+    ]
+    text += [f"| {pin} | {direction} | {level} | {function} |" for pin, direction, level, function in PINS]
+    text += [
+        "",
+        "## Specification",
+        "",
+        "Every row of the sign-off configuration, with its typical and worst figure over the typical, "
+        "slow_cold and fast_hot corners of the last `signoff run signoff/baitrim.toml`. Rows with mismatch "
+        "samples give their worst sample. Transistor rows simulate bgr_core from its extracted layout and "
+        "every other cell from its schematic.",
+        "",
+        spec_table(values),
+        "",
+        "## Trimmed accuracy: what the trim removes and what it leaves",
+        "",
+        "The model traces each source through the Brokaw cell (Gupta and Rincón-Mora, \"Predicting the "
+        "effects of error sources in bandgap reference circuits\", Sections 3 and 4). A random source "
+        "is taken at one sigma of its own spread, from 20 block mismatch runs inside the model bench at "
+        "typical; a systematic source is taken at its own size. The trim is modelled as a continuous "
+        "change of R_PTAT at 27 C, so the quantisation of the ladder is left out here.",
+        "",
+        "| Source | Before trim, 1.2 V (mV) | Before trim, 0.6 V (mV) | Left, 1.2 V (mV) | Left, 0.6 V (mV) | Trim removes it |",
+        "|---|---|---|---|---|---|",
+    ]
+    for term in terms:
+        removes = "yes" if term.trimmable else ("no error" if not (term.untrimmed_mv or term.left_mv) else "no")
+        text.append(f"| {SOURCES[term.source]} | {term.untrimmed_mv:.3f} | {term.untrimmed_0v6_mv:.3f} | "
+                    f"{term.left_mv:.3f} | {term.left_0v6_mv:.3f} | {removes} |")
+
+    text += ["", "The model's prediction beside the trim bench's own samples (each trimmed at the code that "
+             "its own 27 C readings pick):", "",
+             "| Corner | Untrimmed sigma, model (mV) | Untrimmed sigma, samples (mV) | Trimmed error, model nominal (%) "
+             "| Left sigma, model (mV) | Trimmed error, samples, worst (%) | Samples |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        printed = models[corner][0]
+        mine = [(p, codes) for c, p, codes, _ in samples if c == corner]
+        untrimmed = [(codes[64] - 1.2) * 1e3 for _, codes in mine]
+        errors = [p["err_1v2_pct"] for p, _ in mine]
+        spread = f"{np.std(untrimmed, ddof=1):.2f}" if len(untrimmed) > 1 else "-"
+        worst_error = f"{max(errors, key=abs):.3f}" if errors else "-"
+        text.append(f"| {corner} | {printed['untrimmed_sigma_mv']:.2f} | {spread} | "
+                    f"{printed['err_1v2_model_pct']:.3f} | {printed['left_sigma_mv']:.3f} | {worst_error} | {len(mine)} |")
+
+    ranked = sorted((term for term in terms), key=lambda term: -max(abs(term.left_mv), abs(term.left_0v6_mv)))
+    leaders = ", ".join(f"{SOURCES[term.source]} ({max(abs(term.left_mv), abs(term.left_0v6_mv)):.2f} mV)"
+                        for term in ranked[:3])
+    text += [
+        "",
+        f"After the trim the error is set by sources the trim cannot reach. At typical the largest are {leaders}. "
+        "The curvature of VBE is not a source in this table; it is in the model's nominal trimmed error "
+        "above, which the samples follow. The random PTAT sources, which make up nearly all of the "
+        "untrimmed spread, leave well under a tenth of a millivolt each.",
+        "",
+        "![VREF over temperature](datasheet_vref.png)",
+        "",
+        "![Error split](datasheet_split.png)",
+        "",
+        "## Model against transistors",
+        "",
+        "| Corner | Code, model | Code, transistors | Largest difference of trimmed VREF, -40 to 125 C (mV) | VBE fit residual (mV) |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        printed = models[corner][0]
+        text.append(f"| {corner} | {int(printed['code_model'])} | {int(printed['code_circuit'])} | "
+                    f"{printed['agree_mv']:.3f} | {printed['vbe_fit_residual_mv']:.3f} |")
+    text += [
+        "",
+        "The model's parameters are fitted at each corner from block runs: one npn unit at the Q1 and Q2 "
+        "densities over temperature (VG0, eta and one measured point, after Pease, \"What's all this VBE "
+        "stuff, anyhow?\"), the rppd unit, the drawn ladder with its switches open and closed, the base and "
+        "range dividers and the follower.",
+        "",
+        "## Noise",
+        "",
+        "| Corner | Transistors, .noise (uV rms) | Model (uV rms) | Largest model shares |",
+        "|---|---|---|---|",
+    ]
+    for corner in CORNERS:
+        printed = models[corner][0]
+        measured = [value for where, value, _ in values.get("noise", []) if corner_of(where) == corner]
+        shares = sorted(((key[len("noise_share_"):], value) for key, value in printed.items()
+                         if key.startswith("noise_share_")), key=lambda item: -item[1])
+        share_text = ", ".join(f"{name.replace('_', ' ')} {value * 100:.0f} %" for name, value in shares[:3])
+        text.append(f"| {corner} | {measured[0]:.1f} | {printed['noise_uv']:.1f} | {share_text} |"
+                    if measured else f"| {corner} | - | {printed['noise_uv']:.1f} | {share_text} |")
+    text += [
+        "",
+        "Both integrate from 10 Hz to 100 kHz on the 1.2 V range. The model takes the mirror's and the "
+        "follower's densities from .noise runs of those blocks, and the shot and thermal noise of the npn "
+        "and rppd parts from their currents and resistances.",
+        "",
+        "![Output noise density](datasheet_noise.png)",
+        "",
+        "## Supply rejection and start-up",
+        "",
+        "![PSRR](datasheet_psrr.png)",
+        "",
+        "![Start-up, 10 us ramp](datasheet_startup.png)",
+        "",
+    ]
+    (out / "datasheet.md").write_text("\n".join(text))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", default=str(ROOT / "build/signoff/baitrim"))
+    parser.add_argument("--out", default=str(ROOT / "doc"))
+    args = parser.parse_args()
+    try:
+        write(pathlib.Path(args.run), pathlib.Path(args.out))
+    except (DatasheetError, measure.MeasureError, model.ModelError, KeyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

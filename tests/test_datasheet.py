@@ -1,0 +1,59 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "model"))
+import datasheet  # noqa: E402
+
+
+@pytest.mark.parametrize("entries", [
+    [("typical", 1.0, "extracted"), ("fast_hot", 3.0, "extracted")],
+    [("fast_hot", 3.0, "extracted"), ("typical", 1.0, "extracted")],
+])
+def test_worst_of_a_max_row_is_the_largest(entries):
+    assert datasheet.worst({"max": 5}, entries)[0] == "fast_hot"
+
+
+@pytest.mark.parametrize("entries", [
+    [("typical", 60.0, "x"), ("slow_cold", 58.0, "x")],
+    [("slow_cold", 58.0, "x"), ("typical", 60.0, "x")],
+])
+def test_worst_of_a_min_row_is_the_smallest(entries):
+    assert datasheet.worst({"min": 40}, entries)[0] == "slow_cold"
+
+
+@pytest.mark.parametrize("entries", [
+    [("a", 0.2, "x"), ("b", -0.3, "x")],
+    [("b", -0.3, "x"), ("a", 0.2, "x")],
+])
+def test_worst_of_a_window_is_furthest_from_zero(entries):
+    assert datasheet.worst({"min": -0.5, "max": 0.5}, entries)[1] == -0.3
+
+
+def test_limit_text():
+    assert datasheet.limit_text({"max": 1.5, "unit": "mV"}) == "at most 1.5 mV"
+    assert datasheet.limit_text({"min": 40, "unit": "dB"}) == "at least 40 dB"
+    assert datasheet.limit_text({"min": -0.5, "max": 0.5, "unit": "%"}) == "-0.5 to 0.5 %"
+
+
+def test_corner_of_a_sample_folder():
+    assert datasheet.corner_of("slow_cold_sample_3") == "slow_cold"
+    assert datasheet.corner_of("typical") == "typical"
+
+
+def test_values_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path)
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec/values.csv").write_text("row,where,value,unit,netlist\nnoise,typical,4x,uV,extracted\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path)
+
+
+def test_values_are_read(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec/values.csv").write_text(
+        "row,where,value,unit,netlist\nnoise,typical,45.4,uV,extracted\nnoise,fast_hot,50.8,uV,extracted\n")
+    values = datasheet.read_values(tmp_path)
+    assert values["noise"] == [("typical", 45.4, "extracted"), ("fast_hot", 50.8, "extracted")]
