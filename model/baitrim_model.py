@@ -55,6 +55,16 @@ def vbe(temp_c, current, vg0, eta, vbe_ref, current_ref, temp_ref=T_TRIM, ideali
     return vg0 - (vg0 - vbe_ref) * ratio - eta * vt * np.log(ratio) + ideality * vt * np.log(current / current_ref)
 
 
+def _quadratic(temps, values, name):
+    """Coefficients c0, c1, c2 of c0 + c1 (T - 27) + c2 (T - 27)^2 by least squares."""
+    temps = _finite(f"{name} temperatures", temps)
+    values = _finite(name, values)
+    if temps.shape != values.shape or temps.size < 3:
+        raise ModelError(f"{name}: need at least three points, one for each temperature")
+    c2, c1, c0 = np.polyfit(temps - T_TRIM, values, 2)
+    return float(c0), float(c1), float(c2)
+
+
 @dataclasses.dataclass(frozen=True)
 class Quadratic:
     """x(T) = a0 (1 + a1 (T - 27) + a2 (T - 27)^2), a fitted block figure over temperature."""
@@ -68,14 +78,10 @@ class Quadratic:
 
     @classmethod
     def fit(cls, temps, values, name="figure"):
-        temps = _finite(f"{name} temperatures", temps)
-        values = _finite(name, values)
-        if temps.shape != values.shape or temps.size < 3:
-            raise ModelError(f"{name}: need at least three points, one for each temperature")
-        c2, c1, c0 = np.polyfit(temps - T_TRIM, values, 2)
+        c0, c1, c2 = _quadratic(temps, values, name)
         if c0 == 0:
             raise ModelError(f"{name} is zero at 27 C, so it has no relative temperature coefficient")
-        return cls(float(c0), float(c1 / c0), float(c2 / c0))
+        return cls(c0, c1 / c0, c2 / c0)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -91,12 +97,7 @@ class Offset:
 
     @classmethod
     def fit(cls, temps, values, name="figure"):
-        temps = _finite(f"{name} temperatures", temps)
-        values = _finite(name, values)
-        if temps.shape != values.shape or temps.size < 3:
-            raise ModelError(f"{name}: need at least three points, one for each temperature")
-        b2, b1, b0 = np.polyfit(temps - T_TRIM, values, 2)
-        return cls(float(b0), float(b1), float(b2))
+        return cls(*_quadratic(temps, values, name))
 
 
 @dataclasses.dataclass(frozen=True)
