@@ -287,3 +287,24 @@ def test_noise_of_r_goes_through_the_ptat_gain():
     gain = (float(model.thermal_voltage(27.0)) / float(state["ic1"]) + 2.5 * float(state["r_ptat"])) / float(state["r"])
     expected = (gain * 69.25 / 60) ** 2 * 4 * model.BOLTZMANN * 300.15 * float(state["r"])
     assert densities["R"][0] == pytest.approx(expected, rel=0.02)
+
+
+def test_q3_share_is_a_ptat_error():
+    # 10 % more Is in Q3 puts 10 % more of Q3's current through R_PTAT
+    result = term_of(q3_ratio=0.1)
+    params = round_circuit(r_tc=1.7e-4)
+    state = model.core(27.0, 64, params)
+    expected = 0.1 * float(state["ic3"]) * float(state["r_ptat"]) * 69.25 / 60 * 1e3
+    assert result.untrimmed_mv == pytest.approx(expected, rel=0.02)
+    assert result.trimmable
+
+
+def test_q2_draw_works_against_q1_draw():
+    params = round_circuit(r_tc=1.7e-4)
+    q1 = model.term("q1", params, model.random_errors("npn_q1", 0.05))
+    q2 = model.term("q2", params, model.random_errors("npn_q2", 0.05))
+    # more Is in Q1 raises delta VBE; more Is in Q2 lowers it, lowers VBE2 and Q3's share
+    assert q1.untrimmed_mv > 0 > q2.untrimmed_mv
+    assert abs(q2.untrimmed_mv) > abs(q1.untrimmed_mv)
+    with pytest.raises(model.ModelError):
+        model.random_errors("npn_q4", 0.05)
