@@ -5,7 +5,6 @@ import argparse
 import csv
 import importlib.util
 import pathlib
-import re
 import subprocess
 import sys
 import tomllib
@@ -49,7 +48,7 @@ SOURCES = {
     "resistor_tc": "rppd TC through VBE2",
     "switch_tc": "closed ladder switches' TC",
     "base_current": "npn base current in the divider",
-    "end_tc": "rppd end resistance (one unit length everywhere)",
+    "end_tc": "rppd end TC (one unit length)",
 }
 
 
@@ -119,8 +118,9 @@ def source_text(row, netlists):
         return "RTL and gate netlist (Icarus)"
     if bench_name == "flow":
         return "routed bgr_ctrl (OpenROAD)"
-    if "extracted" in netlists:
-        return "transistors, bgr_core extracted"
+    # signoff calls a run schematic while any cell in it is, so the drawn core is named here
+    if netlists <= {"schematic", "extracted"}:
+        return "transistors, bgr_core extracted, other cells schematic"
     return "transistors, " + "/".join(sorted(netlists))
 
 
@@ -191,18 +191,19 @@ def plot_vref(models, samples, path):
 def plot_split(terms, path):
     import matplotlib.pyplot as plt
     names = [SOURCES[term.source] for term in terms]
-    removed = [abs(term.untrimmed_mv) for term in terms]
+    removed = [max(abs(term.untrimmed_mv), abs(term.untrimmed_0v6_mv)) for term in terms]
     left = [max(abs(term.left_mv), abs(term.left_0v6_mv)) for term in terms]
-    figure, axis = plt.subplots(figsize=(7, 3.6))
+    figure, axis = plt.subplots(figsize=(8, 3.8))
     places = np.arange(len(terms))
-    axis.barh(places + 0.2, removed, height=0.4, color="tab:gray", label="at 27 C before trim (1.2 V range)")
+    axis.barh(places + 0.2, removed, height=0.4, color="tab:gray", label="at 27 C before trim")
     axis.barh(places - 0.2, left, height=0.4, color="tab:red", label="left after trim, worst of -40 to 125 C")
     axis.set_yticks(places, names, fontsize=7)
     axis.set_xscale("symlog", linthresh=0.01)
-    axis.set_xlabel("mV (random sources: one sigma)")
-    axis.legend(fontsize=7)
+    axis.set_xlabel("mV, worse range (random sources: one sigma)")
+    axis.legend(fontsize=7, loc="lower right")
     axis.invert_yaxis()
     figure.tight_layout()
+    figure.subplots_adjust(left=0.36)
     figure.savefig(path, dpi=90)
     plt.close(figure)
 
@@ -255,14 +256,15 @@ def plot_startup(run, path):
     found = 0
     for corner in CORNERS:
         for folder in sorted((run / "spec/startup").glob(f"{corner}*")):
-            if not re.search(r"tramp=1e-0?5", folder.name):
+            if not folder.name.endswith("tramp_1e-05"):
                 continue
             time, columns = measure.read_table(folder / "startup.txt", ["vref"])
             axis.plot(time * 1e6, columns["vref"], color=COLOURS[corner], lw=0.9,
-                      ls="-" if re.search(r"range_sel=0", folder.name) else ":", label=folder.name)
+                      ls="-" if "range_sel_0" in folder.name else ":", label=folder.name)
             found += 1
     if not found:
         raise DatasheetError(f"no start-up runs with a 10 us ramp under {run / 'spec/startup'}")
+    axis.set_xlim(0, 60)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("VREF (V)")
     axis.grid(alpha=0.3)
@@ -351,6 +353,11 @@ def write(run, out):
         worst_error = f"{max(errors, key=abs):.3f}" if errors else "-"
         text.append(f"| {corner} | {printed['untrimmed_sigma_mv']:.2f} | {spread} | "
                     f"{printed['err_1v2_model_pct']:.3f} | {printed['left_sigma_mv']:.3f} | {worst_error} | {len(mine)} |")
+
+    text += ["", "A sigma from n samples is itself uncertain by about 1/sqrt(2(n - 1)) of its value: 24 % "
+             "for the 10 trim samples at a corner and 16 % for the model's 20 block samples. The spread of "
+             "the untrimmed error comes almost all from the three npn arrays, whose kit mismatch gives each "
+             "unit about 10 % of saturation current at typical."]
 
     ranked = sorted((term for term in terms), key=lambda term: -max(abs(term.left_mv), abs(term.left_0v6_mv)))
     leaders = ", ".join(f"{SOURCES[term.source]} ({max(abs(term.left_mv), abs(term.left_0v6_mv)):.2f} mV)"
