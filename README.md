@@ -3,7 +3,7 @@
 Baitrim is a buffered Brokaw bandgap reference in IHP SG13G2 for the analog rails of a
 processor die. It runs from VDDA of 3.0 to 3.6 V on sg13_hv devices, from -40 to 125 C,
 and gives 1.200 V or 0.600 V at VREF into 100 pF and 1 MOhm, chosen by the RANGE pin. A
-7-bit trim of R_PTAT, set once at 27 C, takes out the error of each part. The trim
+7-bit trim of R_PTAT, set once at 27 C, takes out the error of each PTAT source. The trim
 latches, their decoder and the level shifters run from a 1.2 V logic supply, VDDD.
 
 ```
@@ -26,94 +26,100 @@ latches, their decoder and the level shifters run from a 1.2 V logic supply, VDD
                                                                                 +-------------+
 ```
 
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog supply |
+| VDDD | supply | 1.08 to 1.32 V | logic supply of bgr_ctrl and the level-shifter inputs |
+| VSS | ground | 0 V | common ground |
+| TRIM[6:0] | input | VDDD | trim code, 0 to 127; a higher code gives a higher VREF |
+| RANGE | input | VDDD | 0 selects 1.200 V, 1 selects 0.600 V |
+| LOAD | input | VDDD | the latches follow TRIM and RANGE while high and hold while low |
+| RST_N | input | VDDD | low forces code 64 on the 0.600 V range, so a reset never overdrives a 0.6 V rail |
+| VREF | output | 1.200 or 0.600 V | buffered reference, 100 pF and 1 MOhm |
+
+## Quick start
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), the
+OpenROAD flow scripts under `$FLOW_HOME`, ngspice, xschem, Yosys, Icarus Verilog, KLayout,
+Magic and netgen, and `signoff`, the sign-off command installed on this machine. Python needs
+numpy, scipy, matplotlib and pytest (requirements.txt).
+
+    make sim
+
+builds every netlist, draws and extracts bgr_core, runs the function bench at typical and
+ends with one line of VREF on both ranges. It took 88 s on this machine, most of it the
+extraction. `make test` runs everything that CI runs.
+
 ## Results
 
-bgr_core is drawn (layout/bgr_core.py, [doc/bgr_core.png](doc/bgr_core.png)) and every bench
-of the whole circuit simulates its extraction (capacitance only, with dummies dropped and
-parallel fingers merged by tools/merge_extracted.py); every other cell is simulated from its
-schematic with estimated wire loads. The figures below come from the
-`signoff run signoff/baitrim.toml` of `.ci/run` on a clean clone of revision 038218e (the
-whole of `.ci/run` took 19 min on 8 cores; earlier clean-clone runs of the same circuit took 21.6
-to 40.3 min as the host's load varied), which judges every row at typical,
-slow_cold and fast_hot; the trim rows use 10 mismatch samples at each corner, and ls_stress
-sets its own corner (sf devices, VDDA 3.6 V, VDDD 1.08 V, -40 C). Rows marked (own) are the
-project's, on top of the specification's.
+`signoff run signoff/baitrim.toml` judges every row at typical, slow_cold and fast_hot, with
+10 mismatch samples at each corner for the trim rows. Every bench of the whole circuit
+simulates bgr_core from its extracted layout (layout/bgr_core.py,
+[doc/bgr_core.png](doc/bgr_core.png)) and every other cell from its schematic with estimated
+wire loads. [doc/datasheet.md](doc/datasheet.md) gives every row with its limit, typical and
+worst figure and its source (model, schematic or extracted). The main figures of a full run
+(`signoff run signoff/baitrim.toml` on revision e68c9fb, 20 min on 8 cores) are:
 
-| Row | Limit | Typical | Worst of the three corners |
+| Figure | Typical | Worst of the three corners | Limit |
 |---|---|---|---|
-| function_typical | at most 1 % | 0.110 % | - |
-| function | at most 2 % | 0.110 % | 0.482 % (fast_hot) |
-| vce_max | at most 1.4 V | 0.898 V | 0.982 V (slow_cold) |
-| trim_step | at most 1.5 mV | 1.212 mV | 1.217 mV (slow_cold sample 2) |
-| trim_cover | at least 0 mV | 7.70 mV | 0.97 mV (slow_cold sample 2) |
-| accuracy_1v2 | within 0.5 % | -0.196 % | -0.196 % (typical sample 10) |
-| accuracy_0v6 | within 0.5 % | -0.218 % | -0.259 % (fast_hot sample 1) |
-| drift_1v2 (stretch 25, met) | at most 50 ppm/C | 11.1 ppm/C | 11.4 ppm/C (slow_cold sample 2) |
-| drift_0v6 (stretch 25, met) | at most 50 ppm/C | 10.9 ppm/C | 11.2 ppm/C (slow_cold sample 2) |
-| noise (stretch 40 uV, missed) | at most 60 uV | 45.4 uV | 50.8 uV (fast_hot) |
-| psrr | at least 40 dB | 59.8 dB | 58.8 dB (slow_cold) |
-| buffer_pm | at least 55 deg | 63.4 deg | 60.7 deg (fast_hot) |
-| core_pm | at least 45 deg | 87.7 deg | 86.5 deg (fast_hot) |
-| startup | at most 50 us | 10.4 us | 15.8 us (slow_cold, 1 us ramp) |
-| supply_current | at most 120 uA | 90.1 uA | - |
-| startup_error (own) | at most 2 % | 0.110 % | 0.482 % (fast_hot) |
-| range_excursion (own) | at most 2 % | 0.150 % | 0.348 % (fast_hot, 0.6 V to 1.2 V) |
-| range_settle (own) | at most 20 us | 5.56 us | 6.46 us (slow_cold, 1.2 V to 0.6 V) |
-| sequence_settle (own) | at most 50 us | 7.47 us | 12.0 us (slow_cold, VDDD first) |
-| sequence_error (own) | at most 2 % | 0.111 % | 0.481 % (fast_hot) |
-| sequence_lines (own) | 0 lines | 0 | 0 |
-| sequence_peak (own) | at most 10 % | 3.78 % | 5.32 % (fast_hot, VDDD first) |
-| trim_monotonic (own) | 0 steps | 0 | 0 in every sample |
-| noise_rppd_silent (own) | 0 parts | 0 | 0 |
-| ls_stress (own) | 0 lines | 0 stuck, 24 ns worst delay | - |
-| model_agreement, logic_bench, logic_reset, flow rows | | not built | - |
+| untrimmed error at code 64 | 0.110 % | 0.482 % (fast_hot) | 2 % |
+| trimmed error, 1.2 V range | -0.193 % | -0.240 % (fast_hot sample) | ±0.5 % |
+| trimmed error, 0.6 V range | -0.202 % | -0.244 % (slow_cold sample) | ±0.5 % |
+| drift after trim (stretch 25 ppm/C met) | 11.2 ppm/C | 12.8 ppm/C | 50 ppm/C |
+| largest trim step | 1.21 mV | 1.22 mV | 1.5 mV |
+| noise, 10 Hz to 100 kHz (stretch 40 uV missed) | 45.4 uV | 50.8 uV (fast_hot) | 60 uV |
+| PSRR at 10 kHz | 59.8 dB | 58.8 dB (slow_cold) | 40 dB |
+| buffer phase margin, 100 pF | 63.4 deg | 60.7 deg (fast_hot) | 55 deg |
+| start-up to 1 % | 10.4 us | 15.9 us (slow_cold, 1 us ramp) | 50 us |
+| supply current | 90.1 uA | - | 120 uA |
+| model against transistors, trimmed VREF(T) | 0.23 mV | 0.28 mV (fast_hot) | 1.5 mV |
+| logic bench failures, unknown outputs after reset | 0, 0 | - | 0 |
+| bgr_ctrl setup and hold slack, route violations | 4.64 ns, 0.18 ns, 0 | - | 0 ns, 0 ns, 0 |
 
-signoff/bgr_core.toml judges the drawn core alone: `signoff run signoff/bgr_core.toml`
-ends in SIGNOFF PASS with zero DRC errors, an LVS match (145 devices, 20 ports), its planted
-layout fault caught, and core_pm of 87.7, 88.3 and 86.5 deg at typical, slow_cold and
-fast_hot on the extracted cell, which measures 235 um by 108 um and adds 1152 fF of wiring. Our own measure of the
+The error model (model/baitrim_model.py) is fitted at each corner from block runs and agrees
+with the transistors' trimmed VREF(T) within 0.28 mV. It splits the spread of the untrimmed
+error source by source: the three npn arrays give nearly all of it, and the trim removes them
+to a few microvolts. What the trim leaves is set by the closed ladder switches' TC, the rppd TC
+through VBE2 and the curvature of VBE, which the datasheet lists.
+
+signoff/bgr_core.toml judges the drawn core alone: DRC, LVS (145 devices, 20 ports), its
+extraction, core_pm on the extracted cell and the planted layout fault. Our own measure of the
 kit's LU.b and wide-line spacing rules (`python3 layout/rules.py build/gds/bgr_core.gds
-bgr_core`, run by `make test`) finds no violation. Against the schematic, the extracted
-core moves little. At typical the function row reads 0.1102 % on both, since the extraction
-adds only capacitance and the row is a settled level; the noise reads 45.43 uV extracted
-against 45.48 uV on the schematic, and core_pm on bgr_core alone 87.73 deg against
-87.74 deg (extracted figures from the `.ci/run` above; schematic figures from `signoff sim
-signoff/baitrim.toml function --corner typical --schematic`, the same with `noise`, and
-`signoff sim signoff/bgr_core.toml core_loop --corner typical --schematic`, on revision 038218e).
+bgr_core`, run by `make test`) finds no violation. Four planted faults are caught: the base
+divider ten units short (function_typical), the thermometer switches a decade too narrow
+(model_trim_step), an npn unit of Q2 wired as Q1 in the layout (LVS), and the thermometer
+decoder one segment high (logic_bench).
 
 Block benches at twelve crossings of process, supply, temperature and passives that the
 three corners miss are in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside
-CI, on the schematic netlists of every cell). The tightest is the output noise at ss, 125 C and 3.0 V with passives at wcs, 56.1 uV
-against 60 uV. The spread of 30 mismatch samples at typical is in
-[doc/trim_spread.rst](doc/trim_spread.rst): the untrimmed error has a sigma of 21.4 mV,
-wider than the plan's 13.8 mV, and every sample meets the accuracy, drift, step and
-monotonicity rows. The trim deck reads its codes at reltol 1e-5, because at 1e-4 one
-sample read a step that does not rise, a reading error of the solver (doc/failures.rst).
-
-Rows not met yet, and every part of the specification not built yet, stand in
-[signoff/pending](signoff/pending), which `make test` prints.
+CI). The spread of 30 mismatch samples at typical is in
+[doc/trim_spread.rst](doc/trim_spread.rst). What is not met stands in
+[signoff/pending](signoff/pending), which `make test` prints: the trim bench's time per
+sample, the 40 uV noise stretch goal (three attempts each in doc/failures.rst) and a
+comparison that signoff cannot make on the merged extraction.
 
 ## Commands
 
-    make sim        # the function bench at typical: VREF after reset and on both ranges
+    make sim        # the function bench at typical, then VREF on both ranges
+    make test       # pytest, our own rule check, then `signoff run` on every configuration
+    make datasheet  # doc/datasheet.md and its plots from the last signoff run and the model
+    make flow       # bgr_ctrl through the stock OpenROAD flow into build/flow (about a minute)
     make layout     # build/gds/bgr_core.gds from layout/bgr_core.py
     make layout-png # doc/bgr_core.png
-    make test       # pytest, our own rule check, then `signoff run` on every configuration
     make crossings  # block benches at the crossings, writes doc/crossings.rst (about 12 min on 3 cores)
 
-`make` builds every netlist from source into build/: the xschem schematics (typed from the
-sources in xschem/src by tools/spice2sch.py, bgr_core and bgr_follow from
-tools/gen_bgr_core.py) and bgr_ctrl mapped by Yosys onto the kit's standard cells.
-`make test` also draws the core and extracts it (`signoff extract`, then
-tools/merge_extracted.py into build/pex/), and compares that merged netlist with the
-schematic by netgen (tools/compare_merged.py; signoff's own LVS compares Magic's unmerged
-extraction, see `pex_merged_check` in signoff/pending). `tools/blocksim benches/blocks/X.sp CORNER`
-runs a block bench.
+`make` builds every netlist from source into build/: the leaf cells from their xschem
+schematics (xschem/, drawn in xschem's file format and kept as the source) and bgr_ctrl
+mapped by Yosys onto the kit's standard cells. `make test` also draws the core and extracts
+it (`signoff extract`, then tools/merge_extracted.py into build/pex/), and compares that
+merged netlist with the schematic by netgen (tools/compare_merged.py; signoff's own LVS
+compares Magic's unmerged extraction, see `pex_merged_check` in signoff/pending).
+`tools/blocksim benches/blocks/X.sp CORNER` runs a block bench.
 
-The project needs `signoff`, the sign-off command installed on this machine, beside
-ngspice, xschem, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff run` ends in one
-verdict line, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
-failed stands in signoff/pending.
+`signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that everything that failed stands in signoff/pending.
 
 ## Where the circuit departs from the plan
 
@@ -134,6 +140,11 @@ failed stands in signoff/pending.
 
 ## Documents
 
+- [doc/datasheet.md](doc/datasheet.md): every row with its typical and worst figure and its
+  source, the error split and the plots (generated by `make datasheet`).
+- [doc/schematics.rst](doc/schematics.rst): how the leaf schematics are drawn, and the netgen
+  comparison with the typed netlists they replaced.
+- [doc/logic.rst](doc/logic.rst): the trim logic, its testbench, reset test and flow.
 - [doc/design_review.rst](doc/design_review.rst): the review's findings and what covers each.
 - [doc/failures.rst](doc/failures.rst): each design failure met, with its cause and fix.
 - [doc/error_budget.rst](doc/error_budget.rst): the error left after trim, term by term.
