@@ -3,7 +3,7 @@ Crossings
 
 Written by ``tools/crossings.py`` (``make crossings``), which runs every block bench of
 ``benches/blocks`` below with ``tools/blocksim`` at each corner listed here, schematic
-netlists from ``xschem/src``, nominal devices. Do not edit it by hand. A run that failed
+netlists made by xschem from the schematics, nominal devices. Do not edit it by hand. A run that failed
 or printed no figure is marked, and its log is in ``build/blocks``.
 
 .. list-table::
@@ -201,7 +201,7 @@ core_loop: Brokaw loop gain
      - 74.51
    * - sf_cold
      - 95.56
-     - 4.564e+05
+     - 4.562e+05
      - 79.62
    * - sf_hot
      - 95.28
@@ -238,7 +238,7 @@ core_start, start 0: core start from a 1 us VDDA ramp
      - 2.594
      - 1.209
    * - ff_cold_3v6
-     - 2.332
+     - 2.334
      - 1.197
    * - ff_hot_3v0
      - 2.531
@@ -247,13 +247,13 @@ core_start, start 0: core start from a 1 us VDDA ramp
      - 2.463
      - 1.205
    * - ss_bcs_cold
-     - 2.053
+     - 2.052
      - 1.197
    * - ss_bcs_hot
      - 2.599
      - 1.195
    * - ff_wcs_cold
-     - 2.387
+     - 2.376
      - 1.205
    * - ff_wcs_hot
      - 2.847
@@ -281,10 +281,10 @@ core_start, start 2: core start with VBG high and the cascodes off
      - tsettle_us
      - vbg_end
    * - typical
-     - 1.409
+     - 1.408
      - 1.201
    * - slow_cold
-     - 0.9859
+     - 0.9865
      - 1.205
    * - fast_hot
      - 1.559
@@ -302,13 +302,13 @@ core_start, start 2: core start with VBG high and the cascodes off
      - 1.752
      - 1.205
    * - ss_bcs_cold
-     - 1.346
+     - 1.348
      - 1.197
    * - ss_bcs_hot
      - 1.573
      - 1.195
    * - ff_wcs_cold
-     - 1.797
+     - 1.795
      - 1.205
    * - ff_wcs_hot
      - 2.192
@@ -659,11 +659,11 @@ vddd_detect: VDDD detector
      - release_v
      - hysteresis_mv
    * - typical
-     - 0.7602
-     - 65.88
+     - 0.7603
+     - 65.65
    * - slow_cold
      - 0.8385
-     - 57.95
+     - 57.96
    * - fast_hot
      - 0.642
      - 76.96
@@ -677,11 +677,11 @@ vddd_detect: VDDD detector
      - 0.5984
      - 69.77
    * - ss_cold_3v6
-     - 0.8784
-     - 66.34
+     - 0.8786
+     - 66.66
    * - ss_bcs_cold
      - 0.8385
-     - 57.95
+     - 57.96
    * - ss_bcs_hot
      - 0.6772
      - 69.26
@@ -693,16 +693,16 @@ vddd_detect: VDDD detector
      - 76.96
    * - sf_cold
      - 0.8253
-     - 59.45
+     - 59.66
    * - sf_hot
      - 0.6661
-     - 70.48
+     - 70.24
    * - fs_cold
-     - 0.7689
-     - 56.84
+     - 0.7687
+     - 56.67
    * - fs_hot
      - 0.6106
-     - 68.08
+     - 67.89
 
 ctrl_latch: trim latches at transistor level
 --------------------------------------------
