@@ -168,8 +168,20 @@ def trim_samples(run):
 
 def plot_vref(models, samples, path):
     import matplotlib.pyplot as plt
-    figure, axes = plt.subplots(1, 2, figsize=(9, 3.4))
-    for axis, label in zip(axes, ("1v2", "0v6")):
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3.4), gridspec_kw={"width_ratios": [1, 2, 2]})
+
+    # the tester reads the untrimmed sample at 27 C only, on the 1.2 V range
+    spread = axes[0]
+    for place, corner in enumerate(CORNERS):
+        readings = [(codes[64] - 1.2) * 1e3 for sample_corner, _, codes, _ in samples if sample_corner == corner]
+        spread.plot([place] * len(readings), readings, "x", color=COLOURS[corner], ms=4)
+    spread.set_xticks(range(len(CORNERS)), CORNERS, fontsize=7)
+    spread.set_xlim(-0.5, len(CORNERS) - 0.5)
+    spread.set_title("untrimmed samples, 1.2 V, 27 C", fontsize=8)
+    spread.set_ylabel("VREF - target (mV)")
+    spread.grid(alpha=0.3)
+
+    for axis, label in zip(axes[1:], ("1v2", "0v6")):
         target = model.TARGET[label]
         for corner, _, _, sweeps in samples:
             temps, columns = sweeps[label]
@@ -178,11 +190,10 @@ def plot_vref(models, samples, path):
             untrimmed = model.vref(model.TEMPS, 64, params)[label]
             axis.plot(model.TEMPS, (untrimmed - target) * 1e3, color=COLOURS[corner], ls="--", lw=1.2,
                       label=f"{corner}, model, code 64")
-        axis.set_title(f"{target:.1f} V range: trimmed samples (solid), untrimmed model (dashed)", fontsize=8)
+        axis.set_title(f"{target:.1f} V: trimmed samples (solid), untrimmed model (dashed)", fontsize=8)
         axis.set_xlabel("temperature (C)")
-        axis.set_ylabel("VREF - target (mV)")
         axis.grid(alpha=0.3)
-    axes[0].legend(fontsize=6)
+    axes[1].legend(fontsize=6)
     figure.tight_layout()
     figure.savefig(path, dpi=90)
     plt.close(figure)
