@@ -290,7 +290,7 @@ def revision():
     return result.stdout.strip() or "an unknown revision"
 
 
-def write(run, out):
+def write(run, out, run_revision):
     values = read_values(run)
     models = model_runs(run)
     samples = trim_samples(run)
@@ -306,9 +306,9 @@ def write(run, out):
     plot_startup(run, out / "datasheet_startup.png")
 
     text = [
-        "<!-- Written by `make datasheet` (model/datasheet.py) from the values of the last "
+        "*Written by `make datasheet` (model/datasheet.py) from the values of the last "
         "`signoff run signoff/baitrim.toml` (build/signoff/baitrim/spec/values.csv), its run folders and "
-        f"the error model, on revision {revision()}. Edit the writer, not this file. -->",
+        f"the error model; the run was made on revision {run_revision}. Edit the writer, not this file.*",
         "",
         "# Baitrim",
         "",
@@ -355,6 +355,7 @@ def write(run, out):
              "| Corner | Untrimmed sigma, model (mV) | Untrimmed sigma, samples (mV) | Trimmed error, model nominal (%) "
              "| Left sigma, model (mV) | Trimmed error, samples, worst (%) | Samples |",
              "|---|---|---|---|---|---|---|"]
+    below, beyond = [], []
     for corner in CORNERS:
         printed = models[corner][0]
         mine = [(p, codes) for c, p, codes, _ in samples if c == corner]
@@ -362,6 +363,10 @@ def write(run, out):
         errors = [p["err_1v2_pct"] for p, _ in mine]
         spread = f"{np.std(untrimmed, ddof=1):.2f}" if len(untrimmed) > 1 else "-"
         worst_error = f"{max(errors, key=abs):.3f}" if errors else "-"
+        if len(untrimmed) > 1:
+            below.append(1 - printed["untrimmed_sigma_mv"] / np.std(untrimmed, ddof=1))
+        if errors:
+            beyond.append(abs(max(errors, key=abs)) - abs(printed["err_1v2_model_pct"]))
         text.append(f"| {corner} | {printed['untrimmed_sigma_mv']:.2f} | {spread} | "
                     f"{printed['err_1v2_model_pct']:.3f} | {printed['left_sigma_mv']:.3f} | {worst_error} | {len(mine)} |")
 
@@ -369,6 +374,14 @@ def write(run, out):
              "for the 10 trim samples at a corner and 16 % for the model's 20 block samples. The spread of "
              "the untrimmed error comes almost all from the three npn arrays, whose kit mismatch gives each "
              "unit about 10 % of saturation current at typical."]
+    if below:
+        text += ["", f"The model's untrimmed sigma lies {min(below) * 100:.0f} to {max(below) * 100:.0f} % under "
+                 "the samples' at the three corners. Part of that is the sampling error above; the rest is "
+                 "not explained yet, so the model's spread should be read as a lower estimate."]
+    if beyond:
+        text += ["", f"The samples' worst trimmed error lies at most {max(beyond):.3f} % beyond the model's nominal "
+                 "figure. Half a trim step (about 0.04 %) and twice the model's left sigma (about 0.04 %) "
+                 "together are of that size."]
 
     ranked = sorted((term for term in terms), key=lambda term: -max(abs(term.left_mv), abs(term.left_0v6_mv)))
     leaders = ", ".join(f"{SOURCES[term.source]} ({max(abs(term.left_mv), abs(term.left_0v6_mv)):.2f} mV)"
@@ -377,7 +390,7 @@ def write(run, out):
         "",
         f"After the trim the error is set by sources the trim cannot reach. At typical the largest are {leaders}. "
         "The curvature of VBE is not a source in this table; it is in the model's nominal trimmed error "
-        "above, which the samples follow. The random PTAT sources, which make up nearly all of the "
+        "above. The random PTAT sources, which make up nearly all of the "
         "untrimmed spread, leave well under a tenth of a millivolt each.",
         "",
         "![VREF over temperature](datasheet_vref.png)",
@@ -435,9 +448,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", default=str(ROOT / "build/signoff/baitrim"))
     parser.add_argument("--out", default=str(ROOT / "doc"))
+    parser.add_argument("--run-revision", help="the revision the run was made on, where it is not this tree's")
     args = parser.parse_args()
     try:
-        write(pathlib.Path(args.run), pathlib.Path(args.out))
+        write(pathlib.Path(args.run), pathlib.Path(args.out), args.run_revision or revision())
     except (DatasheetError, measure.MeasureError, model.ModelError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
