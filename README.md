@@ -59,8 +59,9 @@ extraction. `make test` runs everything that CI runs.
 simulates bgr_core from its extracted layout (layout/bgr_core.py,
 [doc/bgr_core.png](doc/bgr_core.png)) and every other cell from its schematic with estimated
 wire loads. [doc/datasheet.md](doc/datasheet.md) gives every row with its limit, typical and
-worst figure and its source (model, schematic or extracted). The main figures of a full run
-(`signoff run signoff/baitrim.toml` on revision e68c9fb, 20 min on 8 cores) are:
+worst figure and its source (model, schematic or extracted). The main figures below come from
+the `signoff run signoff/baitrim.toml` inside `.ci/run` on a clean clone of revision 635d2fc,
+which ended in SIGNOFF PASS (the whole of `.ci/run` took 21 min on 8 cores):
 
 | Figure | Typical | Worst of the three corners | Limit |
 |---|---|---|---|
