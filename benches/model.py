@@ -24,14 +24,16 @@ IPTAT = BRANCH / 2
 DIVIDER_LOAD = 100e-9
 SEEDS = range(1, 21)
 
-BLOCKS = """\
-Baitrim model, blocks over temperature
+# the corner and cells, at a tolerance for VBE to a few uV, well under what reltol 1e-4 gives;
+# at 1e-7 the follower lost its operating point in one mismatch sample at slow_cold
+PRECISE = """\
 .include {header}
 .include {netlist}
-* VBE must be good to a few uV, well under what reltol 1e-4 gives; at 1e-7 the follower lost its
-* operating point in one mismatch sample at slow_cold
 .options reltol=1e-6 vntol=1e-10 abstol=1e-16
 Vvdda VDDA 0 {{vdd}}
+"""
+
+BLOCKS = "Baitrim model, blocks over temperature\n" + PRECISE + """
 
 * npn units at the Q2 and Q1 densities, collector 0.2 V above the base as in the core
 Iq2 0 cq2 {q2_unit}
@@ -90,12 +92,7 @@ BLOCK_COLUMNS = (["bq2", "i(vbq2)", "bq1", "i(vbq1)", "unit", "vbd_a", "vbd_b", 
                  + [f"lo{k}" for k in range(11)] + [f"lc{k}" for k in range(11)])
 
 # the same blocks with their own mismatch draw, at 27 C only
-MISMATCH = """\
-Baitrim model, block mismatch sample {seed}
-.include {header}
-.include {netlist}
-.options reltol=1e-6 vntol=1e-10 abstol=1e-16
-Vvdda VDDA 0 {{vdd}}
+MISMATCH = "Baitrim model, block mismatch sample {seed}\n" + PRECISE + """
 
 * Q1, Q2 and Q3 as arrays of units at their currents in the core
 {pair}
@@ -128,12 +125,7 @@ print v(b1) v(b2) v(b3) i(vn2) v(r_top) v(p_top) v(vbd_a) v(vin_r)
 
 # An operating point of the follower alone settled in another state in some samples, so its
 # supply ramps up instead and the last point is read.
-FOLLOWER = """\
-Baitrim model, follower mismatch sample {seed}
-.include {header}
-.include {netlist}
-.options reltol=1e-6 vntol=1e-10 abstol=1e-16
-Vvdda VDDA 0 {{vdd}}
+FOLLOWER = "Baitrim model, follower mismatch sample {seed}\n" + PRECISE + """
 Iiptat iptat 0 {iptat}
 Xbias VDDA 0 iptat vbp vbpc vbn vbnc bgr_bias
 Vin vin 0 1.2
@@ -360,7 +352,7 @@ def circuit(code_model):
     else:
         low = 0
         readings = read_codes(0, model.CODES - 1)
-    code = low + int(np.argmin(np.abs(readings - target)))
+    code = low + measure.choose_code(readings, target)
     return code, trim.sweep(code)
 
 

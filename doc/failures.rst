@@ -402,8 +402,9 @@ signoff/pending with its best figure.
 VBE fit off by 2.7 mV
 ---------------------
 
-The first fit of VG0 and eta to one npn unit's VBE from -40 to 125 C left a
-residual of 2.7 mV, with VG0 at 0.873 V and eta at 8.3, far from the kit's
+The first fit of VG0 and eta to one npn unit's VBE from -40 to 125 C (the
+model's block deck at typical, run by hand on the netlists of revision ce8a400)
+left a residual of 2.7 mV, with VG0 at 0.873 V and eta at 8.3, far from the kit's
 figures. The fit held the curve through its 27 C point, but the sweep's grid in
 5 C steps has no 27 C point, so it was anchored at the 25 C reading. The fit is
 now anchored at the grid point nearest 27 C, and VBE at 27 C comes from the
@@ -414,12 +415,15 @@ typical``).
 Model noise twice the transistors' shot noise
 ---------------------------------------------
 
-The first noise model put 56.2 uV at typical against 45.4 uV from the noise
-bench, half of it npn shot noise. It referred each collector's shot noise to
+The first noise model put 56.2 uV at typical (model bench run by hand on the
+netlists of revision ce8a400, bgr_core extracted) against 45.4 uV from the noise
+bench (``signoff sim signoff/baitrim.toml noise --corner typical``, extracted
+core, other cells schematic), half of it npn shot noise. It referred each collector's shot noise to
 the pair as a mirror error, which also sends the extra current through Q2's
 and Q3's emitters into R_PTAT. A collector's shot noise flows out of its own
 emitter instead, so it acts on the pair as an area error. With that change the
-model reads 43.3 uV at typical, 4.6 % under the bench.
+model reads 43.3 uV at typical, 4.6 % under the bench (both again in the
+``.ci/run`` of revision 635d2fc).
 
 Follower lost its operating point in the mismatch runs
 ------------------------------------------------------
@@ -427,19 +431,42 @@ Follower lost its operating point in the mismatch runs
 The model bench's mismatch runs took the follower's offset from an operating
 point of the follower alone. At reltol 1e-7 and again at 1e-6 some samples
 settled with VREF at 0.85 V or 1.07 V for a 1.2 V input (sample 2 at
-slow_cold, sample 4 at typical), which the bench refused. The follower's runs
+slow_cold, sample 4 at typical, in ``signoff sim signoff/baitrim.toml model
+--corner typical,slow_cold,fast_hot`` on the extracted core), which the bench
+refused. The follower's runs
 now ramp VDDA from 0 V to the corner's supply in a DC sweep and read the last
-point. All 20 samples at the three corners read within 1 mV of the input.
+point. In the ``.ci/run`` of revision 635d2fc every sample at the three
+corners passed the bench's own check, a reading within 20 mV of the input.
 
 Untrimmed spread of the model under the samples'
 ------------------------------------------------
 
 With the pair's draws split into an area ratio and a saturation current, each
-from 8 samples, the model gave an untrimmed sigma of 8.2 mV at typical, against
-21.4 mV from 30 trim samples (doc/trim_spread.rst). Q2's draw acts on the area
+from 8 samples, the model gave an untrimmed sigma of 8.2 mV at typical (model
+bench, ``signoff sim`` at typical on the extracted core), against 21.4 mV from
+30 trim samples (doc/trim_spread.rst, extracted core). Q2's draw acts on the area
 ratio, on VBE2 and on Q3's share of R_PTAT together, so the two terms were not
 independent, and Q3's own draw was missing. Each npn array's saturation current
 is now a source of its own, Q3's included, from 20 samples, and the model gives
-16.4 mV at typical (model bench at typical). Eight seeds of the core alone read
-16.9 mV (``tools/blocksim benches/blocks/core_dc.sp typical --seed 1`` to 8).
+16.4 mV at typical (model bench in the ``.ci/run`` of revision 635d2fc). Eight
+seeds of the core alone on its schematic read 16.9 mV
+(``tools/blocksim benches/blocks/core_dc.sp typical --seed 1`` to 8), and eight
+seeds of the extracted core in the same deck read 8.1 mV, so eight samples fix
+a sigma only to within a factor of two. The ten trim samples of that CI run
+read 24.0 mV at each corner against the model's 16.4, 12.7 and 21.9 mV. The
+rest of the gap is not explained, and the datasheet gives the model's spread as
+a lower estimate (open).
+
+A layout fault that the model could not see
+-------------------------------------------
+
+The first choice for the fault that moves a model figure was a ladder segment
+drawn with two of its four units, a patch to ``layout/bgr_core.py``. Applied to
+a copy, ``make build/pex/bgr_core.spice`` stopped, because ``signoff extract``
+refuses a layout that fails LVS, so no bench could simulate it. The fault is a
+slip in the schematic of the ladder switches instead (thermometer switches
+6 um wide in place of 60 um), which the model's ladder fit sees; under it the
+model's largest step read 3.09 to 3.19 mV at the three corners against the
+1.5 mV of row model_trim_step (fault run of the ``signoff run`` of revision
+e68c9fb).
 

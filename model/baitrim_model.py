@@ -4,9 +4,14 @@ in bandgap reference circuits and evaluating their design implications", Section
 
 import dataclasses
 import math
+import pathlib
+import sys
 
 import numpy as np
 from scipy import integrate, optimize
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -267,10 +272,11 @@ def codes_at_trim(params, errors=Errors()):
 
 
 def choose_code(readings, target=TARGET["1v2"]):
+    """The tester's choice from a full set of readings, as the trim bench makes it."""
     readings = _finite("code readings", readings)
     if readings.shape != (CODES,):
         raise ModelError(f"need {CODES} code readings, got {readings.size}")
-    return int(np.argmin(np.abs(readings - target)))
+    return measure.choose_code(readings, target)
 
 
 def trimmed(params, errors=Errors(), temps=TEMPS):
@@ -278,11 +284,6 @@ def trimmed(params, errors=Errors(), temps=TEMPS):
     readings = codes_at_trim(params, errors)
     code = choose_code(readings)
     return code, readings, vref(temps, code, params, errors)
-
-
-def box_drift_ppm(temps, values, nominal):
-    values = _finite("VREF", values)
-    return (values.max() - values.min()) / nominal / (np.max(temps) - np.min(temps)) * 1e6
 
 
 # one first-order term for each source (Section 3), and whether the 27 C trim of R_PTAT removes it (Section 4)

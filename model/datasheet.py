@@ -166,6 +166,27 @@ def trim_samples(run):
     return samples
 
 
+def single_plot():
+    import matplotlib.pyplot as plt
+    return plt.subplots(figsize=(6, 3.4))
+
+
+def finish(figure, axis, path, xlabel, ylabel, legend_size, both=False):
+    """Labels, grid and legend of a one-axis plot, then the PNG."""
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(alpha=0.3, which="both" if both else "major")
+    axis.legend(fontsize=legend_size)
+    save(figure, path)
+
+
+def save(figure, path):
+    import matplotlib.pyplot as plt
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 def plot_vref(models, samples, path):
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(1, 3, figsize=(10, 3.4), gridspec_kw={"width_ratios": [1, 2, 2]})
@@ -194,9 +215,7 @@ def plot_vref(models, samples, path):
         axis.set_xlabel("temperature (C)")
         axis.grid(alpha=0.3)
     axes[1].legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    save(figure, path)
 
 
 def plot_split(terms, path):
@@ -220,8 +239,7 @@ def plot_split(terms, path):
 
 
 def plot_noise(run, models, path):
-    import matplotlib.pyplot as plt
-    figure, axis = plt.subplots(figsize=(6, 3.4))
+    figure, axis = single_plot()
     for corner in CORNERS:
         frequency, columns = measure.read_table(run / "spec/noise" / corner / "noise_density.txt",
                                                 ["onoise_spectrum"])
@@ -233,18 +251,11 @@ def plot_noise(run, models, path):
                                       follower["onoise_spectrum"] ** 2, int(printed["code_model"]))
     total = np.sqrt(sum(densities.values()))
     axis.loglog(frequency, total * 1e9, color="black", ls="--", label="typical, model")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output noise (nV/rtHz)")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    finish(figure, axis, path, "frequency (Hz)", "output noise (nV/rtHz)", 7, both=True)
 
 
 def plot_psrr(run, path):
-    import matplotlib.pyplot as plt
-    figure, axis = plt.subplots(figsize=(6, 3.4))
+    figure, axis = single_plot()
     for corner in CORNERS:
         for label, style in (("1v2", "-"), ("0v6", ":")):
             frequency, columns = measure.read_table(run / "spec/psrr" / corner / f"psrr_{label}.txt",
@@ -252,18 +263,11 @@ def plot_psrr(run, path):
             axis.semilogx(frequency, -columns["vdb(vref)"], color=COLOURS[corner], ls=style,
                           label=f"{corner}, {label.replace('v', '.')} V range")
     axis.axhline(40, color="gray", lw=0.8)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("PSRR (dB)")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    finish(figure, axis, path, "frequency (Hz)", "PSRR (dB)", 6, both=True)
 
 
 def plot_startup(run, path):
-    import matplotlib.pyplot as plt
-    figure, axis = plt.subplots(figsize=(6, 3.4))
+    figure, axis = single_plot()
     found = 0
     for corner in CORNERS:
         for folder in sorted((run / "spec/startup").glob(f"{corner}*")):
@@ -276,13 +280,7 @@ def plot_startup(run, path):
     if not found:
         raise DatasheetError(f"no start-up runs with a 10 us ramp under {run / 'spec/startup'}")
     axis.set_xlim(0, 60)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("VREF (V)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=5)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    finish(figure, axis, path, "time (us)", "VREF (V)", 5)
 
 
 def revision():
@@ -399,19 +397,24 @@ def write(run, out, run_revision):
         "",
         "## Model against transistors",
         "",
-        "| Corner | Code, model | Code, transistors | Largest difference of trimmed VREF, -40 to 125 C (mV) | VBE fit residual (mV) |",
-        "|---|---|---|---|---|",
+        "| Corner | Code, model | Code, transistors | Largest difference of trimmed VREF, -40 to 125 C (mV) "
+        "| VBE fit residual (mV) | Largest step at 27 C, model (mV) | Largest step at 125 C, model (mV) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
         printed = models[corner][0]
         text.append(f"| {corner} | {int(printed['code_model'])} | {int(printed['code_circuit'])} | "
-                    f"{printed['agree_mv']:.3f} | {printed['vbe_fit_residual_mv']:.3f} |")
+                    f"{printed['agree_mv']:.3f} | {printed['vbe_fit_residual_mv']:.3f} | "
+                    f"{printed['step_max_mv']:.3f} | {printed['step_max_hot_mv']:.3f} |")
     text += [
         "",
         "The model's parameters are fitted at each corner from block runs: one npn unit at the Q1 and Q2 "
         "densities over temperature (VG0, eta and one measured point, after Pease, \"What's all this VBE "
         "stuff, anyhow?\"), the rppd unit, the drawn ladder with its switches open and closed, the base and "
-        "range dividers and the follower.",
+        "range dividers and the follower. The trim is set at 27 C, where the specification holds its step "
+        "to 1.5 mV. At 125 C the same step is larger, because one LSB carries the PTAT current and the "
+        "closed switches grow with temperature, and the model puts it above 1.5 mV; the trim bench "
+        "reads steps at 27 C only.",
         "",
         "## Noise",
         "",

@@ -74,7 +74,7 @@ def round_circuit(r_tc=0.0, closed=1.0, closed_tc=0.0):
         vg0=1.17, eta=3.0, vbe_ref=0.70, current_ref=2.5e-6, ideality=model.Quadratic(1.0),
         beta_q1=model.PowerLaw(1e9), beta_q2=model.PowerLaw(1e9), r_unit=model.Quadratic(UNIT, r_tc),
         segment_open=segments, segment_closed=tuple(model.Quadratic(closed, closed_tc) for _ in segments),
-        divider_gain=model.Quadratic(60 / 69.25), divider_rth=model.Quadratic(0.0 + 1e-9),
+        divider_gain=model.Quadratic(60 / 69.25), divider_rth=model.Quadratic(0.0),
         range_gain=model.Quadratic(0.5), offset_1v2=model.Offset(0.0), offset_0v6=model.Offset(0.0))
 
 
@@ -200,7 +200,7 @@ def test_end_tc_mismatch_comes_out_as_a_drift():
     assert abs(at_trim) < 1e-9
     assert left[0] * left[-1] < 0
     assert abs(left[-1]) > 1e-3
-    assert model.box_drift_ppm(temps, after, 1.2) > model.box_drift_ppm(temps, nominal, 1.2) + 5
+    assert model.measure.box_drift_ppm(temps, after, 1.2) > model.measure.box_drift_ppm(temps, nominal, 1.2) + 5
 
 
 def test_switch_tc_is_not_trimmable():

@@ -49,7 +49,8 @@ numpy, scipy, matplotlib and pytest (requirements.txt).
     make sim
 
 builds every netlist, draws and extracts bgr_core, runs the function bench at typical and
-ends with one line of VREF on both ranges. It took 88 s on this machine, most of it the
+ends with one line of VREF on both ranges (extracted core, other cells schematic). It took 88 s
+on this machine on revision e68c9fb, most of it the
 extraction. `make test` runs everything that CI runs.
 
 ## Results

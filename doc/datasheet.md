@@ -101,13 +101,13 @@ After the trim the error is set by sources the trim cannot reach. At typical the
 
 ## Model against transistors
 
-| Corner | Code, model | Code, transistors | Largest difference of trimmed VREF, -40 to 125 C (mV) | VBE fit residual (mV) |
-|---|---|---|---|---|
-| typical | 62 | 62 | 0.230 | 0.079 |
-| slow_cold | 54 | 54 | 0.205 | 0.078 |
-| fast_hot | 68 | 68 | 0.281 | 0.080 |
+| Corner | Code, model | Code, transistors | Largest difference of trimmed VREF, -40 to 125 C (mV) | VBE fit residual (mV) | Largest step at 27 C, model (mV) | Largest step at 125 C, model (mV) |
+|---|---|---|---|---|---|---|
+| typical | 62 | 62 | 0.230 | 0.079 | 1.094 | 1.577 |
+| slow_cold | 54 | 54 | 0.205 | 0.078 | 1.099 | 1.590 |
+| fast_hot | 68 | 68 | 0.281 | 0.080 | 1.092 | 1.568 |
 
-The model's parameters are fitted at each corner from block runs: one npn unit at the Q1 and Q2 densities over temperature (VG0, eta and one measured point, after Pease, "What's all this VBE stuff, anyhow?"), the rppd unit, the drawn ladder with its switches open and closed, the base and range dividers and the follower.
+The model's parameters are fitted at each corner from block runs: one npn unit at the Q1 and Q2 densities over temperature (VG0, eta and one measured point, after Pease, "What's all this VBE stuff, anyhow?"), the rppd unit, the drawn ladder with its switches open and closed, the base and range dividers and the follower. The trim is set at 27 C, where the specification holds its step to 1.5 mV. At 125 C the same step is larger, because one LSB carries the PTAT current and the closed switches grow with temperature, and the model puts it above 1.5 mV; the trim bench reads steps at 27 C only.
 
 ## Noise
 
