@@ -1,6 +1,6 @@
 # Baitrim: netlists from source, simulation and sign-off
 
-CELLS := bgr_core bgr_follow bgr_trim_sw bgr_startup bgr_range bgr_ota bgr_bias bgr_ls bgr_vddd_detect
+CELLS := bgr_core bgr_follow bgr_startup bgr_range bgr_ota bgr_bias bgr_ls bgr_vddd_detect
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -49,7 +49,7 @@ build/gds/bgr_core.gds: layout/bgr_core.py
 
 # the extraction that the whole circuit simulates
 build/pex/bgr_core.spice: build/gds/bgr_core.gds build/xschem/bgr_core.spice tools/merge_extracted.py
-	signoff extract signoff/bgr_core.toml bgr_core
+	signoff extract -D extracted= signoff/bgr_core.toml bgr_core
 	python3 tools/merge_extracted.py build/extracted/bgr_core.spice $@
 
 doc/bgr_core.png: build/gds/bgr_core.gds

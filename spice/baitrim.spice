@@ -33,9 +33,8 @@ Xls10 VDDA VDDD VSS BN0 BN0_A G10 FRC VSS bgr_ls
 Xls11 VDDA VDDD VSS RNG SEL SEL_B VSS FRC bgr_ls
 
 * reference
-Xcore VDDA VSS VBG VB PG PC N2 VCASN IPTAT L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 bgr_core
+Xcore VDDA VSS VBG VB PG PC N2 VCASN IPTAT G0 G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 bgr_core
 Xfol VDDA VSS N2 VBG VBD PG PC bgr_follow
-Xsw VSS L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 G0 G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 bgr_trim_sw
 Xsu VDDA VSS VBG PG VCASN bgr_startup
 Xrange VDDA VSS VBG VIN SEL SEL_B bgr_range
 

@@ -40,36 +40,36 @@ T {VCASN} -95 144 0 0 0.2 0.2 {}
 B 5 -102.5 167.5 -97.5 172.5 {name=IPTAT dir=inout}
 L 4 -120 170 -100 170 {}
 T {IPTAT} -95 164 0 0 0.2 0.2 {}
-B 5 -102.5 187.5 -97.5 192.5 {name=L0 dir=inout}
+B 5 -102.5 187.5 -97.5 192.5 {name=G0 dir=in}
 L 4 -120 190 -100 190 {}
-T {L0} -95 184 0 0 0.2 0.2 {}
-B 5 -102.5 207.5 -97.5 212.5 {name=L1 dir=inout}
+T {G0} -95 184 0 0 0.2 0.2 {}
+B 5 -102.5 207.5 -97.5 212.5 {name=G1 dir=in}
 L 4 -120 210 -100 210 {}
-T {L1} -95 204 0 0 0.2 0.2 {}
-B 5 -102.5 227.5 -97.5 232.5 {name=L2 dir=inout}
+T {G1} -95 204 0 0 0.2 0.2 {}
+B 5 -102.5 227.5 -97.5 232.5 {name=G2 dir=in}
 L 4 -120 230 -100 230 {}
-T {L2} -95 224 0 0 0.2 0.2 {}
-B 5 -102.5 247.5 -97.5 252.5 {name=L3 dir=inout}
+T {G2} -95 224 0 0 0.2 0.2 {}
+B 5 -102.5 247.5 -97.5 252.5 {name=G3 dir=in}
 L 4 -120 250 -100 250 {}
-T {L3} -95 244 0 0 0.2 0.2 {}
-B 5 -102.5 267.5 -97.5 272.5 {name=L4 dir=inout}
+T {G3} -95 244 0 0 0.2 0.2 {}
+B 5 -102.5 267.5 -97.5 272.5 {name=G4 dir=in}
 L 4 -120 270 -100 270 {}
-T {L4} -95 264 0 0 0.2 0.2 {}
-B 5 -102.5 287.5 -97.5 292.5 {name=L5 dir=inout}
+T {G4} -95 264 0 0 0.2 0.2 {}
+B 5 -102.5 287.5 -97.5 292.5 {name=G5 dir=in}
 L 4 -120 290 -100 290 {}
-T {L5} -95 284 0 0 0.2 0.2 {}
-B 5 -102.5 307.5 -97.5 312.5 {name=L6 dir=inout}
+T {G5} -95 284 0 0 0.2 0.2 {}
+B 5 -102.5 307.5 -97.5 312.5 {name=G6 dir=in}
 L 4 -120 310 -100 310 {}
-T {L6} -95 304 0 0 0.2 0.2 {}
-B 5 -102.5 327.5 -97.5 332.5 {name=L7 dir=inout}
+T {G6} -95 304 0 0 0.2 0.2 {}
+B 5 -102.5 327.5 -97.5 332.5 {name=G7 dir=in}
 L 4 -120 330 -100 330 {}
-T {L7} -95 324 0 0 0.2 0.2 {}
-B 5 -102.5 347.5 -97.5 352.5 {name=L8 dir=inout}
+T {G7} -95 324 0 0 0.2 0.2 {}
+B 5 -102.5 347.5 -97.5 352.5 {name=G8 dir=in}
 L 4 -120 350 -100 350 {}
-T {L8} -95 344 0 0 0.2 0.2 {}
-B 5 -102.5 367.5 -97.5 372.5 {name=L9 dir=inout}
+T {G8} -95 344 0 0 0.2 0.2 {}
+B 5 -102.5 367.5 -97.5 372.5 {name=G9 dir=in}
 L 4 -120 370 -100 370 {}
-T {L9} -95 364 0 0 0.2 0.2 {}
-B 5 -102.5 387.5 -97.5 392.5 {name=L10 dir=inout}
+T {G9} -95 364 0 0 0.2 0.2 {}
+B 5 -102.5 387.5 -97.5 392.5 {name=G10 dir=in}
 L 4 -120 390 -100 390 {}
-T {L10} -95 384 0 0 0.2 0.2 {}
+T {G10} -95 384 0 0 0.2 0.2 {}
