@@ -38,16 +38,15 @@ rules: build/gds/bgr_core.gds
 
 # the drawn core, from the kit's PCells, and its picture
 .PHONY: layout layout-png pex
-# the merged extraction, compared by netgen with the schematic (signoff compares only Magic's own)
 pex: build/pex/bgr_core.spice
-	python3 tools/compare_merged.py build/pex/bgr_core.spice build/xschem/bgr_core.spice
 layout: build/gds/bgr_core.gds
 layout-png: doc/bgr_core.png
 
 build/gds/bgr_core.gds: layout/bgr_core.py
 	python3 layout/bgr_core.py
 
-# the extraction that the whole circuit simulates
+# the extraction with wire resistance that the whole circuit simulates: Magic's own netlist
+# (extracted emptied), shortened by merge_extracted; signoff then judges the shortened one
 build/pex/bgr_core.spice: build/gds/bgr_core.gds build/xschem/bgr_core.spice tools/merge_extracted.py
 	signoff extract -D extracted= signoff/bgr_core.toml bgr_core
 	python3 tools/merge_extracted.py build/extracted/bgr_core.spice $@
@@ -58,7 +57,6 @@ doc/bgr_core.png: build/gds/bgr_core.gds
 test: netlists layout build/pex/bgr_core.spice
 	python3 -m pytest -q tests
 	python3 layout/rules.py build/gds/bgr_core.gds bgr_core
-	python3 tools/compare_merged.py build/pex/bgr_core.spice build/xschem/bgr_core.spice
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@test -f signoff/pending || { echo "signoff/pending is missing"; exit 1; }
 	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || true

@@ -218,6 +218,18 @@ def box_drift_ppm(temp, v, v_nominal):
     return float((v.max() - v.min()) / (v_nominal * span) * 1e6)
 
 
+def remove_ptat(temp, v, error_at_trim, temp_trim=27.0):
+    """v with a PTAT error taken out that reads error_at_trim at temp_trim."""
+    temp = _vector(temp, "temp")
+    v = _vector(v, "v")
+    error_at_trim = _scalar(error_at_trim, "error_at_trim")
+    if temp.size != v.size:
+        raise MeasureError(f"temp has {temp.size} samples and v has {v.size}")
+    if np.any(temp <= -273.15):
+        raise MeasureError("a temperature at or below absolute zero")
+    return v - error_at_trim * (temp + 273.15) / (temp_trim + 273.15)
+
+
 def worst_error_pct(v, target):
     """Signed error in % of the sample farthest from target."""
     v = _vector(v, "v")

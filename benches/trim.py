@@ -99,13 +99,13 @@ def run(name, what, control):
     raise measure.MeasureError(f"ngspice failed in {name}.sp with and without node shunts, see {name}.log")
 
 
-def sweep(code):
+def sweep(code, name="sweep"):
     """VREF at 27 C and from -40 to 125 C at one code, for each range."""
-    run("sweep", f"code {code} over temperature", SWEEP.format(code=code))
+    run(name, f"code {code} over temperature", SWEEP.format(code=code).replace("sweep_", f"{name}_"))
     result = {}
     for label in TARGET:
-        _, at_27 = measure.read_table(f"sweep_{label}_27.txt", ["vref"])
-        temp, columns = measure.read_table(f"sweep_{label}.txt", ["vref"])
+        _, at_27 = measure.read_table(f"{name}_{label}_27.txt", ["vref"])
+        temp, columns = measure.read_table(f"{name}_{label}.txt", ["vref"])
         result[label] = (float(at_27["vref"][0]), temp, columns["vref"])
     return result
 

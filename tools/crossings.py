@@ -49,6 +49,8 @@ BENCHES = [
     ("vddd_detect", {}, ["release_v", "hysteresis_mv"], "VDDD detector"),
     ("ctrl_latch", {}, ["code_reset", "rng_reset", "code_load1"], "trim latches at transistor level"),
     ("top_noise", {}, ["vn_uv"], "whole circuit output noise, 1.2 V range (specification limit 60 uV)"),
+    ("top_noise", {"code": 0}, ["vn_uv"], "whole circuit output noise at code 0, 1.2 V range"),
+    ("top_noise", {"code": 127}, ["vn_uv"], "whole circuit output noise at code 127, 1.2 V range"),
 ]
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")

@@ -160,15 +160,15 @@ T {Q2: 16 units, Q3: 8, half of Q2 with 4.7 uA for the bias. Each npn13G2 instan
 T {Self-heating is off in every npn (selft=0): at a few uA it is below 0.1 K,} 1100 -140 0 0 0.25 0.25 {}
 T {and with it on the temperature sweeps stall at -40 C.} 1100 -115 0 0 0.25 0.25 {}
 T {R: 6 units, 5.8 kOhm} -480 200 0 0 0.25 0.25 {}
-T {R_PTAT: RP, RPH and RPQ, 13.75 units,} -480 260 0 0 0.25 0.25 {}
-T {with the ladder 16.0 kOhm at code 64} -480 285 0 0 0.25 0.25 {}
+T {R_PTAT: RP, RPH and RPQ, 14.125 units,} -480 260 0 0 0.25 0.25 {}
+T {with the ladder 16.3 kOhm at code 64} -480 285 0 0 0.25 0.25 {}
 T {every resistor is the rppd unit} -480 325 0 0 0.25 0.25 {}
 T {w=2u l=7.2u, about 0.97 kOhm} -480 350 0 0 0.25 0.25 {}
 N 300 280 300 300 {}
 N 280 300 300 300 {}
 C {lab_pin.sym} 280 300 0 0 {name=l30 sig_type=std_logic lab=PH}
-C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=RPH[1:0] w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 100 250 0 0 {name=RPQ[3:0] w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=RPH w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 250 0 0 {name=RPQ[7:0] w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 100 200 100 220 {}
 N 80 200 100 200 {}
 C {lab_pin.sym} 80 200 0 0 {name=l31 sig_type=std_logic lab=PH}

@@ -1,7 +1,6 @@
 Whole circuit output noise, 10 Hz to 100 kHz, 1.2 V range, from the cell sources
 .include build/xschem/bgr_core.spice
 .include build/xschem/bgr_follow.spice
-.include build/xschem/bgr_trim_sw.spice
 .include build/xschem/bgr_startup.spice
 .include build/xschem/bgr_range.spice
 .include build/xschem/bgr_ota.spice
@@ -11,14 +10,16 @@ Whole circuit output noise, 10 Hz to 100 kHz, 1.2 V range, from the cell sources
 .include build/bgr_ctrl.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include spice/baitrim.spice
-.include benches/pins_logic.inc
-Vvddd VDDD 0 {vddd}
+.include benches/pins_code.inc
 .options sparse
+.param code=64
+.csparam code_level={code+0.5}
 
 Vvdda VDDA 0 dc {vdd} ac 0
 Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF baitrim
 
 .control
+alter vcode dc = $&code_level
 noise v(vref) vvdda dec 20 10 100k
 setplot noise2
 let vn_uv = onoise_total*1e6
