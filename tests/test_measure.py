@@ -18,6 +18,7 @@ from measure import (  # noqa: E402
     ramp_reaches,
     read_figures,
     read_table,
+    remove_ptat,
     settle_time,
     split_error,
     step_max_mv,
@@ -281,6 +282,37 @@ def test_worst_error_low_range():
 def test_worst_error_rejects(v, target):
     with pytest.raises(MeasureError):
         worst_error_pct(v, target)
+
+
+# PTAT error taken out
+
+def test_remove_ptat_flat():
+    # a PTAT error of +30 mV at 27 C on a flat 1.2 V comes out whole at every temperature
+    temp = np.array([-40.0, 27.0, 125.0])
+    kelvin = temp + 273.15
+    v = 1.2 + 0.030 * kelvin / 300.15
+    assert remove_ptat(temp, v, 0.030) == pytest.approx([1.2, 1.2, 1.2], abs=1e-12)
+
+
+def test_remove_ptat_sign_and_scale():
+    temp = np.array([-40.0, 125.0])
+    v = np.array([1.2, 1.2])
+    # a negative error raises the hot end more than the cold one, in proportion to kelvin
+    out = remove_ptat(temp, v, -0.030)
+    assert out[0] == pytest.approx(1.2 + 0.030 * 233.15 / 300.15, rel=1e-12)
+    assert out[1] == pytest.approx(1.2 + 0.030 * 398.15 / 300.15, rel=1e-12)
+    assert remove_ptat(temp[::-1], v, -0.030) == pytest.approx(out[::-1], rel=1e-12)
+
+
+def test_remove_ptat_other_trim_temperature():
+    assert remove_ptat([0.0], [1.0], 0.1, temp_trim=0.0) == pytest.approx([0.9], rel=1e-12)
+
+
+@pytest.mark.parametrize("temp, v, error", [([27.0], [1.2, 1.2], 0.01), ([-300.0], [1.2], 0.01),
+                                            ([27.0], [float("nan")], 0.01), ([27.0], [1.2], float("nan"))])
+def test_remove_ptat_rejects(temp, v, error):
+    with pytest.raises(MeasureError):
+        remove_ptat(temp, v, error)
 
 
 # trim

@@ -115,7 +115,7 @@ T {The cell is drawn in layout/bgr_core.py, whose extraction brings the wire loa
 C {sg13g2_pr/sg13_hv_pmos.sym} 20 -700 0 1 {name=MP1 w=90u l=6u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X as=1.86e-11 ad=1.86e-11 ps=0.0001037 pd=0.0001037 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 20 -560 0 1 {name=MP1C w=90u l=2u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X as=1.86e-11 ad=1.86e-11 ps=0.0001037 pd=0.0001037 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 20 -300 0 1 {name=MN1 w=12u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=4.08e-12 ad=2.28e-12 ps=2.536e-05 pd=1.276e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/npn13G2.sym} 20 -150 0 1 {name=Q1[127:0] model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {sg13g2_pr/npn13G2.sym} 20 -150 0 1 {name=Q1[143:0] model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} -80 -300 0 0 {name=l1 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 0 -225 0 0 {name=l2 sig_type=std_logic lab=C1}
 C {lab_pin.sym} -80 -150 0 0 {name=l3 sig_type=std_logic lab=VSS}
@@ -123,12 +123,12 @@ C {lab_pin.sym} -20 -60 0 0 {name=l4 sig_type=std_logic lab=E1}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 -700 0 0 {name=MP2 w=90u l=6u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X as=1.86e-11 ad=1.86e-11 ps=0.0001037 pd=0.0001037 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_pmos.sym} 280 -560 0 0 {name=MP2C w=90u l=2u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X as=1.86e-11 ad=1.86e-11 ps=0.0001037 pd=0.0001037 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_hv_nmos.sym} 280 -300 0 0 {name=MN2 w=12u l=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=4.08e-12 ad=2.28e-12 ps=2.536e-05 pd=1.276e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/npn13G2.sym} 280 -150 0 0 {name=Q2[15:0] model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {sg13g2_pr/npn13G2.sym} 280 -150 0 0 {name=Q2[11:0] model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 380 -300 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 300 -225 0 0 {name=l6 sig_type=std_logic lab=C2}
 C {lab_pin.sym} 380 -150 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 -300 0 0 {name=MN3 w=6u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=2.04e-12 ad=2.04e-12 ps=1.268e-05 pd=1.268e-05 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/npn13G2.sym} 580 -150 0 0 {name=Q3[7:0] model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {sg13g2_pr/npn13G2.sym} 580 -150 0 0 {name=Q3[5:0] model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 680 -300 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 600 -225 0 0 {name=l9 sig_type=std_logic lab=C3}
 C {lab_pin.sym} 680 -150 0 1 {name=l10 sig_type=std_logic lab=VSS}
@@ -137,9 +137,9 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 880 -560 0 0 {name=MP4C w=30u l=2u ng=3 m=1 model
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 -300 0 0 {name=MNB w=4u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=1.36e-12 ad=1.36e-12 ps=8.68e-06 pd=8.68e-06 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 980 -300 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 450 -40 0 0 {name=l12 sig_type=std_logic lab=X}
-C {sg13g2_pr/rppd.sym} -350 100 0 0 {name=RR[0:5] w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -370 50 0 0 {name=l13 sig_type=std_logic lab=E1,R[1:5]}
-C {lab_pin.sym} -370 150 0 0 {name=l14 sig_type=std_logic lab=R[1:5],X}
+C {sg13g2_pr/rppd.sym} -350 100 0 0 {name=RR[0:6] w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -370 50 0 0 {name=l13 sig_type=std_logic lab=E1,R[1:6]}
+C {lab_pin.sym} -370 150 0 0 {name=l14 sig_type=std_logic lab=R[1:6],X}
 C {sg13g2_pr/rppd.sym} 300 100 0 0 {name=RP[0:12] w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 280 50 0 0 {name=l15 sig_type=std_logic lab=X,P[1:12]}
 C {lab_pin.sym} 280 150 0 0 {name=l16 sig_type=std_logic lab=P[1:12],PQ}
@@ -149,25 +149,25 @@ T {0.15 V overdrive at 9.5 uA} -480 -735 0 0 0.25 0.25 {}
 T {MP1C: low VSG keeps MP1 saturated} -480 -610 0 0 0.25 0.25 {}
 T {MN1: holds VCE1 near 0.8 V} -480 -350 0 0 0.25 0.25 {}
 T {at any VDDA} -480 -325 0 0 0.25 0.25 {}
-T {Q1: 128 units, 8:1 against Q2} -480 -230 0 0 0.25 0.25 {}
+T {Q1: 144 units, 12:1 against Q2} -480 -230 0 0 0.25 0.25 {}
 T {MP2, MP2C: match MP1, MP1C} 1100 -760 0 0 0.25 0.25 {}
 T {MP4: one third of the branch for the cascode bias, MP4C matches it} 1100 -720 0 0 0.25 0.25 {}
 T {MNB: same current density as MN1 to MN3,} 1100 -360 0 0 0.25 0.25 {}
 T {so the collectors sit at VBG} 1100 -335 0 0 0.25 0.25 {}
 T {MN2: matches MN1, so VCE2 equals VCE1} 1100 -295 0 0 0.25 0.25 {}
 T {MN3: passes the Q3 current to the bias} 1100 -255 0 0 0.25 0.25 {}
-T {Q2: 16 units, Q3: 8, half of Q2 with 4.7 uA for the bias. Each npn13G2 instance draws its own 10 % area spread, so four times the units halve the PTAT spread} 1100 -180 0 0 0.25 0.25 {}
+T {Q2: 12 units, Q3: 6, half of Q2 with 4.7 uA for the bias. Each npn13G2 instance draws its own 10 % area spread, so the 162 units narrow the PTAT spread, and the 12:1 ratio keeps the PTAT gain and its noise low} 1100 -180 0 0 0.25 0.25 {}
 T {Self-heating is off in every npn (selft=0): at a few uA it is below 0.1 K,} 1100 -140 0 0 0.25 0.25 {}
 T {and with it on the temperature sweeps stall at -40 C.} 1100 -115 0 0 0.25 0.25 {}
-T {R: 6 units, 5.8 kOhm} -480 200 0 0 0.25 0.25 {}
-T {R_PTAT: RP, RPH and RPQ, 14.125 units,} -480 260 0 0 0.25 0.25 {}
-T {with the ladder 16.3 kOhm at code 64} -480 285 0 0 0.25 0.25 {}
+T {R: 7 units, 6.8 kOhm, 9.5 uA a branch} -480 200 0 0 0.25 0.25 {}
+T {R_PTAT: RP, RPH and RPQ, 13.375 units,} -480 260 0 0 0.25 0.25 {}
+T {with the ladder 15.6 kOhm at code 64} -480 285 0 0 0.25 0.25 {}
 T {every resistor is the rppd unit} -480 325 0 0 0.25 0.25 {}
 T {w=2u l=7.2u, about 0.97 kOhm} -480 350 0 0 0.25 0.25 {}
 N 300 280 300 300 {}
 N 280 300 300 300 {}
 C {lab_pin.sym} 280 300 0 0 {name=l30 sig_type=std_logic lab=PH}
-C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=RPH w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 250 0 0 {name=RPH[3:0] w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 100 250 0 0 {name=RPQ[7:0] w=2u l=7.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 100 200 100 220 {}
 N 80 200 100 200 {}
