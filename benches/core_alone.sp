@@ -1,6 +1,5 @@
 Brokaw loop gain of bgr_core alone, opened between the base divider tap and the bases
 .include build/xschem/bgr_follow.spice
-.include build/xschem/bgr_trim_sw.spice
 .include build/xschem/bgr_startup.spice
 .include build/xschem/bgr_range.spice
 .include build/xschem/bgr_bias.spice
@@ -11,9 +10,8 @@ Brokaw loop gain of bgr_core alone, opened between the base divider tap and the 
 .options rshunt=1e12
 
 Vvdda VDDA 0 {vdd}
-Xcore VDDA 0 VBG VB PG PC N2 VCASN IPTAT L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 bgr_core
+Xcore VDDA 0 VBG VB PG PC N2 VCASN IPTAT G0 G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 bgr_core
 Xfol VDDA 0 N2 VBG VBD PG PC bgr_follow
-Xsw 0 L0 L1 L2 L3 L4 L5 L6 L7 L8 L9 L10 G0 G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 bgr_trim_sw
 Xsu VDDA 0 VBG PG VCASN bgr_startup
 Xrange VDDA 0 VBG VIN SEL SEL_B bgr_range
 Xbias VDDA 0 IPTAT VBP VBPC VBN VBNC bgr_bias
@@ -25,7 +23,9 @@ Rload VREF 0 1meg
 Cw_IPTAT IPTAT 0 10f
 Cw_VIN VIN 0 10f
 
-* switch gates at code 64 and the range select at 1.2 V, each through 1 kOhm to its rail
+* switch gates at code 64 and the range select at 1.2 V, each through 1 kOhm to its rail, as the
+* level shifters' reset pattern sets them: G0..G3 at VSS keep segments 0 to 3 in R_PTAT, G4..G10
+* at VDDA short segments 4 to 10
 Rg0 G0 0 1k
 Rg1 G1 0 1k
 Rg2 G2 0 1k

@@ -1,5 +1,6 @@
 """Draws bgr_core from the kit's PCells into build/gds/bgr_core.gds (and doc/bgr_core.png with --png)."""
 
+import math
 import os
 import sys
 
@@ -9,6 +10,12 @@ sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api/source/python")]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 
+# R and the fixed part of R_PTAT, every one the rppd unit: a change of count is one edit here
+R_UNITS = 7     # RR, E1 to X in series
+RP_UNITS = 13   # RP, X to PQ in series
+RPH_UNITS = 4   # RPH, PQ to PH in parallel
+RPQ_UNITS = 8   # RPQ, PH to L0 in parallel
+
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "tgo": (44, 0),
     "m1": (8, 0), "m2": (10, 0), "m3": (30, 0), "m4": (50, 0),
@@ -17,28 +24,45 @@ LAYERS = {
 LABEL = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
 METALS = ["m1", "m2", "m3", "m4"]
 VIA, PAD = 0.19, 0.39
+VIA_PITCH, VIA_MARGIN = 0.5, 0.07  # 0.31 um apart: arrays over 3 x 3 need 0.29
 
-# npn array: Q1 32, Q2 4, Q3 2 and two dummies inside a ring of dummies, row 0 at the bottom
+# npn array: Q1 144, Q2 12, Q3 6 (common centroid, point symmetric about the middle) inside a
+# ring of dummies, row 0 at the bottom; each npn13G2 instance is one Nx=1 unit
 NPN_GRID = [
-    "DDDDDDDDDD",
-    "D11111111D",
-    "D11211121D",
-    "DD113311DD",
-    "D12111211D",
-    "D11111111D",
-    "DDDDDDDDDD",
+    "DDDDDDDDDDDDDDDDDDDD",
+    "D111121111111121111D",
+    "D111311111111111111D",
+    "D121111112111311211D",
+    "D111111113111111111D",
+    "D111112111111211111D",
+    "D111111111311111111D",
+    "D112113111211111121D",
+    "D111111111111113111D",
+    "D111121111111121111D",
+    "DDDDDDDDDDDDDDDDDDDD",
 ]
 NPN = {"1": ("C1", "E1"), "2": ("C2", "X"), "3": ("C3", "X")}
 NPN_PITCH_X, NPN_RING = 5.8, (-3.13, 3.58)  # neighbours share the PCell's substrate ring
-CHANNEL = 6.0  # between the rings of two rows: three collector lanes and three emitter and base lanes
+CHANNEL = 7.0  # between the rings of two rows: collector lanes above a row, base and emitter lanes below the next
 COLLECTOR_LANES = ["C1", "C2", "C3"]
-EMITTER_LANES = ["VB", "X", "E1"]
+# base and emitter lanes: distance below the ring and width; the emitter lanes are wide
+EMITTER_LANES = {"VB": (0.7, 0.4), "X": (1.8, 1.2), "E1": (3.3, 1.2)}
+TRUNK_WIDTH = {"E1": 4.0, "X": 4.0}  # Metal4 trunks right of the array; the others 0.5 um
 
-# rppd chain from E1 to VSS: units between each node and the next
-CHAIN = ["E1", "R_1", "R_2", "R_3", "R_4", "R_5", "X"] + [f"P_{n}" for n in range(1, 13)] + ["PQ"]
-CHAIN += [f"L{n}" for n in range(11)] + ["VSS"]
-UNITS = [1] * 19 + [4] + [2] * 7 + [4, 8, 16, 32]
+RPPD = {"w": 2e-6, "l": 7.2e-6, "b": 0}
 RPPD_PITCH = 2.3  # bodies 0.3 um apart, where the implants merge
+LANE_WIDTH, LANE_PITCH = 1.0, 1.5  # Metal3 lanes of the resistor row
+
+# ladder: segment k shorts Lk to L(k+1) through MSk; (resistor units, switch fingers), each finger 9 um
+# wide; a thermometer segment is one unit beside two in series (A, B0, B1), a binary one units in parallel
+SEGMENTS = [("therm", 3, 5)] * 7 + [("bits", 3, 10), ("bits", 6, 20), ("bits", 12, 40), ("bits", 24, 80)]
+FINGER_PITCH = 0.83  # nmosHV l 0.45 um: source and drain strips 0.16 um wide at x 0.07 + 0.83 n
+TILE_GAP = 2.6
+# tile heights, from the switch's Activ at 0: buses on Metal2 over the fingers, resistor bodies from 11 um
+LOWER_BUS, UPPER_BUS = (0.3, 3.9), (5.1, 8.7)
+RES_Y, PLATE_TOP, TOP_STRAP = 11.0, 10.2, (17.9, 19.9)
+PTAP_Y = -3.0  # substrate tie row under the gate straps
+LADDER_Y = 4.0  # the tiles' origin above the cell's lower edge, where the gate lines end
 
 # mirror rows, common centroid about the middle finger; D is a dummy
 MIRROR = "D221412111142222124211D"
@@ -60,6 +84,7 @@ class Drawing:
     def __init__(self):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
         self.top = self.layout.create_cell("bgr_core")
         self.cells = {}
 
@@ -82,6 +107,22 @@ class Drawing:
             self.box(f"via{level}", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
             if level > lower:
                 self.box(METALS[level - 1], x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+
+    def vias(self, x1, y1, x2, y2, lower, upper):
+        """Via arrays filling a box from metal `lower` to `upper`, with the metals in between drawn over it."""
+        x1, x2 = min(x1, x2), max(x1, x2)
+        y1, y2 = min(y1, y2), max(y1, y2)
+        nx = max(1, int((x2 - x1 - 2 * VIA_MARGIN - VIA) / VIA_PITCH + 1e-9) + 1)
+        ny = max(1, int((y2 - y1 - 2 * VIA_MARGIN - VIA) / VIA_PITCH + 1e-9) + 1)
+        xs = [(x1 + x2) / 2 + (n - (nx - 1) / 2) * VIA_PITCH for n in range(nx)]
+        ys = [(y1 + y2) / 2 + (n - (ny - 1) / 2) * VIA_PITCH for n in range(ny)]
+        for level in range(lower, upper):
+            if level > lower:
+                self.box(METALS[level - 1], x1, y1, x2, y2)
+            for x in xs:
+                for y in ys:
+                    x0, y0 = round(x - VIA / 2, 3), round(y - VIA / 2, 3)
+                    self.box(f"via{level}", x0, y0, x0 + VIA, y0 + VIA)
 
     def strip_via(self, x, y, upper=2):
         """Via from a 0.16 um source or drain strip, which needs a wider Metal1 pad."""
@@ -107,7 +148,7 @@ def lanes(spans):
     """Greedy track assignment: {net: (x1, x2)} to {net: lane}, no two overlapping spans on one lane."""
     ends, found = [], {}
     for net, (x1, x2) in sorted(spans.items(), key=lambda item: item[1]):
-        lane = next((n for n, end in enumerate(ends) if end < x1 - 1.0), len(ends))
+        lane = next((n for n, end in enumerate(ends) if end < x1 - 2.0), len(ends))
         if lane == len(ends):
             ends.append(0)
         ends[lane], found[net] = x2, lane
@@ -119,56 +160,28 @@ def widen(spans, key, x):
     spans[key] = [min(x1, x), max(x2, x)]
 
 
-def spread(counts, length):
-    """Positions 0..length-1 for groups of units, each group spread evenly."""
-    slots = sorted(((n + 0.5) * length / count, group) for group, count in counts.items() for n in range(count))
-    return [group for _, group in slots]
-
-
-def resistor_order():
-    """Unit list across the row: (bottom net, top net), R and R_PTAT in the middle, the ladder mirrored around them."""
-    top = {net for n, net in enumerate(CHAIN) if n % 2 == 0}
-    units = {}
-    for n in range(len(UNITS)):
-        a, b = CHAIN[n], CHAIN[n + 1]
-        units[n] = (b, a) if a in top else (a, b)
-
-    # middle: R at every fourth place, the quad at both ends and beside the centre
-    core = [None] * 23
-    for place, n in zip([1, 5, 9, 13, 17, 21], range(6)):
-        core[place] = n
-    for place in (0, 10, 12, 22):
-        core[place] = 19
-    rest = iter(range(6, 19))
-    core = [n if n is not None else next(rest) for n in core]
-
-    ladder = {n: UNITS[n] // 2 for n in range(20, 31)}
-    left = spread(ladder, sum(ladder.values()))
-    order = [None] + left + core + left[::-1] + [None]
-    return [units[n] if n is not None else ("VSS", "VSS") for n in order]
-
-
 def npn_width():
     return NPN_PITCH_X * len(NPN_GRID[0]) + 0.5
 
 
-def trunk_places(x0):
-    """Metal4 trunks right of the array, one per net."""
-    return {net: x0 + npn_width() + 1.0 + n for n, net in enumerate(COLLECTOR_LANES + ["E1", "X", "VB"])}
-
-
-def npn_array(d, x0, y0):
-    """The npn array with its lanes; returns the lane heights of each net and the row centres."""
-    rows = len(NPN_GRID)
+def npn_centres(y0):
     pitch_y = NPN_RING[1] - NPN_RING[0] + CHANNEL
-    centres_y = [y0 - NPN_RING[0] + r * pitch_y for r in range(rows)]
+    return [y0 - NPN_RING[0] + r * pitch_y for r in range(len(NPN_GRID))]
+
+
+def npn_lane(cy, net):
+    """Lane centre and width of a net beside the array row centred at cy."""
+    if net in COLLECTOR_LANES:
+        return cy + NPN_RING[1] + 0.7 + 0.8 * COLLECTOR_LANES.index(net), 0.4
+    below, width = EMITTER_LANES[net]
+    return cy + NPN_RING[0] - below, width
+
+
+def npn_array(d, x0, y0, trunks):
+    """The npn array with its lanes to the trunks; returns the lane heights of each net and the row centres."""
+    centres_y = npn_centres(y0)
     width = npn_width()
     spans = {}
-
-    def lane_y(row, net):
-        if net in COLLECTOR_LANES:
-            return centres_y[row] + NPN_RING[1] + 0.7 + 0.8 * COLLECTOR_LANES.index(net)
-        return centres_y[row] + NPN_RING[0] - 0.7 - 0.8 * EMITTER_LANES.index(net)
 
     for row, line in enumerate(NPN_GRID):
         cy = centres_y[row]
@@ -187,7 +200,7 @@ def npn_array(d, x0, y0):
             d.via(cx - 0.7, cy - 1.155, 1, 2)
             for net, x, start, half in ((collector, cx, cy + 0.985, 0.2), (emitter, cx, cy - 0.5, 0.2),
                                         ("VB", cx - 0.7, cy - 1.01, 0.15)):
-                y = lane_y(row, net)
+                y, _ = npn_lane(cy, net)
                 d.box("m2", x - half, start, x + half, y + (0.2 if y > start else -0.2))
                 d.via(x, y, 2, 3)
                 widen(spans, (row, net), x)
@@ -206,56 +219,276 @@ def npn_array(d, x0, y0):
     d.box("m1", x0, y0, x0 + 0.5, top_y)
     d.box("m1", x0 + width - 0.5, y0, x0 + width, top_y)
 
-    # lanes run right to a Metal4 trunk per net
-    trunks = trunk_places(x0)
+    # lanes run right to a Metal4 trunk per net, joined by via arrays
     reach = {}
     for (row, net), (x1, x2) in spans.items():
-        y = lane_y(row, net)
-        d.box("m3", x1 - 0.3, y - 0.2, trunks[net] + 0.25, y + 0.2)
-        d.via(trunks[net], y, 3, 4)
+        y, w = npn_lane(centres_y[row], net)
+        tx, tw = trunks[net]
+        d.box("m3", x1 - 0.3, y - w / 2, tx + tw / 2, y + w / 2)
+        d.vias(tx - tw / 2, y - w / 2, tx + tw / 2, y + w / 2, 3, 4)
         reach.setdefault(net, []).append(y)
     return reach, centres_y
 
 
-def resistor_row(d, x0, y0, trunks):
-    """The rppd row with its lanes above and below; returns the lane y of each net."""
-    units = resistor_order()
-    spans = ({}, {})
-    for n, (bottom, top) in enumerate(units):
-        x = x0 + RPPD_PITCH * n + 1.0
-        widen(spans[0], bottom, x)
-        if top != "VSS":
-            widen(spans[1], top, x)
-    for net in ("E1", "X"):
-        spans[1][net][0] = trunks[net]
-    spans[0]["VSS"][0] = x0 - 1.0
-    lane = [lanes(spans[0]), lanes(spans[1])]
-    lane_y = [{net: y0 - 1.25 - 0.8 * n for net, n in lane[0].items()},
-              {net: y0 + 8.45 + 0.8 * n for net, n in lane[1].items()}]
+def matched_slots():
+    """Slots of the row's units, R and R_PTAT interleaved about the middle: {group: [slots]}.
 
-    for n, (bottom, top) in enumerate(units):
-        x = x0 + RPPD_PITCH * n
-        d.place("rppd", {"w": 2e-6, "l": 7.2e-6, "b": 0}, x, y0)
-        xc, y_bottom, y_top = x + 1.0, y0 - 0.28, y0 + 7.48
-        d.via(xc, y_bottom, 1, 2)
-        d.via(xc, y_top, 1, 2)
-        y = lane_y[0][bottom]
-        d.box("m2", xc - 0.15, y - 0.2, xc + 0.15, y_bottom + 0.2)
-        d.via(xc, y, 2, 3)
-        if top == "VSS":
-            # dummy: both ends to ground
-            d.box("m2", xc - 0.15, y_bottom, xc + 0.15, y_top + 0.2)
-            continue
-        y = lane_y[1][top]
-        d.box("m2", xc - 0.15, y_top - 0.2, xc + 0.15, y + 0.2)
-        d.via(xc, y, 2, 3)
+    R spreads evenly and mirrored; RPQ and RPH take mirrored pairs of the free slots, an odd
+    unit the free slot nearest the middle; RP takes the rest."""
+    count = R_UNITS + RP_UNITS + RPH_UNITS + RPQ_UNITS
+    centre = (count - 1) / 2
+    taken = set()
+    groups = {}
+
+    def mirrored(n, pick):
+        slots = []
+        for p in pick(n // 2):
+            slots += [p, count - 1 - p]
+        if n % 2:
+            slots.append(min((s for s in range(count) if s not in taken and s not in slots),
+                             key=lambda s: (abs(s - centre), s)))
+        taken.update(slots)
+        return sorted(slots)
+
+    def even(half):
+        return [int(math.floor(centre + (i - (2 * half - 1) / 2) * count / (2 * half) + 0.5)) for i in range(half)]
+
+    def pairs(half):
+        free = [s for s in range(count) if s < count - 1 - s and s not in taken and count - 1 - s not in taken]
+        return [free[int(round((j + 0.5) * len(free) / half - 0.5))] for j in range(half)] if half else []
+
+    groups["RR"] = mirrored(R_UNITS, even)
+    groups["RPQ"] = mirrored(RPQ_UNITS, pairs)
+    groups["RPH"] = mirrored(RPH_UNITS, pairs)
+    groups["RP"] = [s for s in range(count) if s not in taken]
+    return groups, count
+
+
+def matched_units():
+    """The row's units in slot order: (slot, name, bottom net, top net), and the slots of RR0 and the X point."""
+    groups, count = matched_slots()
+    centre = (count - 1) / 2
+    rr = groups["RR"]
+    # R's last unit nearest the middle, RP0 beside it: the X point; RR0 the next R unit on the other side
+    last = min(rr, key=lambda s: (abs(s - centre), -s))
+    first_rp = min(groups["RP"], key=lambda s: (abs(s - last), s))
+    left = sorted((s for s in rr if s < last), reverse=True)
+    right = sorted((s for s in rr if s > last), reverse=True)
+    if first_rp < last:
+        left, right = sorted((s for s in rr if s > last)), sorted((s for s in rr if s < last))
+    order_r = left + right + [last]
+    order_p, todo = [first_rp], set(groups["RP"]) - {first_rp}
+    while todo:
+        nearest = min(todo, key=lambda s: (abs(s - order_p[-1]), s))
+        order_p.append(nearest)
+        todo.discard(nearest)
+
+    chain = ["E1"] + [f"R{n}" for n in range(1, R_UNITS)] + ["X"]
+    chain += [f"P{n}" for n in range(1, RP_UNITS)] + ["PQ", "PH", "L0"]
+    # nodes alternate between the upper and lower ends, X at the upper one
+    top = {net for n, net in enumerate(chain) if n % 2 == R_UNITS % 2}
+
+    def ends(a, b):
+        return (b, a) if a in top else (a, b)
+
+    units = []
+    for n, slot in enumerate(order_r):
+        units.append((slot, f"RR{n}") + ends(chain[n], chain[n + 1]))
+    for n, slot in enumerate(order_p):
+        units.append((slot, f"RP{n}") + ends(chain[R_UNITS + n], chain[R_UNITS + n + 1]))
+    for n, slot in enumerate(groups["RPH"]):
+        units.append((slot, f"RPH{n}") + ends("PQ", "PH"))
+    for n, slot in enumerate(groups["RPQ"]):
+        units.append((slot, f"RPQ{n}") + ends("PH", "L0"))
+    if first_rp + last < 2 * order_r[0]:
+        # mirrored, so that the X point lies right of E1 as the trunks do
+        units = [(count - 1 - unit[0],) + unit[1:] for unit in units]
+        return sorted(units), count, count - 1 - order_r[0], (count - 1 - last, count - 1 - first_rp)
+    units.sort()
+    return units, count, order_r[0], (last, first_rp)
+
+
+def centroids():
+    """Each group's centroid in the row, in unit pitches from the middle (0 for a common centroid)."""
+    units, count, _, _ = matched_units()
+    groups = {}
+    for slot, name, _, _ in units:
+        groups.setdefault(name.rstrip("0123456789"), []).append(slot)
+    return {name: sum(slots) / len(slots) - (count - 1) / 2 for name, slots in groups.items()}
+
+
+def head_pads(d, xc, y, lower=1, upper=2):
+    """Three vias on an rppd head (Metal1 1.96 x 0.3 um) under a Metal2 pad 1.3 um wide."""
+    d.box("m2", xc - 0.65, y - 0.2, xc + 0.65, y + 0.2)
+    for dx in (-0.5, 0.0, 0.5):
+        d.via(xc + dx, y, lower, upper)
+
+
+def resistor_row(d, x0, y0, l0_x):
+    """The matched rppd row: R and R_PTAT's fixed part with a dummy at each end, lanes above and below.
+
+    E1 and the X point (R's lower end beside R_PTAT's upper end) are left for the trunks; L0 runs
+    right to l0_x. Returns the x of E1 and of the X point, the lower end of their landings, the L0 lane and the row's right end."""
+    units, count, e1_slot, x_slots = matched_units()
+
+    def centre(slot):
+        return x0 + RPPD_PITCH * (slot + 1) + 1.0
+
+    y_bottom, y_top = y0 - 0.28, y0 + 7.48
+    spans = ({}, {})
+    for slot, _, bottom, top in units:
+        widen(spans[0], bottom, centre(slot))
+        widen(spans[1], top, centre(slot))
+    for side in spans:
+        side.pop("E1", None)
+        side.pop("X", None)
+    side_l0 = 0 if "L0" in spans[0] else 1
+    widen(spans[side_l0], "L0", l0_x)
+    lane = [lanes(spans[0]), lanes(spans[1])]
+    lane_y = [{net: y0 - 1.4 - LANE_PITCH * n for net, n in lane[0].items()},
+              {net: y0 + 8.7 + LANE_PITCH * n for net, n in lane[1].items()}]
+
+    for slot in (-1, count):
+        # dummy: both ends joined, on a net of its own
+        x = x0 + RPPD_PITCH * (slot + 1)
+        d.place("rppd", RPPD, x, y0)
+        head_pads(d, x + 1.0, y_bottom)
+        head_pads(d, x + 1.0, y_top)
+        d.box("m2", x + 0.7, y_bottom, x + 1.3, y_top)
+    for slot, _, bottom, top in units:
+        xc = centre(slot)
+        d.place("rppd", RPPD, xc - 1.0, y0)
+        head_pads(d, xc, y_bottom)
+        head_pads(d, xc, y_top)
+        for side, net, y_head in ((0, bottom, y_bottom), (1, top, y_top)):
+            if net not in lane_y[side]:
+                continue
+            # a stub as wide as the pad and four vias: each via is 9 Ohm in the extraction
+            y = lane_y[side][net]
+            d.box("m2", xc - 0.65, y_head, xc + 0.65, y + (-0.5 if side == 0 else 0.5))
+            d.vias(xc - 0.65, y - 0.5, xc + 0.65, y + 0.5, 2, 3)
     for side in (0, 1):
         for net, (x1, x2) in spans[side].items():
             y = lane_y[side][net]
-            d.box("m3", x1 - 0.3, y - 0.2, x2 + 0.3, y + 0.2)
-            if net.startswith("L"):
-                d.label("m3", net, x2, y)
-    return lane_y
+            d.box("m3", x1 - 0.65, y - LANE_WIDTH / 2, x2 + 0.65, y + LANE_WIDTH / 2)
+
+    # E1 at RR0's end, the X point over the upper ends of R's last unit and RP0, with via arrays to Metal4
+    ends_at = {net: side for slot, _, bottom, top in units for side, net in ((0, bottom), (1, top))}
+    e1_x = centre(e1_slot)
+    xp = (centre(x_slots[0]) + centre(x_slots[1])) / 2
+    span = abs(centre(x_slots[0]) - centre(x_slots[1])) / 2 + 0.65
+    landing = {}
+    for net, x, half in (("E1", e1_x, 0.65), ("X", xp, span)):
+        y1, y2 = (y_top - 0.8, y_top + 0.25) if ends_at[net] else (y_bottom - 0.25, y_bottom + 0.8)
+        d.box("m2", x - half, y1, x + half, y2)
+        d.vias(x - half, y1, x + half, y2, 2, 4)
+        landing[net] = y1
+    return e1_x, xp, landing, (side_l0, lane_y[side_l0]["L0"]), x0 + RPPD_PITCH * (count + 2)
+
+
+def tile_width(units, fingers):
+    return max(RPPD_PITCH * units - 0.3, FINGER_PITCH * fingers + 0.3)
+
+
+def ladder_places(x0):
+    """Tiles left to right from segment 10 (next to VSS) to segment 0 (at L0): {k: (x, width)} and the right end."""
+    places, x = {}, x0
+    for k in reversed(range(len(SEGMENTS))):
+        width = tile_width(*SEGMENTS[k][1:])
+        places[k] = (x, width)
+        x += width + TILE_GAP
+    return places, x - TILE_GAP
+
+
+def node(k):
+    return "VSS" if k == len(SEGMENTS) else f"L{k}"
+
+
+def ladder(d, x0, y0, bottom, drop_x):
+    """The trim ladder: each segment's resistors above its switch, on Metal2 plates and Metal3 straps.
+
+    Segment k's switch has its drains (Lk) on a lower Metal2 bus, joined by Metal3 columns over the
+    resistor bodies to the strap on their upper ends, and its sources (L(k+1)) on an upper bus that
+    runs on as the plate under their lower ends. The plate of segment k meets the lower bus of
+    segment k+1 in the gap between the two tiles. Gate lines run down to the cell's lower edge."""
+    places, right = ladder_places(x0)
+    for k, (tx, tw) in places.items():
+        kind, units, fingers = SEGMENTS[k]
+        upper, lower = node(k), node(k + 1)
+
+        # switch, centred under the resistors, its gates strapped below
+        sw = FINGER_PITCH * fingers + 0.3
+        xs = tx + (tw - sw) / 2
+        d.place("nmosHV", {"w": 9e-6 * fingers, "l": 0.45e-6, "ng": fingers}, xs, y0)
+        gate_end = xs + 0.34 + FINGER_PITCH * (fingers - 1) + 0.45
+        d.box("poly", xs + 0.34, y0 - 0.72, gate_end, y0 - 0.18)
+        d.contacts(xs + 0.34, y0 - 0.6, gate_end, y0 - 0.44)
+        d.box("m1", xs + 0.34, y0 - 0.66, gate_end, y0 - 0.38)
+        gx = xs + sw / 2
+        d.box("m1", gx - 0.2, y0 - 0.715, gx + 0.2, y0 - 0.325)
+        d.via(gx, y0 - 0.52, 1, 2)
+        d.box("m2", gx - 0.25, bottom, gx + 0.25, y0 - 0.32)
+        d.label("m2", f"G{k}", gx, bottom + 0.3)
+        for n in range(fingers + 1):
+            sx = xs + 0.15 + FINGER_PITCH * n
+            y1, y2 = LOWER_BUS if n % 2 else UPPER_BUS
+            d.box("m1", sx - 0.145, y0 + y1, sx + 0.145, y0 + y2)
+            d.vias(sx - 0.145, y0 + y1, sx + 0.145, y0 + y2, 1, 2)
+
+        # buses: the lower one runs right into the gap to the plate of segment k-1, or for segment 0
+        # to the drop from L0, so that L0 too comes in at the switch and the resistors' strap
+        reach = tx + tw + TILE_GAP - 0.4 if k > 0 else drop_x + 1.0
+        d.box("m2", tx, y0 + LOWER_BUS[0], reach, y0 + LOWER_BUS[1])
+        d.box("m2", tx - TILE_GAP + 0.4, y0 + UPPER_BUS[0], tx + tw, y0 + PLATE_TOP)
+        d.box("m2", tx - TILE_GAP + 0.4, y0 + (PTAP_Y if k == len(SEGMENTS) - 1 else LOWER_BUS[0]),
+              tx - 0.4, y0 + PLATE_TOP)
+
+        # resistors: A (upper to lower) beside B0 (LMk to lower) and B1 (upper to LMk), or all in parallel
+        rx = tx + (tw - (RPPD_PITCH * units - 0.3)) / 2
+        ends = [(upper, lower)] * units
+        if kind == "therm":
+            ends = [(upper, lower), (f"LM{k}", lower), (upper, f"LM{k}")]
+        yb, yt = y0 + RES_Y - 0.28, y0 + RES_Y + 7.48
+        centres = []
+        for n, (top, low) in enumerate(ends):
+            ux = rx + RPPD_PITCH * n + 1.0
+            centres.append(ux)
+            d.place("rppd", RPPD, ux - 1.0, y0 + RES_Y)
+            head_pads(d, ux, yb)
+            head_pads(d, ux, yt)
+            if low == lower:
+                d.box("m2", ux - 0.65, y0 + PLATE_TOP - 0.1, ux + 0.65, yb)
+            if top == upper:
+                for dx in (-0.5, 0.0, 0.5):
+                    d.via(ux + dx, yt, 2, 3)
+        if kind == "therm":
+            # LMk: B1's lower end up the gap to B0's upper end
+            b1 = centres[2]
+            d.box("m2", b1 - 1.3, yb - 0.2, b1 - 0.65, yb + 0.2)
+            d.box("m2", b1 - 1.3, yb - 0.2, b1 - 1.0, yt + 0.2)
+            d.box("m2", b1 - 1.65, yt - 0.2, b1 - 1.0, yt + 0.2)
+
+        # Metal3: the strap over the upper ends and columns down to the lower bus
+        d.box("m3", tx, y0 + TOP_STRAP[0], tx + tw, y0 + TOP_STRAP[1])
+        columns = [(ux, 1.2) for ux in centres]
+        margin = (tw - (RPPD_PITCH * units - 0.3)) / 2
+        if margin >= 2.0:
+            width = min(margin - 1.0, 3.0)
+            columns += [(tx + margin / 2, width), (tx + tw - margin / 2, width)]
+        for cx, width in columns:
+            d.box("m3", cx - width / 2, y0 + LOWER_BUS[0], cx + width / 2, y0 + TOP_STRAP[1])
+            d.vias(cx - width / 2, y0 + LOWER_BUS[0], cx + width / 2, y0 + LOWER_BUS[1], 2, 3)
+
+    # thick gate oxide over the switches, and the substrate tie under them
+    left = x0 - TILE_GAP + 0.4
+    d.box("tgo", x0 - 1.0, y0 - 1.2, right + 1.0, y0 + 9.6)
+    d.place("ptap1", {"w": round(right - left + 1.5, 2) * 1e-6, "l": 1e-6}, left - 0.5, y0 + PTAP_Y)
+    d.vias(left, y0 + PTAP_Y + 0.1, x0 - 0.4, y0 + PTAP_Y + 0.9, 1, 2)
+    d.label("m2", "VSS", (left + x0 - 0.4) / 2, y0 + 7.0)
+
+    # L0: tile 0's lower bus to a Metal4 drop on its right
+    d.vias(drop_x - 1.0, y0 + LOWER_BUS[0], drop_x + 1.0, y0 + LOWER_BUS[1], 2, 4)
+    return right
 
 
 def pmos_finger(d, x, y, length, pad_below):
@@ -350,35 +583,69 @@ def cascode_row(d, x0, y0):
     return lane_y, end
 
 
+
+
+def trunk_places(e1_x, x_point):
+    """Metal4 trunks right of the array, one per net: {net: (x, width)}. E1 and X land on the resistor row."""
+    trunks = {"E1": (e1_x, TRUNK_WIDTH["E1"]), "X": (x_point, TRUNK_WIDTH["X"])}
+    x = e1_x + TRUNK_WIDTH["E1"] / 2 + 0.75
+    if x + 4.0 > x_point - TRUNK_WIDTH["X"] / 2 - 0.5:
+        x = x_point + TRUNK_WIDTH["X"] / 2 + 0.75
+    for net in COLLECTOR_LANES + ["VB"]:
+        trunks[net] = (x, 0.5)
+        x += 1.0
+    return trunks
+
+
 def draw():
     d = Drawing()
-
-    # resistor row at the bottom, npn array above it, MOS rows beside the array
-    trunks = trunk_places(0.0)
-    lanes_r = resistor_row(d, 1.0, 14.0, trunks)
-    npn_y = max(lanes_r[1].values()) + 1.7
-    reach, centres = npn_array(d, 0.0, npn_y)
     array_right = npn_width()
 
+    # the ladder along the lower edge, segment 0 at its right end under the resistor row's L0
+    places, ladder_right = ladder_places(0.0)
+    drop_x = ladder_right + 2.0
+
+    # the matched resistor row below the array's right edge, R's upper end under the E1 trunk
+    units, count, e1_slot, _ = matched_units()
+    e1_x = array_right + 1.0 + TRUNK_WIDTH["E1"] / 2
+    row_x = e1_x - 1.0 - RPPD_PITCH * (e1_slot + 1)
+    row_y = 100.0
+    e1_x, x_point, landing, (l0_side, l0_y), row_right = resistor_row(d, row_x, row_y, drop_x + 0.4)
+    trunks = trunk_places(e1_x, x_point)
+
+    # the ladder under the row's lowest lane, the array over its highest
+    shapes = d.top.shapes(d.layout.layer(*LAYERS["m3"]))
+    region = db.Region(shapes)
+    lowest = region.bbox().bottom * 0.001
+    highest = region.bbox().top * 0.001
+    ladder_y = lowest - 0.6 - TOP_STRAP[1]
+    bottom = ladder_y - LADDER_Y
+    ladder(d, 0.0, ladder_y, bottom, drop_x)
+    d.box("m4", drop_x - 1.0, ladder_y + LOWER_BUS[0], drop_x + 1.0, l0_y + LANE_WIDTH / 2)
+    d.vias(drop_x - 1.0, l0_y - LANE_WIDTH / 2, drop_x + 1.0, l0_y + LANE_WIDTH / 2, 3, 4)
+
+    npn_y = highest + 1.7
+    reach, centres = npn_array(d, 0.0, npn_y, trunks)
+
     # NMOS row on the band of npn row 1, so its collector lanes reach the trunks between channels
-    nmos_x, nmos_y = array_right + 9.5, centres[1] - 2.6
+    nmos_x = max(x + w / 2 for x, w in trunks.values()) + 3.0
+    nmos_y = centres[1] - 2.6
     lane_n, nmos_end = cascode_row(d, nmos_x, nmos_y)
 
-    # trunks from the array's lanes down to the resistor lanes and the cascode sources
-    for net in trunks:
-        ys = reach[net] + [lanes[net] for lanes in (lanes_r[1], lane_n) if net in lanes]
-        d.box("m4", trunks[net] - 0.25, min(ys) - 0.25, trunks[net] + 0.25, max(ys) + 0.25)
-        if net in lanes_r[1]:
-            d.via(trunks[net], lanes_r[1][net], 3, 4)
-        d.label("m4", net, trunks[net], max(ys))
+    # trunks from the array's lanes down to the resistor row and the cascode sources
+    for net, (x, w) in trunks.items():
+        ys = reach[net] + ([lane_n[net]] if net in lane_n else [])
+        low = landing[net] if net in landing else min(ys) - 0.6
+        d.box("m4", x - w / 2, low, x + w / 2, max(ys) + 0.6)
+        d.label("m4", net, x, max(ys))
 
     links = {net: nmos_end + 2.0 + n for n, net in enumerate(["PC", "N2", "VCASN", "PG"])}
     for net, y in lane_n.items():
-        x1 = trunks[net] - 0.25 if net in trunks else nmos_x
+        x1 = trunks[net][0] - 0.25 if net in trunks else nmos_x
         x2 = links.get(net, nmos_end) + 0.25
         d.box("m2", x1, y - 0.2, x2, y + 0.2)
         if net in trunks:
-            d.via(trunks[net], y, 2, 4)
+            d.via(trunks[net][0], y, 2, 4)
         if net in ("VBG", "IPTAT", "N2", "PC", "VCASN"):
             d.label("m2", net, nmos_x + 0.5, y)
 
@@ -399,13 +666,14 @@ def draw():
         d.via(x, y2, 1 if net == "PC" else 2, 4)
         d.box("m4", x - 0.25, y1 - 0.25, x + 0.25, y2 + 0.25)
 
-    # ground: the resistor row's bottom lane to the array ring
-    y = lanes_r[0]["VSS"]
-    d.box("m4", 0.0, y - 0.25, 0.5, npn_y + 0.5)
-    d.via(0.25, y, 3, 4)
-    d.via(0.25, npn_y + 0.25, 1, 4)
-    d.label("m1", "VSS", 0.25, npn_y + 0.25)
+    # ground: the ladder's substrate tie and VSS plate up the left edge to the array ring
+    left = -TILE_GAP + 0.4
+    d.box("m2", left, ladder_y + PTAP_Y, -0.4, npn_y + 0.5)
+    d.box("m1", left, npn_y - 1.0, 0.5, npn_y + 0.5)
+    d.vias(left, npn_y - 1.0, -0.4, npn_y + 0.5, 1, 2)
     return d
+
+
 
 
 def picture(gds, png):

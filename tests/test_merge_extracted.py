@@ -75,3 +75,62 @@ def test_netlist_without_subcircuit_fails():
 def test_device_without_nets_fails():
     with pytest.raises(NetlistError):
         merge(".subckt x a\nX1 sg13_hv_pmos\n.ends\n")
+
+
+# with resistance extracted, each net is in pieces joined by wire resistors
+RC_NETLIST = """\
+.subckt bgr_core VDDA VSS L0 L1 G0
+X1 L0 G0 L1__a_1t0 VSS sg13_hv_nmos w=9u l=0.45u pre_layout=0
+X2 L0__a_2t0 G0 L1__a_1t1 VSS sg13_hv_nmos w=9u l=0.45u pre_layout=0
+X3 L0 G0 L1__a_1t0 VSS sg13_hv_nmos w=9u l=0.45u pre_layout=0
+X4 L0 L1__a_1t1 VSS rppd l=7.2u w=2u b=0
+X5 VSS__a_3t0 VSS__a_3t1 VSS VSS__a_3t2 npn13g2 nx=1
+X6 dum dum__a_4t0 VSS rppd l=7.2u w=2u b=0
+X7 VSS__a_3t0 VSS__a_3t0 VSS__a_3t0 sigh_n sg13_hv_nmos w=1u l=1u
+Rw0 L0 L0__a_2t0 0.61
+Rw1 L1__a_1t0 L1__a_1t1 0.0400
+Rw2 L1__a_1t1 L1 2.5
+Rw3 VSS VSS__a_3t0 0.1
+Rw4 VSS__a_3t0 VSS__a_3t1 0.2
+Rw5 VSS__a_3t1 VSS__a_3t2 0.3
+Rw6 dum dum__a_4t0 0.05
+Rfloat0 sigh_n 0 1e15
+Cw0 L0 VSS 1.5e-15
+Cw1 L1__a_1t1 G0 2.1e-16
+.ends
+"""
+
+
+def test_wire_resistors_and_capacitors_pass_through():
+    text, _, _ = merge(RC_NETLIST)
+    for name in ("Rw0", "Rw1", "Rw2", "Rw3", "Rw4", "Rw5", "Rw6", "Rfloat0", "Cw0", "Cw1"):
+        source = next(line for line in RC_NETLIST.splitlines() if line.startswith(name + " "))
+        assert source in text.splitlines()
+
+
+def test_fingers_on_other_pieces_of_a_net_stay_apart():
+    text, _, merged = merge(RC_NETLIST)
+    switch = [line for line in devices(text) if "sg13_hv_nmos" in line]
+    assert merged == 1
+    assert any(line.startswith("X1 ") and line.endswith("m=2") for line in switch)
+    assert any(line.startswith("X2 L0__a_2t0 ") and line.endswith("m=1") for line in switch)
+
+
+def test_dummies_on_pieces_joined_by_wires_are_dropped():
+    text, dropped, _ = merge(RC_NETLIST)
+    # the npn on three pieces of VSS and the rppd with both ends on pieces of one floating net
+    assert not any(line.startswith(("X5 ", "X6 ")) for line in devices(text))
+    assert any(line.startswith("X4 ") for line in devices(text))
+    # a floating node's 1 TOhm to ground joins nothing, so this MOS keeps its gate apart
+    assert any(line.startswith("X7 ") for line in devices(text))
+    assert dropped == 2
+
+
+def test_net_left_floating_by_a_dummy_gets_one_tie():
+    text, _, _ = merge(RC_NETLIST)
+    ties = [line for line in text.splitlines() if line.startswith("Rfloat_dummy")]
+    # the shorted dummy rppd's net (dum, dum__a_4t0) is tied once; sigh_n has Magic's own tie
+    assert len(ties) == 1
+    assert ties[0].split()[1] in ("dum", "dum__a_4t0")
+    assert ties[0].split()[2:] == ["VSS", "1e12"]
+    assert text.splitlines().index(ties[0]) < text.splitlines().index(".ends")

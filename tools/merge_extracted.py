@@ -1,12 +1,18 @@
 #!/usr/bin/env python3
-"""Shorten the extracted bgr_core netlist for simulation, with every net and capacitor kept.
+"""Shorten the extracted bgr_core netlist for simulation, keeping every wire resistor and capacitor as extracted.
 
-Parallel MOS fingers of one device (same nets, model and size) become one instance with m,
-which the kit's MOS subcircuits pass to the model and to its mismatch (sigma over
-sqrt(m w l)). Dummies (npn, MOS and rppd), whose terminals all sit on one net, are dropped:
-they carry no current, and a dummy rppd would read as a silent resistor in the noise bench. Each npn13G2 gets
-selft=0, as in the schematic, because self-heating stalls the temperature sweeps at -40 C.
-The npn units and rppd units stay one instance each, so that each keeps its own mismatch draw.
+With resistance extracted (parasitics = "rc"), a net is split into pieces joined by wire resistors
+(R lines); these and the capacitors pass through unchanged, so the wiring that the ladder's
+steps depend on stays in. Parallel MOS fingers of one device (same nets, model and size) become
+one instance with m, which the kit's MOS subcircuits pass to the model and to its mismatch
+(sigma over sqrt(m w l)); fingers on different pieces of a net stay apart, because the wire
+between them is real. Dummies, whose terminals all sit on one net (an rppd's two ends, whatever
+its body), counting the pieces that wire resistors join as one net, are dropped: they carry no
+current, and a dummy rppd would read as a silent resistor in the noise bench. Each npn13G2 gets
+selft=0, as in the schematic, because self-heating stalls the temperature sweeps at -40 C. The
+npn units and rppd units stay one instance each, so that each keeps its own mismatch draw. A net
+left with no device once its dummy is dropped (a shorted end dummy of the resistor row) gets
+1 TOhm to VSS, as Magic gives a floating node, so the simulator's matrix stays regular.
 """
 
 import argparse
@@ -14,6 +20,7 @@ import pathlib
 import sys
 
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
+RESISTORS = ("rppd", "rhigh", "rsil")
 NPN = "npn13g2"
 
 
@@ -44,10 +51,42 @@ def split_device(line):
     return words[0], plain[:-1], plain[-1], params
 
 
+def resistance(word):
+    """A resistor's value in Ohm, 0 where it cannot be read."""
+    try:
+        return float(word.lower().rstrip("ohm").replace("meg", "e6").replace("k", "e3"))
+    except ValueError:
+        return 0.0
+
+
+def wire_nets(lines):
+    """Each net's piece to one name for its whole net: pieces joined by wire resistors (R lines) are one net.
+
+    A resistor to ground of 1 TOhm or more (Magic's Rfloat on a floating node) joins nothing."""
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for line in lines:
+        words = line.split()
+        if len(words) < 4 or not line.startswith(("R", "r")):
+            continue
+        if resistance(words[3]) >= 1e12:
+            continue
+        parent[find(words[1])] = find(words[2])
+    return find
+
+
 def merge(text):
     lines = joined(text)
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise NetlistError("no .subckt in the netlist")
+    whole = wire_nets(lines)
     out, groups, order = [], {}, []
     dropped = merged = 0
     for line in lines:
@@ -56,7 +95,7 @@ def merge(text):
             continue
         name, nets, model, params = split_device(line)
         kind = model.lower()
-        if len(set(nets)) == 1:
+        if len({whole(net) for net in nets}) == 1 or (kind in RESISTORS and whole(nets[0]) == whole(nets[1])):
             dropped += 1
             continue
         if kind == NPN:
@@ -81,6 +120,26 @@ def merge(text):
             groups[key][4] += multiplier
         else:
             out.append(line)
+    kept = {whole(net) for item in out if isinstance(item, tuple) for net in groups[item][1]}
+    for line in out:
+        if not isinstance(line, tuple) and line.startswith(("X", "x")):
+            kept.update(whole(net) for net in split_device(line)[1])
+        elif not isinstance(line, tuple) and line.lower().startswith(".subckt"):
+            kept.update(whole(net) for net in line.split()[2:] if "=" not in net)
+    floating, tied = {}, set()
+    for line in out:
+        if not isinstance(line, tuple) and line.startswith(("R", "r")):
+            words = line.split()
+            if resistance(words[3]) >= 1e12:
+                tied.update(whole(net) for net in words[1:3])
+                continue
+            for net in words[1:3]:
+                if whole(net) not in kept:
+                    floating.setdefault(whole(net), net)
+    floating = {island: net for island, net in floating.items() if island not in tied}
+    ends = next((n for n, line in enumerate(out) if not isinstance(line, tuple) and line.lower().startswith(".ends")),
+                len(out))
+    out[ends:ends] = [f"Rfloat_dummy{n} {net} VSS 1e12" for n, net in enumerate(sorted(floating.values()))]
     text_out = []
     for item in out:
         if isinstance(item, tuple):

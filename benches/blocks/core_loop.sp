@@ -1,22 +1,21 @@
 Brokaw loop gain, opened between the divider tap and the bases with start-up, ladder switches and range divider
 .include build/xschem/bgr_core.spice
 .include build/xschem/bgr_follow.spice
-.include build/xschem/bgr_trim_sw.spice
 .include build/xschem/bgr_startup.spice
 .include build/xschem/bgr_range.spice
 .param code=64 gon={vdd}
 
 Vdda vdda 0 {vdd}
-Xcore vdda 0 vbg vb pg pc n2 vcasn iptat l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 bgr_core
+Xcore vdda 0 vbg vb pg pc n2 vcasn iptat g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 bgr_core
 Xfol vdda 0 n2 vbg vbd pg pc bgr_follow
-Xsw 0 l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 bgr_trim_sw
 Xsu vdda 0 vbg pg vcasn bgr_startup
 Xrange vdda 0 vbg vin 0 vdda bgr_range
 
 * bias stand-in, the PMOS diode of the bias cell
 XMB iptat iptat vdda vdda sg13_hv_pmos w=10u l=4u ng=2
 
-* switch gates from the code; a segment is shorted when its line is 0
+* switch gates from the code, as the level shifters drive them: a segment is shorted while its
+* gate is at VDDA and stays in R_PTAT while it is at VSS, so a higher code opens more segments
 Vg0 g0 0 {(floor(code/16) > 0) ? 0 : gon}
 Vg1 g1 0 {(floor(code/16) > 1) ? 0 : gon}
 Vg2 g2 0 {(floor(code/16) > 2) ? 0 : gon}

@@ -14,12 +14,12 @@ latches, their decoder and the level shifters run from a 1.2 V logic supply, VDD
  | decoder; sg13g2 std cells)   |<--------------------+  x12   |     | forces the reset|
  +------------------------------+        POR_N        +---+----+     | pattern, POR_N  |
                                              G0..G10 (VDDA)| SEL     +-----------------+
- +----------------+   +------------------+   VBG    +------v----------+   VIN   +-------------+
+ +----------------+   +------------------+   VBG    +-----------------+   VIN   +-------------+
  | bgr_startup    |-->| bgr_core         |--------->| bgr_range       |-------->| bgr_ota     |--> VREF
- | sinks the gate |   | Q1:Q2:Q3 32:4:2, |          | rppd 2:1, break-|         | folded      |   100 pF
+ | sinks the gate |   | Q1:Q2:Q3 144:12:6|          | rppd 2:1, break-|         | folded      |   100 pF
  | line at start  |   | NMOS cascodes,   |          | before-make tap |         | cascode,    |   1 MOhm
  +----------------+   | mirror, R, R_PTAT|          +-----------------+         | NMOS output |
-                      | + ladder         |<-- bgr_trim_sw (NMOS shorts, G0..G10) +------^------+
+                      | ladder, switches |<-- G0..G10                           +------^------+
                       +--------+---------+                                              |
                                +---------------- IPTAT (Q3) ------------------->+-------+-----+
                                                                                 | bgr_bias    |
@@ -115,9 +115,9 @@ comparison that signoff cannot make on the merged extraction.
 `make` builds every netlist from source into build/: the leaf cells from their xschem
 schematics (xschem/, drawn in xschem's file format and kept as the source) and bgr_ctrl
 mapped by Yosys onto the kit's standard cells. `make test` also draws the core and extracts
-it (`signoff extract`, then tools/merge_extracted.py into build/pex/), and compares that
-merged netlist with the schematic by netgen (tools/compare_merged.py; signoff's own LVS
-compares Magic's unmerged extraction, see `pex_merged_check` in signoff/pending).
+it with its wire resistance (`signoff extract`, then tools/merge_extracted.py into
+build/pex/). Both configurations name that merged netlist as bgr_core's extraction, so
+signoff compares it with the schematic and simulates it.
 `tools/blocksim benches/blocks/X.sp CORNER` runs a block bench.
 
 `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
