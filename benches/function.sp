@@ -1,7 +1,8 @@
 Baitrim function: power-up, reset, code 64 on both ranges, VDDA steps
 .include spice/baitrim.spice
 .include benches/pins_code64.inc
-.options method=gear reltol=1e-4
+* KLU: the extracted core with its wire resistors factors about ten times faster than with SPARSE
+.options klu method=gear reltol=1e-4
 
 * supplies: both ramp in 10 us, then VDDA steps to 3.6 V and 3.0 V
 Vvdda VDDA 0 pwl(0 0 10u {vdd} 250u {vdd} 251u 3.6 300u 3.6 301u 3.0 350u 3.0 351u {vdd})

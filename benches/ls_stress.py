@@ -31,7 +31,7 @@ Baitrim level shifters at VDDA {vdda} V, VDDD {vddd} V, {temp} C, sf
 .include {header}
 .include {netlist}
 .include {root}/spice/baitrim.spice
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4
 
 Vvdda VDDA 0 pwl(0 0 10u {vdda})
 Vvddd VDDD 0 pwl(0 0 10u {vddd})

@@ -1,7 +1,8 @@
 Baitrim range change at code 64: VREF excursion and settling
 .include spice/baitrim.spice
 .include benches/pins_code64.inc
-.options method=gear reltol=1e-4
+* KLU: the extracted core with its wire resistors factors about ten times faster than with SPARSE
+.options klu method=gear reltol=1e-4
 
 * step_case 0: RANGE 1.2 V to 0.6 V, LOAD high
 * step_case 1: RANGE 0.6 V to 1.2 V, LOAD high

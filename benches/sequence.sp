@@ -1,6 +1,7 @@
 Baitrim supply sequences and start from the zero-current state
 .include spice/baitrim.spice
-.options method=gear reltol=1e-4
+* KLU: the extracted core with its wire resistors factors about ten times faster than with SPARSE
+.options klu method=gear reltol=1e-4
 * With a supply at 0 V, nodes inside the unpowered gates and shifters have no DC path: the
 * operating point of seq_case 3 failed without a path, and the run stalled at the detector's
 * release (timestep too small) with 50 ns steps. 1 TOhm from every node to ground (1 pA at 1 V)

@@ -1,7 +1,8 @@
 Baitrim start-up from a VDDA ramp
 .include spice/baitrim.spice
 .include benches/pins_logic.inc
-.options method=gear reltol=1e-4
+* KLU: the extracted core with its wire resistors factors about ten times faster than with SPARSE
+.options klu method=gear reltol=1e-4
 .param tramp=10u
 
 Vvdda VDDA 0 pwl(0 0 {tramp} {vdd})
