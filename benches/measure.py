@@ -268,6 +268,37 @@ def choose_code(v_by_code, target):
     return int(np.argmin(np.abs(v - target)))
 
 
+def walk_codes(count):
+    """The codes that benches/pins_walk.inc sets at walk steps 0 to count - 1."""
+    if not 0 < count <= 128:
+        raise MeasureError(f"a walk of {count} steps")
+    codes = []
+    for step in range(count):
+        msb, lsb = divmod(step, 16)
+        if msb % 2:
+            lsb = 15 - lsb
+        codes.append(16 * msb + (lsb ^ (lsb >> 1)))
+    return np.array(codes)
+
+
+def check_pin_codes(pins, vddd, codes):
+    """TRIM[6:0] levels read at each step (rows bit 0 to 6) must spell the expected codes."""
+    pins = np.asarray(pins, dtype=float)
+    codes = np.asarray(codes)
+    if pins.ndim != 2 or pins.shape[0] != 7 or pins.shape[1] != codes.size:
+        raise MeasureError(f"pin levels of shape {pins.shape} for {codes.size} codes")
+    if not np.all(np.isfinite(pins)):
+        raise MeasureError("a pin level is not a number")
+    high = pins > vddd / 2
+    if np.any(np.abs(pins - np.where(high, vddd, 0.0)) > 0.1 * vddd):
+        raise MeasureError("a pin level is more than 10 % of VDDD off its rail")
+    read = (high * (1 << np.arange(7))[:, None]).sum(axis=0)
+    wrong = np.flatnonzero(read != codes)
+    if wrong.size:
+        step = int(wrong[0])
+        raise MeasureError(f"step {step} set code {int(read[step])}, expected {int(codes[step])}")
+
+
 def cover_mv(v_by_code, target):
     """Reach of the trim range past target on its nearer side, in mV."""
     v = _vector(v_by_code, "v_by_code")

@@ -20,7 +20,7 @@ Baitrim trim, {what}
 .include {header}
 .include {netlist}
 .include {root}/spice/baitrim.spice
-.include {root}/benches/pins_code.inc
+.include {root}/benches/{pins}
 
 * KLU: on mismatch sample 1 at typical the 128 code readings agreed with SPARSE within 0.02 uV,
 * in 47 s against 73 s
@@ -41,11 +41,14 @@ Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF
 .end
 """
 
-# every code at 27 C on the 1.2 V range, one DC sweep of the code source
+# every code at 27 C on the 1.2 V range, one DC sweep of the walk source (benches/pins_walk.inc),
+# which changes one switch line a step; in code order a carry flips up to eleven lines at once,
+# and at such steps the latches and shifters often needed gmin stepping or failed outright
 READ_CODES = """\
-dc vcode 0.5 {last}.5 1 temp 27 27 1
-wrdata codes.txt v(vref)
+dc vwalk 0.5 {last}.5 1 temp 27 27 1
+wrdata codes.txt v(vref) {pins}
 """
+TRIM_PINS = [f"v(trim{bit})" for bit in range(7)]
 
 # one code from -40 to 125 C on both ranges, in one run
 SWEEP = """\
@@ -75,15 +78,17 @@ wrdata sweep_code127.txt v(vref)
 """
 
 
-# A DC run whose operating point fails from scratch is run once more with 1 TOhm from every
-# node to ground (1 pA at 1 V). Only then: the shunts make the rppd model warn on every
-# iteration and the run slow. The first try's log is kept as NAME_try1.log.
-SHUNTS = ".options rshunt=1e12\n"
+# A DC run whose operating point fails from scratch is run once more with 1 POhm from every
+# node to ground. Only then: the shunts make the rppd model warn on every iteration and the run
+# slow. With the core's wire resistance extracted the base net alone has hundreds of pieces, and
+# 1 TOhm shunts moved VREF by 40 uV (typical mismatch samples 1 and 2); 1 POhm moves it by
+# under 0.1 uV. The first try's log is kept as NAME_try1.log.
+SHUNTS = ".options rshunt=1e15\n"
 
 
-def run(name, what, control):
+def run(name, what, control, pins="pins_code.inc"):
     deck = DECK.format(what=what, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=ROOT, control=control)
+                       root=ROOT, control=control, pins=pins)
     path = pathlib.Path(name + ".sp")
     log_path = pathlib.Path(name + ".log")
     for attempt in (1, 2):
@@ -110,16 +115,28 @@ def sweep(code, name="sweep"):
     return result
 
 
+def read_codes(last=CODES - 1):
+    """VREF at every code from 0 to last at 27 C, 1.2 V range, in code order."""
+    run("codes", f"codes 0 to {last} at 27 C", READ_CODES.format(last=last, pins=" ".join(TRIM_PINS)),
+        pins="pins_walk.inc")
+    steps, columns = measure.read_table("codes.txt", ["vref"] + [f"trim{bit}" for bit in range(7)])
+    if len(steps) != last + 1 or np.any(np.floor(steps) != np.arange(last + 1)):
+        raise measure.MeasureError(f"read {len(steps)} of {last + 1} codes")
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    pins = np.array([columns[f"trim{bit}"] for bit in range(7)])
+    codes = measure.walk_codes(last + 1)
+    measure.check_pin_codes(pins, vddd, codes)
+    v_by_code = np.empty(last + 1)
+    v_by_code[codes] = columns["vref"]
+    return v_by_code
+
+
 def main():
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "")
 
     # read every code at 27 C
-    run("codes", "every code at 27 C", READ_CODES.format(last=CODES - 1))
-    sweep_codes, columns = measure.read_table("codes.txt", ["vref"])
-    if len(sweep_codes) != CODES or np.any(np.floor(sweep_codes) != np.arange(CODES)):
-        raise measure.MeasureError(f"read {len(sweep_codes)} of {CODES} codes")
-    v_by_code = columns["vref"]
+    v_by_code = read_codes()
 
     steps = np.diff(v_by_code) * 1e3
     backwards = int(np.sum(steps <= 0))

@@ -11,7 +11,13 @@ calculations on the plan; the figures in the fix column come from the
 schematic, in the run they name. R3-1 to R3-7 come from a review of the built
 circuit, which read its netlists, benches and logs and ran short decks on the
 schematic at typical, slow_cold and fast_hot; their failing cases are that
-review's simulations. "Covered by" names the row of ``signoff/baitrim.toml`` (or its
+review's simulations. R4-1 to R4-9 come from a review of the drawn core and
+the model, which extracted the core with its wire resistance and drew 100
+fresh mismatch samples; P-1 to P-5 from a review of the plan's next steps;
+R5-1 to R5-4 from a review of the ladder and array change by a reviewer who
+had only the specification and the plan, and who worked by hand and with
+decks of an idealized core. Rows marked open are covered by parts that are
+not built yet, named in the last column. "Covered by" names the row of ``signoff/baitrim.toml`` (or its
 locked limits) or the bench that shows it; rows whose parts are not built yet
 stand in ``signoff/pending``.
 
@@ -227,3 +233,139 @@ stand in ``signoff/pending``.
        the core deck sweeps down from 125 C while the trim bench sweeps up
        from -40 C.
      - ``benches/blocks/trim_switch.sp``; the trim bench's code readings.
+   * - R4-1
+     - With its wire resistance extracted, the drawn ladder stepped by up to
+       2.40 mV and fell at 63 codes at 27 C (3.13 mV and 56 at 125 C), because
+       the binary segments' units hung on 0.4 um lanes of tens of ohms
+       against a 30 Ohm LSB.
+     - serious
+     - The switches moved into bgr_core, each segment's units in a compact
+       tile directly above its switch on wide plates and via arrays, R and
+       R_PTAT meeting at one X point. bgr_core is extracted with resistance
+       in both configurations. The block sweep on the extracted core reads
+       at most 1.077 mV and no falling step at 27 C and at most 1.433 mV at
+       125 C at all three corners (doc/trim.rst).
+     - Rows ``trim_step`` and ``trim_monotonic`` on the extraction with
+       resistance at every corner; ``benches/blocks/ladder_sweep.sp``.
+   * - R4-2
+     - The ladder reached 2.5 to 3.4 sigma of the 18.2 mV untrimmed spread,
+       so about 1 % of parts could not be trimmed.
+     - serious
+     - Q1:Q2:Q3 144:12:6 with R of 7 units narrows the spread, and a linear
+       ladder of 40.2 Ohm LSB with switches sized per LSB widens the span to
+       about 137 mV (doc/trim.rst).
+     - Row ``trim_reach`` (at least 4.5 sigma, every corner); rows
+       ``end_accuracy_*``, ``end_drift_*``, ``noise_code0`` and
+       ``noise_code127``; doc/crossings.rst for the noise at both end codes.
+   * - R4-3
+     - The model read its block mismatch at the corner's temperature with
+       VT at 27 C, so its spread was 12.7 and 21.9 mV at slow_cold and
+       fast_hot against about 17.8 mV measured; its block seeds 1 to 20
+       correlate.
+     - serious
+     - The block mismatch is read at 27 C on seeds far from 1, and the
+       model is compared with a measured spread of 100 samples.
+     - Row ``model_sigma`` (0.8 to 1.25, every corner).
+   * - R4-4
+     - VREF shorted to VSS draws about 120 mA from VDDA.
+     - serious
+     - Open: a current limit in the buffer's output stage.
+     - Open: a short bench with rows on the current and the recovery.
+   * - R4-5
+     - Load steps of 30 uA into VREF and 100 uA out of it throw it 11 to 24 %
+       off on the 0.6 V range.
+     - serious
+     - Open: the sink boost sized for slow_cold.
+     - Open: a load-step bench with rows on both ranges.
+   * - R4-6
+     - 0.08 V of headroom over VDSsat in the core mirror at -40 C and
+       0.068 V in the buffer's MP7 at ss, 3.0 V, 125 C.
+     - moderate
+     - Open: RB about 30 % larger.
+     - Open: the operating points at the crossings in doc/crossings.rst.
+   * - R4-7
+     - The exception for the merged extraction blamed the sign-off tool,
+       which already judges an ``extracted`` netlist against the schematic.
+     - moderate
+     - bgr_core.toml names the merged netlist through a ``[vars]`` entry that
+       the Makefile empties for ``signoff extract``, so Magic's own netlist
+       is written for tools/merge_extracted.py and every run judges and
+       simulates the merged one. tools/compare_merged.py is gone.
+     - ``signoff run signoff/bgr_core.toml`` (lvs, pex) and the bgr_core cell
+       of ``signoff/baitrim.toml``.
+   * - R4-8
+     - The datasheet lacks what an integrator needs: currents at every
+       corner, VDDD current, regulation, output impedance, load range, the
+       tester's trim procedure, the missing ESD note, a macro and views.
+     - moderate
+     - Open.
+     - Open: the datasheet and the macro.
+   * - R4-9
+     - The Brokaw loop in the bgr_core schematic is joined only by labels;
+       plots lack axis labels and the layout picture a scale bar.
+     - minor
+     - Open.
+     - Open: the drawn schematic and the datasheet's plots.
+   * - P-1
+     - With a power-down pin, the follower gate would stay charged and fight
+       the output pull-down.
+     - serious
+     - Open: clamps on X, N2 and the start-up node before VREF is pulled
+       down.
+     - Open: the power-down rows.
+   * - P-2
+     - A power-down pin has no state without VDDD.
+     - serious
+     - Open: the detector and shifters stay outside the gating, and FRC
+       forces the pin's shifter on.
+     - Open: the sequence bench's power-down cases.
+   * - P-3
+     - Parts trimmed at the ends of a wider reach run at a higher PTAT gain
+       and are noisier.
+     - serious
+     - The reach comes from the larger arrays and a linear ladder, and the
+       12:1 ratio keeps R_PTAT / R 10 % under the earlier core's (R5-1).
+     - Rows ``noise_code0`` and ``noise_code127`` at every corner; the
+       top-noise block bench at codes 0 and 127 at the crossings.
+   * - P-4
+     - 100 spread samples on the trim bench would take hours.
+     - serious
+     - The spread is one operating point at code 64 and 27 C a sample, on
+       100 seeds far from 1.
+     - Row ``trim_reach`` and ``model_sigma``; the model bench's timing in
+       its log.
+   * - P-5
+     - The reach must be measured against the target, the boost sized with
+       care, and parts at the end codes judged.
+     - moderate
+     - The reach is counted from 1.200 V and 0.600 V. The boost is open
+       (R4-5).
+     - Rows ``trim_reach``, ``end_accuracy_*`` and ``end_drift_*``.
+   * - R5-1
+     - Four times the units at the same current lower VBE2 by 36 mV, so
+       R_PTAT must grow 10 % and the noise with it: 62.4 uV at code 127 at
+       ss, 3.0 V, 125 C by the reviewer's hand calculation, and 55.7 uV at
+       fast_hot on the schematic with 128:16:8.
+     - moderate
+     - Q1:Q2 ratio 12 (144:12:6) with R of 7 units.
+     - Rows ``noise``, ``noise_code0``, ``noise_code127``; doc/crossings.rst.
+   * - R5-2
+     - The closed switches' TC tilts VREF by about 9 ppm/C at code 0 against
+       code 64, and code 127 the other way.
+     - minor
+     - The drift rows hold with margin; the model carries the closed
+       switches.
+     - Rows ``end_drift_*`` at every corner.
+   * - R5-3
+     - The plan's budget row for the npn area ratio (13.8 mV) leaves out
+       Q2's own VBE term and Q3's current; 18.3 mV matches the 18.2 mV
+       measured.
+     - minor
+     - The reach is judged from the measured spread, not the budget.
+     - Row ``trim_reach``.
+   * - R5-4
+     - Q1 runs at 66 nA a unit, with VBE below the range that the model
+       card states as valid.
+     - minor
+     - Written as a caveat in the datasheet.
+     - None: a limit of the kit's model.

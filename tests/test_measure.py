@@ -13,6 +13,7 @@ from measure import (  # noqa: E402
     MeasureError,
     TrimError,
     box_drift_ppm,
+    check_pin_codes,
     choose_code,
     cover_mv,
     ramp_reaches,
@@ -23,6 +24,7 @@ from measure import (  # noqa: E402
     split_error,
     step_max_mv,
     trim_steps_mv,
+    walk_codes,
     worst_error_pct,
 )
 
@@ -313,6 +315,71 @@ def test_remove_ptat_other_trim_temperature():
 def test_remove_ptat_rejects(temp, v, error):
     with pytest.raises(MeasureError):
         remove_ptat(temp, v, error)
+
+
+# code walk
+
+def switch_lines(code):
+    return [int((code >> 4) > k) for k in range(7)] + [(code >> bit) & 1 for bit in range(4)]
+
+
+def test_walk_visits_every_code_once():
+    codes = walk_codes(128)
+    assert sorted(codes) == list(range(128))
+    assert list(codes[:9]) == [0, 1, 3, 2, 6, 7, 5, 4, 12]
+    # the LSBs run backwards under an odd MSB count, so the MSB step keeps them
+    assert list(codes[15:18]) == [8, 24, 25]
+
+
+def test_walk_changes_one_line_a_step():
+    codes = walk_codes(128)
+    for a, b in zip(codes[:-1], codes[1:]):
+        assert sum(x != y for x, y in zip(switch_lines(a), switch_lines(b))) == 1
+
+
+@pytest.mark.parametrize("count", [0, 129])
+def test_walk_rejects(count):
+    with pytest.raises(MeasureError):
+        walk_codes(count)
+
+
+def pin_levels(codes, vddd=1.2):
+    return np.array([[vddd * ((code >> bit) & 1) for code in codes] for bit in range(7)])
+
+
+def test_pin_codes_match():
+    codes = walk_codes(128)
+    check_pin_codes(pin_levels(codes), 1.2, codes)
+
+
+def test_pin_codes_swapped_steps_fail():
+    codes = walk_codes(8)
+    levels = pin_levels(codes)
+    levels[:, [2, 3]] = levels[:, [3, 2]]
+    with pytest.raises(MeasureError, match="step 2 set code 2, expected 3"):
+        check_pin_codes(levels, 1.2, codes)
+
+
+def test_pin_codes_msb_off_fails():
+    codes = walk_codes(20)
+    levels = pin_levels(codes)
+    levels[4, 17] = 0.0
+    with pytest.raises(MeasureError, match="step 17"):
+        check_pin_codes(levels, 1.2, codes)
+
+
+@pytest.mark.parametrize("level", [0.6, float("nan")])
+def test_pin_codes_garbled_level_fails(level):
+    codes = walk_codes(4)
+    levels = pin_levels(codes)
+    levels[0, 1] = level
+    with pytest.raises(MeasureError):
+        check_pin_codes(levels, 1.2, codes)
+
+
+def test_pin_codes_wrong_shape_fails():
+    with pytest.raises(MeasureError):
+        check_pin_codes(np.zeros((6, 4)), 1.2, walk_codes(4))
 
 
 # trim
