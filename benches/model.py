@@ -1,10 +1,17 @@
 #!/usr/bin/env python3
-"""Fit the error model from block simulations at this corner and hold it against the whole circuit."""
+"""Fit the error model from block simulations at this corner and hold it against the whole circuit.
 
+Parts, each timed: the blocks over temperature and the fit; the transistors trimmed as the tester
+does; the untrimmed spread of the whole circuit at code 64 and 27 C and the reach of the trim
+(benches/spread.py); each source's own spread from block mismatch samples at 27 C; the source noise.
+"""
+
+import math
 import os
 import pathlib
 import re
 import sys
+import time
 
 import numpy as np
 
@@ -13,16 +20,26 @@ sys.path[:0] = [str(HERE), str(HERE.parent / "model")]
 import baitrim_model as model  # noqa: E402
 import command  # noqa: E402
 import measure  # noqa: E402
+import spread as whole  # noqa: E402
 import trim  # noqa: E402
 
-# design currents at 27 C: 9.5 uA a branch, Q3 at half, all three through R_PTAT
+# design currents at 27 C: 9.5 uA a branch, Q3 at half, all three through R_PTAT; the npn unit
+# counts come from bgr_core in the netlist under test (design_from_netlist)
 BRANCH = 9.5e-6
-Q2_UNIT = BRANCH / 4
-Q1_UNIT = BRANCH / 32
 LADDER = 2.5 * BRANCH
 IPTAT = BRANCH / 2
 DIVIDER_LOAD = 100e-9
-SEEDS = range(1, 21)
+
+# Block mismatch: one run with the kit's mismatch on a seed far from 1 and from the whole circuit's
+# (the same at every corner), in which every instance draws its own. The kit draws one area factor
+# for each npn13G2 instance, so an array of N units in parallel has exactly the unit's spread of Is
+# over sqrt(N): NPN_UNITS single units at each of the Q1 and Q2 densities give the three arrays' sigmas
+# with a sampling error of 1/sqrt(2 (NPN_UNITS - 1)), 4 %. The npn arrays make nearly all of the
+# untrimmed spread; the other blocks (mirror, resistors, dividers, follower) run COPIES times.
+BLOCK_SEED = 2_000_001
+NPN_UNITS = 300
+COPIES = 40
+FOLLOWERS = 20
 
 # the corner and cells, at a tolerance for VBE to a few uV, well under what reltol 1e-4 gives;
 # at 1e-7 the follower lost its operating point in one mismatch sample at slow_cold
@@ -44,10 +61,6 @@ Iq1 0 cq1 {q1_unit}
 Bq1 bq1_drive 0 V=v(cq1)-0.2
 Vbq1 bq1_drive bq1 0
 Xq1 cq1 bq1 0 0 npn13G2 Nx=1 selft=0
-
-* rppd unit of R, R_PTAT and the ladder
-Iunit 0 unit 10u
-Xunit unit 0 0 rppd w=2u l=7.2u b=0
 
 * base divider, open and loaded at VBD, follower off
 Vbg_a vbg_a 0 1.2
@@ -72,14 +85,18 @@ Vin_l vin_l 0 0.6
 Xota_l VDDA 0 vin_l vref_l vref_l vbp_l vbpc_l vbn_l vbnc_l bgr_ota
 Rload_l vref_l 0 1meg
 
-* ladder of the unpowered core with its switches open, then closed, fed the PTAT current
-Bladder_o 0 lo0 I={ladder}*(temper+273.15)/300.15
-Xcore_o 0 0 0 0 0 0 0 0 0 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9 lo10 bgr_core
-Xsw_o 0 lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lo8 lo9 lo10 0 0 0 0 0 0 0 0 0 0 0 bgr_trim_sw
-Bladder_c 0 lc0 I={ladder}*(temper+273.15)/300.15
-Xcore_c 0 0 0 0 0 0 0 0 0 lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 lc8 lc9 lc10 bgr_core
-Xsw_c 0 lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 lc8 lc9 lc10 VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA
-+ bgr_trim_sw
+* R, R_PTAT and the ladder of the core itself (bgr_core_w: its rppd parts, ladder switches and any
+* extracted wires, nothing else), with the switches open (code 127) and closed (code 0). Q1's PTAT
+* current enters at Q1's emitters E1 and runs through R; the rest of the three branches' current
+* enters at X, so R_PTAT and the ladder carry all of it as in the core. A top-level source reaches a
+* net inside the cell by its flattened name (xcore_o.e1).
+.include {cell}
+Br_o 0 xcore_o.e1 I={branch}*(temper+273.15)/300.15
+Bp_o 0 xcore_o.x I={ptat_rest}*(temper+273.15)/300.15
+Xcore_o 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bgr_core_w
+Br_c 0 xcore_c.e1 I={branch}*(temper+273.15)/300.15
+Bp_c 0 xcore_c.x I={ptat_rest}*(temper+273.15)/300.15
+Xcore_c 0 0 0 0 0 0 0 0 0 VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA bgr_core_w
 
 .control
 dc temp -40 125 5
@@ -88,56 +105,88 @@ wrdata blocks.txt {vectors}
 .end
 """
 
-BLOCK_COLUMNS = (["bq2", "i(vbq2)", "bq1", "i(vbq1)", "unit", "vbd_a", "vbd_b", "vin_r", "vref_h", "vref_l"]
-                 + [f"lo{k}" for k in range(11)] + [f"lc{k}" for k in range(11)])
+CORE_NETS = ["e1", "x"] + [f"l{k}" for k in range(11)]
+BLOCK_COLUMNS = (["bq2", "i(vbq2)", "bq1", "i(vbq1)", "vbd_a", "vbd_b", "vin_r", "vref_h", "vref_l"]
+                 + [f"xcore_o.{net}" for net in CORE_NETS] + [f"xcore_c.{net}" for net in CORE_NETS])
 
-# the same blocks with their own mismatch draw, at 27 C only
-MISMATCH = "Baitrim model, block mismatch sample {seed}\n" + PRECISE + """
+MISMATCH = """\
+Baitrim model, block mismatch at 27 C: {what}
+.include {header}
+.include {netlist}
+.include {cell}
+* at 27 C whatever the corner's temperature: VT in the conversion of VBE to Is is VT at 27 C
+.temp 27
+.options klu
+.options reltol=1e-6 vntol=1e-10 abstol=1e-16
+Vvdda VDDA 0 {{vdd}}
+Vbg vbg 0 1.2
 
-* Q1, Q2 and Q3 as arrays of units at their currents in the core
-{pair}
-
-* cascoded mirror: MP1 as a diode through its cascode, MP2 into a held drain
-Imirror pg 0 {branch}
-Bpc pc 0 V=v(pg)-0.3
-XMP1 m1 pg VDDA VDDA sg13_hv_pmos w=90u l=6u ng=9
-XMP1C pg pc m1 VDDA sg13_hv_pmos w=90u l=2u ng=9
-XMP2 m2 pg VDDA VDDA sg13_hv_pmos w=90u l=6u ng=9
-XMP2C n2 pc m2 VDDA sg13_hv_pmos w=90u l=2u ng=9
-Vn2 n2 0 {{vdd-1.15}}
-
-* R and R_PTAT at code 64, units as in the core
-{resistors}
-
-* base divider and range divider
-Vbg_a vbg_a 0 1.2
-Xdiv_a VDDA 0 0 vbg_a vbd_a VDDA VDDA bgr_follow
-Vbg_r vbg_r 0 1.2
-Xrange VDDA 0 vbg_r vin_r VDDA 0 bgr_range
+{blocks}
 
 .control
 set numdgt=12
 op
-print v(b1) v(b2) v(b3) i(vn2) v(r_top) v(p_top) v(vbd_a) v(vin_r)
+set filetype=ascii
+write {name}.raw
 .endc
 .end
 """
 
-# An operating point of the follower alone settled in another state in some samples, so its
-# supply ramps up instead and the last point is read.
-FOLLOWER = "Baitrim model, follower mismatch sample {seed}\n" + PRECISE + """
-Iiptat iptat 0 {iptat}
-Xbias VDDA 0 iptat vbp vbpc vbn vbnc bgr_bias
-Vin vin 0 1.2
-Xota VDDA 0 vin vref vref vbp vbpc vbn vbnc bgr_ota
-Rload vref 0 1meg
-
-.control
-dc vvdda 0 {supply} 0.05
-wrdata follower.txt v(vref)
-.endc
-.end
+# npn units at the Q1 and Q2 densities (Q3 runs at Q2's), collector 0.2 V above the base
+NPN_UNIT = """\
+Iq{density}_{k} 0 cq{density}_{k} {current}
+Bq{density}_{k} bq{density}d_{k} 0 V=v(cq{density}_{k})-0.2
+Vbq{density}_{k} bq{density}d_{k} bq{density}_{k} 0
+Xq{density}_{k} cq{density}_{k} bq{density}_{k} 0 0 npn13G2 Nx=1 selft=0
 """
+
+MISMATCH_COPY = """
+* copy {k}: cascoded mirror, MP1 as a diode through its cascode, MP2 into a drain held 1.15 V under VDDA
+Imirror_{k} pg_{k} 0 {branch}
+Bpc_{k} pc_{k} 0 V=v(pg_{k})-0.3
+XMP1_{k} m1_{k} pg_{k} VDDA VDDA sg13_hv_pmos w=90u l=6u ng=9
+XMP1C_{k} pg_{k} pc_{k} m1_{k} VDDA sg13_hv_pmos w=90u l=2u ng=9
+XMP2_{k} m2_{k} pg_{k} VDDA VDDA sg13_hv_pmos w=90u l=6u ng=9
+XMP2C_{k} n2_{k} pc_{k} m2_{k} VDDA sg13_hv_pmos w=90u l=2u ng=9
+Vn2_{k} n2_{k} 0 {{vdd-1.15}}
+* R, R_PTAT and the ladder at code 64: bgr_core's own resistors and switches (bgr_core_r), fed as
+* in the core, Q1's current into E1 and the rest of the three branches' into X
+Ir_{k} 0 xcore_{k}.e1 {branch}
+Ip_{k} 0 xcore_{k}.x {ptat_rest}
+Xcore_{k} 0 0 0 0 0 0 0 0 0 {gates} bgr_core_r
+* base divider and range divider from 1.2 V
+Xdiv_{k} VDDA 0 0 vbg vbd_{k} VDDA VDDA bgr_follow
+Xrange_{k} VDDA 0 vbg vin_r_{k} VDDA 0 bgr_range
+"""
+
+# the followers in a run of their own: with the other blocks, whose run takes 50 iterations, they
+# took 4700 iterations at 26 ms where alone they take 1900 at 6 ms
+FOLLOWER_COPY = """
+* follower {k} and its bias at 1.2 V, 1 MOhm, started near its working state: from nothing an
+* operating point of the follower alone settled in another state in some samples
+Iiptat_{k} iptat_{k} 0 {iptat}
+Xbias_{k} VDDA 0 iptat_{k} vbp_{k} vbpc_{k} vbn_{k} vbnc_{k} bgr_bias
+Xota_{k} VDDA 0 vbg vref_{k} vref_{k} vbp_{k} vbpc_{k} vbn_{k} vbnc_{k} bgr_ota
+Rload_{k} vref_{k} 0 1meg
+.nodeset v(vref_{k})=1.2
+"""
+
+MISMATCH_NETS = ["i(vn2)", "xcore.e1", "xcore.x", "vbd", "vin_r"]
+
+# the ladder switches' gates at code 64: G0 to G3 low (those thermometer segments stay in), G4 to
+# G10 at VDDA (shorted)
+GATES_64 = " ".join("0" if stays else "VDDA" for stays in model.segments_in(64))
+
+
+def copy_vector(name, k):
+    """The raw file's vector of one figure in copy k: vbd is v(vbd_3), i(vn2) is i(vn2_3), xcore.x is
+    v(xcore_3.x)."""
+    if name.startswith("i("):
+        return f"i({name[2:-1]}_{k})"
+    if "." in name:
+        head, tail = name.split(".", 1)
+        return f"v({head}_{k}.{tail})"
+    return f"v({name}_{k})"
 
 
 # source densities at this corner's temperature: the mirror pair's output current (through a
@@ -187,41 +236,103 @@ def source_noise():
     return frequency, mirror["onoise_spectrum"] ** 2, follower["onoise_spectrum"] ** 2
 
 
-def pair_and_resistors():
-    pair = []
-    for name, units, current in (("1", 32, BRANCH), ("2", 4, BRANCH), ("3", 2, IPTAT)):
-        pair += [f"Iq{name} 0 c{name} {current}", f"Bq{name} b{name}_drive 0 V=v(c{name})-0.2",
-                 f"Vb{name} b{name}_drive b{name} 0"]
-        pair += [f"XQ{name}_{k} c{name} b{name} 0 0 npn13G2 Nx=1 selft=0" for k in range(units)]
-    unit = "rppd w=2u l=7.2u b=0"
-    resistors = ["Ir 0 r_top 10u", "Ip 0 p_top 10u"]
-    nodes = ["r_top"] + [f"r{k}" for k in range(1, 6)] + ["0"]
-    resistors += [f"XR{k} {nodes[k]} {nodes[k + 1]} 0 {unit}" for k in range(6)]
-    # R_PTAT at code 64: 13 units, a quad, four 16-LSB pairs
-    chain = ["p_top"] + [f"p{k}" for k in range(1, 14)]
-    resistors += [f"XP{k} {chain[k]} {chain[k + 1]} 0 {unit}" for k in range(13)]
-    resistors += [f"XPQ{k} p13 l0 0 {unit}" for k in range(4)]
-    ladder = ["l0", "l1", "l2", "l3", "0"]
-    for segment in range(4):
-        resistors += [f"XM{segment}_{k} {ladder[segment]} {ladder[segment + 1]} 0 {unit}" for k in range(2)]
-    return "\n".join(pair), "\n".join(resistors)
+def unit_currents(design):
+    """The current of one Q1 unit and one Q2 unit (Q3's units run at Q2's density)."""
+    return BRANCH / design.q1_units, BRANCH / design.q2_units
 
 
-def header_text():
-    return pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+def core_cell(netlist):
+    """bgr_core's ports and element lines (lower case tokens) from the cells' netlist."""
+    found = whole.subcircuits([pathlib.Path(netlist).read_text()])
+    if "bgr_core" not in found:
+        raise measure.MeasureError(f"{netlist} holds no bgr_core")
+    _, ports, body = found["bgr_core"]
+    return ports, body
 
 
-def mismatch_header(seed):
-    """This corner's header with the kit's mismatch sections and a seed of our own."""
-    text = header_text()
-    sections = re.compile(r"^(\.lib\s+\S+\s+)(mos_\w+|res_\w+|cap_\w+|hbt_\w+)\s*$", re.M | re.I)
-    if len(sections.findall(text)) < 4:
-        raise measure.MeasureError("the header names no MOS, resistor, capacitor and npn sections")
-    text = sections.sub(lambda match: match.group(1) + match.group(2).removesuffix("_mismatch") + "_mismatch", text)
-    text, count = re.subn(r"seed=\d+", f"seed={seed}", text)
-    if count != 1:
-        raise measure.MeasureError("the header sets no seed")
-    return text
+def design_from_netlist(netlist):
+    """The npn unit counts of bgr_core, counted by collector net (C1, C2, C3; an extracted piece C1__n
+    counts as C1), each npn13G2 instance one unit."""
+    _, body = core_cell(netlist)
+    counts = {}
+    for tokens in body:
+        kind, nodes = whole.element_nodes(tokens)
+        if kind == "npn13g2":
+            if any(token.startswith("nx=") and token != "nx=1" for token in tokens):
+                raise measure.MeasureError(f"bgr_core's {tokens[0]} is not one unit (Nx = 1)")
+            collector = nodes[0].split("__")[0]
+            counts[collector] = counts.get(collector, 0) + 1
+    if not all(counts.get(net) for net in ("c1", "c2", "c3")):
+        raise measure.MeasureError(f"bgr_core's npn collectors are {counts}, not C1, C2 and C3")
+    return model.Design(q1_units=counts["c1"], q2_units=counts["c2"], q3_units=counts["c3"])
+
+
+def resistor_cell(netlist, name="bgr_core_r", wires=True):
+    """bgr_core reduced to R, R_PTAT and the ladder: its rppd parts and the ladder switches (gates on
+    G0..G10), under another name with the same ports. With wires, an extraction's wire resistors and
+    capacitors stay in; without, each wire resistor joins its two nets into one and the capacitors go,
+    which leaves the devices alone (the mismatch is theirs, and 40 copies of 3000 wire resistors
+    would only slow the run)."""
+    ports, body = core_cell(netlist)
+    parent = {}
+
+    def root(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for tokens in body:
+        kind, nodes = whole.element_nodes(tokens)
+        if kind == "r":
+            first, second = root(nodes[0]), root(nodes[1])
+            if first != second:
+                # a port keeps its name, then a net named in the schematic (no __ piece suffix)
+                rank = {net: (net in ports, "__" not in net) for net in (first, second)}
+                keep, drop = (first, second) if rank[first] >= rank[second] else (second, first)
+                parent[drop] = keep
+
+    def device(tokens):
+        kind, nodes = whole.element_nodes(tokens)
+        return kind == "rppd" or (kind == "sg13_hv_nmos" and re.fullmatch(r"g\d+", nodes[1].split("__")[0]))
+
+    # the wires of the nets that a kept device touches; the rest would float once their devices go
+    touched = {root(node) for tokens in body if device(tokens) for node in whole.element_nodes(tokens)[1]}
+    kept = []
+    for tokens in body:
+        kind, nodes = whole.element_nodes(tokens)
+        wire = wires and kind in ("r", "c") and all(root(node) in touched for node in nodes)
+        if device(tokens) or wire:
+            if not wires:
+                renamed = {node: root(node) for node in nodes}
+                tokens = [tokens[0]] + [renamed.get(token, token) if k <= len(nodes) else token
+                                        for k, token in enumerate(tokens[1:], start=1)]
+            kept.append(" ".join(tokens))
+    if not any(" rppd " in f" {line} " for line in kept):
+        raise measure.MeasureError("bgr_core holds no rppd parts")
+    if not wires and (root("e1") != "e1" or root("x") != "x"):
+        raise measure.MeasureError("bgr_core's nets E1 and X do not keep their names once the wires are joined")
+    return "\n".join([f".subckt {name} " + " ".join(ports)] + kept + [f".ends {name}"]) + "\n"
+
+
+def mismatch_blocks(design):
+    """The npn units, COPIES copies of the mirror, resistors and dividers, and FOLLOWERS followers,
+    each set for a run of its own: at slow_cold the npn units and the other blocks together took 94 s
+    where each alone takes 0.4 and 18 s."""
+    units = []
+    q1_unit, q2_unit = unit_currents(design)
+    for density, current in (("1", q1_unit), ("2", q2_unit)):
+        units += [NPN_UNIT.format(density=density, k=k, current=current) for k in range(NPN_UNITS)]
+    copies = [MISMATCH_COPY.format(k=k, branch=BRANCH, ptat_rest=LADDER - BRANCH, gates=GATES_64)
+              for k in range(COPIES)]
+    followers = [FOLLOWER_COPY.format(k=k, iptat=IPTAT) for k in range(FOLLOWERS)]
+    return "".join(units), "".join(copies), "".join(followers)
+
+
+# the header's functions live with the whole-circuit spread, which builds its own from them
+header_text = whole.header_text
+mismatch_header = whole.mismatch_header
 
 
 def run_deck(name, text):
@@ -233,34 +344,49 @@ def run_deck(name, text):
     return log
 
 
-def blocks():
-    run_deck("blocks", BLOCKS.format(
-        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], q2_unit=Q2_UNIT,
-        q1_unit=Q1_UNIT, divider_load=DIVIDER_LOAD, iptat=IPTAT, ladder=LADDER,
+def blocks(design):
+    q1_unit, q2_unit = unit_currents(design)
+    cell = pathlib.Path("bgr_core_w.spice")
+    cell.write_text(resistor_cell(os.environ["SIGNOFF_NETLIST"], name="bgr_core_w"))
+    run_deck("blocks", BLOCKS.format(cell=cell.resolve(),
+        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], q2_unit=q2_unit,
+        q1_unit=q1_unit, divider_load=DIVIDER_LOAD, iptat=IPTAT, branch=BRANCH, ptat_rest=LADDER - BRANCH,
         vectors=" ".join(c if c.startswith("i(") else f"v({c})" for c in BLOCK_COLUMNS)))
     temps, table = measure.read_table("blocks.txt", BLOCK_COLUMNS)
     return temps, table
 
 
-def fit(temps, table):
-    """Model parameters at this corner from the block table."""
-    ladder_current = LADDER * model.kelvin(temps) / model.kelvin(model.T_TRIM)
+def fit(temps, table, design=model.Design()):
+    """Model parameters at this corner from the block table, for the npn unit counts of design."""
+    q1_unit, q2_unit = unit_currents(design)
+    scale = model.kelvin(temps) / model.kelvin(model.T_TRIM)
+    branch, ladder_current = BRANCH * scale, LADDER * scale
 
-    def segments(prefix):
-        nodes = [table[f"{prefix}{k}"] for k in range(11)] + [np.zeros_like(temps)]
+    def segments(core):
+        nodes = [table[f"{core}.l{k}"] for k in range(11)] + [np.zeros_like(temps)]
         return tuple(model.Quadratic.fit(temps, (nodes[k] - nodes[k + 1]) / ladder_current, f"segment {k}")
                      for k in range(11))
 
+    # the fixed part carries the same current with the switches open and closed
+    fixed = {core: (table[f"{core}.x"] - table[f"{core}.l0"]) / ladder_current for core in ("xcore_o", "xcore_c")}
+    if np.max(np.abs(fixed["xcore_o"] / fixed["xcore_c"] - 1)) > 1e-3:
+        raise measure.MeasureError("R_PTAT's fixed part reads differently with the switches open and closed")
+    for core in ("xcore_o", "xcore_c"):
+        if np.any(np.diff([table[f"{core}.{net}"] for net in CORE_NETS], axis=0) >= 0):
+            raise measure.MeasureError(f"the voltages down {core}'s R, R_PTAT and ladder do not fall: "
+                                       "a net of the core has no current")
+
     vbe_q2, vbe_q1 = table["bq2"], table["bq1"]
-    vg0, eta, vbe_ref, residual = model.fit_vbe(temps, vbe_q2, Q2_UNIT)
+    vg0, eta, vbe_ref, residual = model.fit_vbe(temps, vbe_q2, q2_unit)
     params = model.Parameters(
-        vg0=vg0, eta=eta, vbe_ref=vbe_ref, current_ref=Q2_UNIT,
-        ideality=model.Quadratic.fit(temps, (vbe_q2 - vbe_q1) / (model.thermal_voltage(temps) * np.log(8)),
-                                     "ideality"),
-        beta_q1=model.PowerLaw.fit(temps, Q1_UNIT / np.abs(table["i(vbq1)"]), "Q1 beta"),
-        beta_q2=model.PowerLaw.fit(temps, Q2_UNIT / np.abs(table["i(vbq2)"]), "Q2 beta"),
-        r_unit=model.Quadratic.fit(temps, table["unit"] / 10e-6, "rppd unit"),
-        segment_open=segments("lo"), segment_closed=segments("lc"),
+        vg0=vg0, eta=eta, vbe_ref=vbe_ref, current_ref=q2_unit, design=design,
+        ideality=model.Quadratic.fit(temps, (vbe_q2 - vbe_q1) / (model.thermal_voltage(temps)
+                                                                 * np.log(design.area_ratio)), "ideality"),
+        beta_q1=model.PowerLaw.fit(temps, q1_unit / np.abs(table["i(vbq1)"]), "Q1 beta"),
+        beta_q2=model.PowerLaw.fit(temps, q2_unit / np.abs(table["i(vbq2)"]), "Q2 beta"),
+        r=model.Quadratic.fit(temps, (table["xcore_o.e1"] - table["xcore_o.x"]) / branch, "R"),
+        r_ptat_fixed=model.Quadratic.fit(temps, fixed["xcore_o"], "R_PTAT fixed part"),
+        segment_open=segments("xcore_o"), segment_closed=segments("xcore_c"),
         divider_gain=model.Quadratic.fit(temps, table["vbd_a"] / 1.2, "divider gain"),
         divider_rth=model.Quadratic.fit(temps, (table["vbd_a"] - table["vbd_b"]) / DIVIDER_LOAD, "divider Rth"),
         range_gain=model.Quadratic.fit(temps, table["vin_r"] / 1.2, "range gain"),
@@ -269,59 +395,89 @@ def fit(temps, table):
     return params, residual
 
 
-PRINTED = re.compile(r"^(v\(\w+\)|i\(\w+\))\s*=\s*(\S+)", re.M)
+def read_mismatch(units, values, followers):
+    """The block draws from the runs' operating points: {figure: array of draws}."""
+    draws = {"vref": np.array([followers[f"v(vref_{k})"] for k in range(FOLLOWERS)])}
+    for density in ("1", "2"):
+        draws[f"vbe_q{density}"] = np.array([units[f"v(bq{density}_{k})"] for k in range(NPN_UNITS)])
+    for name in MISMATCH_NETS:
+        draws[name] = np.array([values[copy_vector(name, k)] for k in range(COPIES)])
+    # a follower that settled in another state would pass for a huge offset
+    bad = np.flatnonzero(np.abs(draws["vref"] - 1.2) > 0.02)
+    if bad.size:
+        raise measure.MeasureError(f"follower copy {bad[0]} reads {draws['vref'][bad[0]]} V for 1.2 V")
+    for name, values in draws.items():
+        if len(np.unique(values)) < len(values) // 2:
+            raise measure.MeasureError(f"the block draws of {name} repeat: no mismatch was drawn")
+    return draws
+
+
+def source_spread(draws, ideality, design=model.Design()):
+    """Each random source's sigma from the block draws about their own mean, and how many draws each has."""
+    vt = float(model.thermal_voltage(model.T_TRIM))
+    result = {}
+    counts = {}
+
+    def sigma(name, values):
+        result[name] = model.spread(values).sigma
+        counts[name] = len(values)
+
+    # each npn unit's saturation current from its own VBE at a fixed current; an array of N units in
+    # parallel sums N independent draws, so its relative spread is the unit's over sqrt(N)
+    unit_is = {density: np.expm1(-(draws[f"vbe_q{density}"] - np.mean(draws[f"vbe_q{density}"]))
+                                 / (ideality * vt)) for density in ("1", "2")}
+    for name, density, units in (("npn_q1", "1", design.q1_units), ("npn_q2", "2", design.q2_units),
+                                 ("npn_q3", "2", design.q3_units)):
+        sigma(name, unit_is[density] / math.sqrt(units))
+    sigma("mirror_ratio", draws["i(vn2)"] / np.mean(draws["i(vn2)"]) - 1)
+    r = (draws["xcore.e1"] - draws["xcore.x"]) / BRANCH
+    r_ptat = draws["xcore.x"] / LADDER
+    sigma("resistor_ratio", (r_ptat / r) / np.mean(r_ptat / r) - 1)
+    sigma("resistor_tolerance", r / np.mean(r) - 1)
+    sigma("divider_ratio", draws["vbd"] / np.mean(draws["vbd"]) - 1)
+    sigma("range_ratio", draws["vin_r"] / np.mean(draws["vin_r"]) - 1)
+    sigma("buffer_offset", draws["vref"] - np.mean(draws["vref"]))
+    return result, counts
+
+
+def model_sampling_error(terms, counts, label="1v2"):
+    """Relative sampling error of the model's untrimmed sigma from the block draws.
+
+    A sigma from n draws is known to 1/sqrt(2 (n - 1)) of itself and its square to twice that; the
+    model's sigma squared adds the terms' squares, so its error adds theirs in proportion to their
+    shares. Q2's and Q3's terms come from one set of unit draws and move together.
+    """
+    groups = {}
+    for term in terms:
+        if term.source in counts:
+            value = term.untrimmed_mv if label == "1v2" else term.untrimmed_0v6_mv
+            group = "npn_q2" if term.source == "npn_q3" else term.source
+            entry = groups.setdefault(group, [0.0, counts[term.source]])
+            entry[0] += value ** 2
+    total = sum(variance for variance, _ in groups.values())
+    if total <= 0:
+        raise model.ModelError("the model's untrimmed spread is zero")
+    return 0.5 * math.sqrt(sum((variance / total) ** 2 * 2 / (n - 1) for variance, n in groups.values()))
 
 
 def mismatch(params):
-    """Each source's own spread from short block runs with their own mismatch draws, 27 C."""
-    pair, resistors = pair_and_resistors()
-    samples = []
-    for seed in list(SEEDS) + [0]:
-        header = pathlib.Path(f"mismatch_{seed}.inc")
-        header.write_text(mismatch_header(seed) if seed else header_text())
-        log = run_deck(f"mismatch_{seed}", MISMATCH.format(
-            seed=seed, header=header.resolve(), netlist=os.environ["SIGNOFF_NETLIST"], pair=pair,
-            resistors=resistors, branch=BRANCH))
-        values = {}
-        for name, value in PRINTED.findall(log):
-            try:
-                values[name.lower()] = float(value)
-            except ValueError:
-                raise measure.MeasureError(f"mismatch_{seed}.log: {name} = {value} is no number") from None
-        need = ["v(b1)", "v(b2)", "v(b3)", "i(vn2)", "v(r_top)", "v(p_top)", "v(vbd_a)", "v(vin_r)"]
-        missing = [name for name in need if name not in values]
-        if missing:
-            raise measure.MeasureError(f"mismatch_{seed}.log prints no {', '.join(missing)}")
-
-        run_deck(f"follower_{seed}", FOLLOWER.format(seed=seed, header=header.resolve(), iptat=IPTAT,
-                                                     netlist=os.environ["SIGNOFF_NETLIST"],
-                                                     supply=os.environ["SIGNOFF_VDD"]))
-        supply, columns = measure.read_table("follower.txt", ["vref"])
-        values["v(vref_h)"] = float(columns["vref"][-1])
-        # a follower that settled in another state would pass for a huge offset
-        if abs(values["v(vref_h)"] - 1.2) > 0.02 or abs(supply[-1] - float(os.environ["SIGNOFF_VDD"])) > 1e-6:
-            raise measure.MeasureError(f"follower_{seed}.log: the follower reads {values['v(vref_h)']} V for 1.2 V")
-        samples.append(values)
-    *drawn, nominal = samples
-    vt = float(model.thermal_voltage(model.T_TRIM))
-    ideality = float(params.ideality(model.T_TRIM))
-    spread = {}
-
-    def sigma(name, values):
-        spread[name] = float(np.std(values, ddof=1))
-
-    # each npn array's saturation current from its own VBE at a fixed current
-    for name in ("1", "2", "3"):
-        base = f"v(b{name})"
-        sigma(f"npn_q{name}", [np.expm1(-(s[base] - nominal[base]) / (ideality * vt)) for s in drawn])
-    sigma("mirror_ratio", [s["i(vn2)"] / nominal["i(vn2)"] - 1 for s in drawn])
-    ratio = lambda s: s["v(p_top)"] / s["v(r_top)"]  # noqa: E731
-    sigma("resistor_ratio", [ratio(s) / ratio(nominal) - 1 for s in drawn])
-    sigma("resistor_tolerance", [s["v(r_top)"] / nominal["v(r_top)"] - 1 for s in drawn])
-    sigma("divider_ratio", [s["v(vbd_a)"] / nominal["v(vbd_a)"] - 1 for s in drawn])
-    sigma("range_ratio", [s["v(vin_r)"] / nominal["v(vin_r)"] - 1 for s in drawn])
-    sigma("buffer_offset", [s["v(vref_h)"] - nominal["v(vref_h)"] for s in drawn])
-    return spread
+    """Each source's own spread from block mismatch draws at 27 C, in three runs."""
+    values = {}
+    cell = pathlib.Path("bgr_core_r.spice")
+    cell.write_text(resistor_cell(os.environ["SIGNOFF_NETLIST"], wires=False))
+    for name, what, blocks_text, seed in zip(("mismatch_npn", "mismatch", "mismatch_follower"),
+                                             ("npn units", "mirror, resistors and dividers", "followers"),
+                                             mismatch_blocks(params.design),
+                                             (BLOCK_SEED, BLOCK_SEED + 1, BLOCK_SEED + 2)):
+        header = pathlib.Path(f"{name}_header.inc")
+        header.write_text(mismatch_header(seed))
+        text = run_deck(name, MISMATCH.format(what=what, header=header.resolve(), name=name,
+                                              netlist=os.environ["SIGNOFF_NETLIST"], cell=cell.resolve(),
+                                              blocks=blocks_text))
+        whole.check_temperature(text, f"the block mismatch run of the {what}")
+        values[name] = whole.read_raw(f"{name}.raw")
+    draws = read_mismatch(values["mismatch_npn"], values["mismatch"], values["mismatch_follower"])
+    return source_spread(draws, float(params.ideality(model.T_TRIM)), params.design)
 
 
 def read_codes(low, high):
@@ -356,14 +512,35 @@ def circuit(code_model):
     return code, trim.sweep(code)
 
 
+def spread_samples():
+    count = int(os.environ.get("BAITRIM_SPREAD_SAMPLES", whole.SAMPLES))
+    if count and count < 3:
+        raise measure.MeasureError(f"BAITRIM_SPREAD_SAMPLES = {count}: a spread needs at least three, or 0 for none")
+    return range(whole.SEED_BASE, whole.SEED_BASE + count)
+
+
 def main():
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))
+    clock = {"start": time.monotonic()}
 
-    temps, table = blocks()
-    params, residual = fit(temps, table)
+    def lap(part):
+        now = time.monotonic()
+        print(f"time_{part}_s = {now - clock['start']:.1f}")
+        clock["start"] = now
+
+    design = design_from_netlist(os.environ["SIGNOFF_NETLIST"])
+    print(f"q1_units = {design.q1_units}")
+    print(f"q2_units = {design.q2_units}")
+    print(f"q3_units = {design.q3_units}")
+    temps, table = blocks(design)
+    params, residual = fit(temps, table, design)
     print(f"vg0_v = {params.vg0:.5f}")
     print(f"eta = {params.eta:.4f}")
     print(f"vbe_fit_residual_mv = {residual * 1e3:.4f}")
+    print(f"r_kohm = {params.r.a0 * 1e-3:.5f}")
+    print(f"r_ptat_64_kohm = {float(model.core(model.T_TRIM, 64, params)['r_ptat']) * 1e-3:.5f}")
+    print(f"lsb_ohm = {params.segment_open[10].a0:.3f}")
+    lap("blocks")
 
     # the model's own trim and its prediction over temperature
     code_model, readings, predicted = model.trimmed(params)
@@ -371,6 +548,11 @@ def main():
     print(f"untrimmed_model_mv = {(readings[64] - model.TARGET['1v2']) * 1e3:.4f}")
     print(f"step_max_mv = {model.step_max_mv(params, temps=[model.T_TRIM]):.4f}")
     print(f"step_max_hot_mv = {model.step_max_mv(params, temps=[125.0]):.4f}")
+    ends_model = {label: [float(model.vref(model.T_TRIM, code, params)[label]) for code in (0, model.CODES - 1)]
+                  for label in whole.RANGES}
+    for label, (low, high) in ends_model.items():
+        print(f"model_vref_code0_{label} = {low:.6f}")
+        print(f"model_vref_code{model.CODES - 1}_{label} = {high:.6f}")
 
     code, swept = circuit(code_model)
     print(f"code_circuit = {code}")
@@ -384,9 +566,24 @@ def main():
         print(f"agree_{label}_mv = {agree:.4f}")
         print(f"err_{label}_model_pct = {measure.worst_error_pct(predicted[label], model.TARGET[label]):.4f}")
     print(f"agree_mv = {worst:.4f}")
+    lap("circuit")
 
-    # the split of each source's spread into what the trim removes and what it leaves
-    spread = mismatch(params)
+    # the whole circuit's untrimmed spread at code 64 and 27 C, and the reach of the trim
+    seeds = spread_samples()
+    ends, nodesets = whole.nominal()
+    lap("reach")
+    measured = None
+    if len(seeds):
+        measured, reaches = whole.print_spread(whole.samples(nodesets, seeds), ends)
+        lap("spread")
+
+    # each source's own spread, and the split of each into what the trim removes and what it leaves
+    spread, counts = mismatch(params)
+    print(f"block_npn_units = {NPN_UNITS}")
+    print(f"block_copies = {COPIES}")
+    print(f"block_followers = {FOLLOWERS}")
+    lap("mismatch")
+
     # output noise from the source densities
     frequency, mirror, follower = source_noise()
     temp = float(os.environ.get("SIGNOFF_TEMP", model.T_TRIM))
@@ -395,6 +592,7 @@ def main():
     print(f"noise_uv = {noise:.3f}")
     for name, share in shares.items():
         print(f"noise_share_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')} = {share:.4f}")
+    lap("noise")
 
     for name, value in spread.items():
         print(f"{name}_sigma = {value:.6g}")
@@ -406,9 +604,33 @@ def main():
         print(f"{term.source}_trimmable = {int(term.trimmable)}")
         print(f"{term.source}_untrimmed_0v6_mv = {term.untrimmed_0v6_mv:.4f}")
     random = [term for term in terms if term.source in model.RANDOM]
-    print(f"untrimmed_sigma_mv = {np.sqrt(sum(term.untrimmed_mv ** 2 for term in random)):.4f}")
+    sigma_model = {"1v2": float(np.sqrt(sum(term.untrimmed_mv ** 2 for term in random))),
+                   "0v6": float(np.sqrt(sum(term.untrimmed_0v6_mv ** 2 for term in random)))}
+    print(f"untrimmed_sigma_mv = {sigma_model['1v2']:.4f}")
+    print(f"untrimmed_sigma_0v6_mv = {sigma_model['0v6']:.4f}")
+    print(f"model_sigma_sampling_pct = {model_sampling_error(terms, counts) * 100:.2f}")
     quantisation = model.quantisation_sigma_mv(params, code_model)
     print(f"left_sigma_mv = {np.sqrt(sum(term.left_mv ** 2 for term in random) + quantisation ** 2):.4f}")
+
+    # the model's fraction of parts that no code trims, from the transistors' reach and its own sigma
+    outside = []
+    reach_model = {}
+    for label in whole.RANGES:
+        below = whole.TARGET_MV[label] - ends[(0, label)] * 1e3
+        above = ends[(whole.TOP, label)] * 1e3 - whole.TARGET_MV[label]
+        fraction = model.fraction_outside((below, above), sigma_model[label])
+        outside.append(fraction)
+        reach_model[label] = (below / sigma_model[label], above / sigma_model[label])
+        print(f"reach_below_{label}_model_sigma = {below / sigma_model[label]:.4f}")
+        print(f"reach_above_{label}_model_sigma = {above / sigma_model[label]:.4f}")
+        print(f"outside_model_{label}_pct = {fraction * 100:.4g}")
+    print(f"outside_model_pct = {max(outside) * 100:.4g}")
+    # the reach in the model's sigma at every corner, whether or not this run measured the spread
+    print(f"trim_reach_model = {min(min(below_above) for below_above in reach_model.values()):.4f}")
+    if measured:
+        for label in whole.RANGES:
+            print(f"sigma_ratio_{label} = {sigma_model[label] / (measured[label].sigma * 1e3):.4f}")
+        print(f"sigma_ratio = {sigma_model['1v2'] / (measured['1v2'].sigma * 1e3):.4f}")
     return 0
 
 

@@ -8,7 +8,7 @@ import pathlib
 import sys
 
 import numpy as np
-from scipy import integrate, optimize
+from scipy import integrate, optimize, stats
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
@@ -141,16 +141,16 @@ def fit_vbe(temps, values, current):
     return float(vg0), float(eta), at_trim, float(np.max(np.abs(fitted - values)))
 
 
-# the cell as designed: unit counts, and the ladder from L0 down (seven 16-LSB segments, 8, 4, 2, 1)
+# the cell as designed: npn unit counts (one npn13G2 instance each, Nx = 1), and the ladder from L0 down
+# (seven 16-LSB segments, 8, 4, 2, 1; one LSB is an rppd unit over 24). R and R_PTAT's fixed part are
+# read from the core itself, so their unit counts live in the schematic alone.
 @dataclasses.dataclass(frozen=True)
 class Design:
-    q1_units: int = 32
-    q2_units: int = 4
-    q3_units: int = 2
-    r_units: float = 6.0
-    r_ptat_fixed_units: float = 13.25
+    q1_units: int = 144
+    q2_units: int = 12
+    q3_units: int = 6
     segment_lsb: tuple = (16, 16, 16, 16, 16, 16, 16, 8, 4, 2, 1)
-    lsb_units: float = 1 / 32
+    lsb_units: float = 1 / 24
 
     @property
     def area_ratio(self):
@@ -176,7 +176,8 @@ class Parameters:
     ideality: Quadratic     # delta VBE over VT ln 8, Q2 against Q1 density
     beta_q1: PowerLaw       # at the Q1 unit density
     beta_q2: PowerLaw       # at the Q2 unit density, also Q3
-    r_unit: Quadratic       # one rppd unit of R, R_PTAT and the ladder
+    r: Quadratic            # R, from Q1's emitters to X
+    r_ptat_fixed: Quadratic  # R_PTAT's fixed part, from X to the ladder's top L0
     segment_open: tuple     # Quadratic for each ladder segment, switch open
     segment_closed: tuple   # each segment with its switch closed
     divider_gain: Quadratic   # VBD / VBG of the base divider, no load
@@ -229,8 +230,8 @@ def core(temp_c, code, params, errors=Errors(), r_ptat_scale=1.0):
     vt = thermal_voltage(temp_c)
     scale = resistor_scale(temp_c, errors)
 
-    r = d.r_units * params.r_unit(temp_c) * scale
-    r_ptat = (d.r_ptat_fixed_units * params.r_unit(temp_c) + ladder(code, temp_c, params, errors)) * scale
+    r = params.r(temp_c) * scale
+    r_ptat = (params.r_ptat_fixed(temp_c) + ladder(code, temp_c, params, errors)) * scale
     r_ptat = r_ptat * (1 + errors.resistor_ratio) * (1 + errors.end_tc * dt) * r_ptat_scale
 
     # the pair: equal collector currents up to the mirror ratio put delta VBE across R
@@ -352,7 +353,7 @@ def systematic(params):
     """Each systematic source applied once more at its own size, so each term is its first-order share."""
     closed_tc = float(np.mean([segment.a1 for segment in params.segment_closed[:7]]))
     return {
-        "resistor_tc": Errors(resistor_tc1=params.r_unit.a1, resistor_tc2=params.r_unit.a2),
+        "resistor_tc": Errors(resistor_tc1=params.r.a1, resistor_tc2=params.r.a2),
         "switch_tc": Errors(switch_tc=closed_tc),
         "base_current": Errors(base_current=1.0),
         # one rppd unit everywhere, so R and R_PTAT have the same end share and the same TC
@@ -371,7 +372,8 @@ def split(params, spread, code=64):
 
 
 def quantisation_sigma_mv(params, code=64):
-    """A uniform error over one LSB step at the trim code."""
+    """A uniform error over one LSB step at the trim code (the step below it at the top code)."""
+    code = min(code, CODES - 2)
     step = float(vref(T_TRIM, code + 1, params)["1v2"] - vref(T_TRIM, code, params)["1v2"])
     return abs(step) / math.sqrt(12) * 1e3
 
@@ -434,3 +436,87 @@ def noise_uv(frequency, densities, band=(10.0, 1e5)):
         power[name] = float(integrate.trapezoid(density[inside], frequency[inside]))
     total = sum(power.values())
     return math.sqrt(total) * 1e6, {name: value / total for name, value in power.items()}
+
+
+# The untrimmed spread and the trim's reach (design review R4-2 and R4-3)
+
+@dataclasses.dataclass(frozen=True)
+class Spread:
+    """Sample sigma (ddof 1) of n readings and its two-sided interval for a normal population."""
+    n: int
+    mean: float
+    sigma: float
+    low: float
+    high: float
+    confidence: float
+
+
+def spread(values, confidence=0.90):
+    """The sigma of a set of readings with its chi-square interval at the given confidence."""
+    values = _finite("readings", values)
+    if values.ndim != 1 or values.size < 3:
+        raise ModelError(f"a spread needs at least three readings, got {values.size}")
+    if not 0 < confidence < 1:
+        raise ModelError(f"confidence {confidence!r} is not between 0 and 1")
+    dof = values.size - 1
+    sigma = float(np.std(values, ddof=1))
+    if sigma <= 1e-12 * float(np.max(np.abs(values))):
+        raise ModelError("every reading is the same, so no mismatch was drawn")
+    tail = (1 - confidence) / 2
+    low = sigma * math.sqrt(dof / stats.chi2.ppf(1 - tail, dof))
+    high = sigma * math.sqrt(dof / stats.chi2.ppf(tail, dof))
+    return Spread(int(values.size), float(np.mean(values)), sigma, low, high, confidence)
+
+
+def sigma_sampling_error(n):
+    """The relative standard error of a sample sigma from n readings, about 1/sqrt(2(n-1))."""
+    if n < 2:
+        raise ModelError(f"no sampling error for {n} readings")
+    return 1 / math.sqrt(2 * (n - 1))
+
+
+@dataclasses.dataclass(frozen=True)
+class Reach:
+    """How far the ladder moves VREF past the target on each side, in mV and in sigma of the spread.
+
+    below: from the target down to VREF at code 0, for parts that read high; above: from the target
+    up to VREF at the top code, for parts that read low. A negative reach misses the target itself.
+    """
+    below_mv: float
+    above_mv: float
+    below_sigma: float
+    above_sigma: float
+
+    @property
+    def smallest_sigma(self):
+        return min(self.below_sigma, self.above_sigma)
+
+
+def reach(v_code0, v_top, target, sigma):
+    """The reach from the nominal end readings at 27 C (V), the target (V) and the spread's sigma (V)."""
+    v_code0, v_top, target, sigma = (_finite(name, value).item() for name, value in
+                                     (("VREF at code 0", v_code0), ("VREF at the top code", v_top),
+                                      ("target", target), ("sigma", sigma)))
+    if sigma <= 0:
+        raise ModelError(f"sigma {sigma!r} is not positive")
+    if v_top <= v_code0:
+        raise ModelError(f"the top code reads {v_top} V, not above code 0 at {v_code0} V")
+    below, above = target - v_code0, v_top - target
+    return Reach(below * 1e3, above * 1e3, below / sigma, above / sigma)
+
+
+def fraction_outside(reach_sides, sigma=None):
+    """The fraction of parts that no code brings to the target, for a normal spread about the nominal.
+
+    A part that reads d above the corner's nominal at every code needs d <= below and -d <= above, so
+    the fraction is Q(below / sigma) + Q(above / sigma). Takes a Reach (in sigma already) or, with
+    sigma, a pair (below, above) in the same unit as sigma.
+    """
+    if isinstance(reach_sides, Reach):
+        below, above = reach_sides.below_sigma, reach_sides.above_sigma
+    else:
+        if sigma is None:
+            raise ModelError("a reach in mV needs the sigma in mV")
+        sigma = _finite("sigma", sigma, positive=True).item()
+        below, above = (_finite("reach", value).item() / sigma for value in reach_sides)
+    return float(stats.norm.sf(below) + stats.norm.sf(above))

@@ -72,19 +72,22 @@ def round_circuit(r_tc=0.0, closed=1.0, closed_tc=0.0):
     segments = tuple(model.Quadratic(lsb * UNIT / 32, r_tc) for lsb in model.Design().segment_lsb)
     return model.Parameters(
         vg0=1.17, eta=3.0, vbe_ref=0.70, current_ref=2.5e-6, ideality=model.Quadratic(1.0),
-        beta_q1=model.PowerLaw(1e9), beta_q2=model.PowerLaw(1e9), r_unit=model.Quadratic(UNIT, r_tc),
+        beta_q1=model.PowerLaw(1e9), beta_q2=model.PowerLaw(1e9), r=model.Quadratic(6 * UNIT, r_tc),
+        r_ptat_fixed=model.Quadratic(13.25 * UNIT, r_tc),
         segment_open=segments, segment_closed=tuple(model.Quadratic(closed, closed_tc) for _ in segments),
         divider_gain=model.Quadratic(60 / 69.25), divider_rth=model.Quadratic(0.0),
-        range_gain=model.Quadratic(0.5), offset_1v2=model.Offset(0.0), offset_0v6=model.Offset(0.0))
+        range_gain=model.Quadratic(0.5), offset_1v2=model.Offset(0.0), offset_0v6=model.Offset(0.0),
+        design=model.Design(q1_units=32, q2_units=4, q3_units=2))
 
 
 def test_round_circuit_runs_ptat_current_from_delta_vbe():
     params = round_circuit()
     state = model.core(27.0, 64, params)
-    # VT ln 8 across 6 units
+    # VT ln 8 across 6 units; Q3 has half Q2's units at Q2's density
     expected = float(model.thermal_voltage(27.0)) * math.log(8) / (6 * UNIT)
     assert float(state["ic1"]) == pytest.approx(expected, rel=1e-6)
     assert float(state["ic3"]) == pytest.approx(expected / 2, rel=1e-6)
+    assert model.Design(32, 4, 2).area_ratio == 8
     hot = model.core(125.0, 64, params)
     assert float(hot["ic1"]) / float(state["ic1"]) == pytest.approx(398.15 / 300.15, rel=1e-6)
 
@@ -308,3 +311,72 @@ def test_q2_draw_works_against_q1_draw():
     assert abs(q2.untrimmed_mv) > abs(q1.untrimmed_mv)
     with pytest.raises(model.ModelError):
         model.random_errors("npn_q4", 0.05)
+
+
+# the untrimmed spread, the reach of the trim and the fraction of parts outside it
+
+def test_spread_of_one_to_five():
+    result = model.spread([1.0, 2.0, 3.0, 4.0, 5.0])
+    assert result.n == 5
+    assert result.mean == pytest.approx(3.0)
+    assert result.sigma == pytest.approx(math.sqrt(2.5))
+    # chi-square with 4 degrees of freedom: 9.4877 at 95 %, 0.71072 at 5 %
+    assert result.low == pytest.approx(math.sqrt(2.5 * 4 / 9.48773), rel=1e-4)
+    assert result.high == pytest.approx(math.sqrt(2.5 * 4 / 0.710723), rel=1e-4)
+
+
+def test_spread_interval_of_a_hundred_samples():
+    # the design review's 18.2 mV from 100 samples has a 90 % interval of 16.3 to 20.6 mV
+    values = np.random.default_rng(5).normal(size=100)
+    result = model.spread(values)
+    assert result.low / result.sigma * 18.2 == pytest.approx(16.3, abs=0.05)
+    assert result.high / result.sigma * 18.2 == pytest.approx(20.6, abs=0.05)
+    assert model.sigma_sampling_error(100) == pytest.approx(1 / math.sqrt(198))
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0], [1.2] * 10, [1.0, float("nan"), 2.0], []])
+def test_spread_refuses_too_few_equal_or_garbled_readings(values):
+    with pytest.raises(model.ModelError):
+        model.spread(values)
+
+
+def test_reach_low_side_smaller():
+    # code 0 reads 50 mV under the target, code 127 60 mV over it, sigma 10 mV
+    result = model.reach(1.150, 1.260, 1.200, 0.010)
+    assert result.below_mv == pytest.approx(50.0)
+    assert result.above_mv == pytest.approx(60.0)
+    assert result.below_sigma == pytest.approx(5.0)
+    assert result.above_sigma == pytest.approx(6.0)
+    assert result.smallest_sigma == pytest.approx(5.0)
+
+
+def test_reach_high_side_smaller():
+    result = model.reach(0.570, 0.6225, 0.600, 0.005)
+    assert result.below_sigma == pytest.approx(6.0)
+    assert result.above_sigma == pytest.approx(4.5)
+    assert result.smallest_sigma == pytest.approx(4.5)
+
+
+def test_reach_that_misses_the_target_is_negative():
+    # a corner whose code 0 already reads above the target cannot trim a high part at all
+    result = model.reach(1.205, 1.300, 1.200, 0.010)
+    assert result.below_sigma == pytest.approx(-0.5)
+    assert result.smallest_sigma == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("ends", [(1.26, 1.15), (1.2, float("nan"))])
+def test_reach_refuses_ends_out_of_order_or_garbled(ends):
+    with pytest.raises(model.ModelError):
+        model.reach(*ends, 1.2, 0.01)
+    with pytest.raises(model.ModelError):
+        model.reach(1.15, 1.26, 1.2, 0.0)
+
+
+def test_fraction_outside_is_the_normal_tails():
+    # 3 sigma on both sides: 2 Q(3) = 0.26998 %
+    assert model.fraction_outside(model.reach(1.17, 1.23, 1.2, 0.01)) == pytest.approx(2.69980e-3, rel=1e-4)
+    # Q(2) + Q(4.5), in mV with the sigma in mV, in both orders
+    assert model.fraction_outside((20.0, 45.0), 10.0) == pytest.approx(0.0227501 + 3.39767e-6, rel=1e-5)
+    assert model.fraction_outside((45.0, 20.0), 10.0) == pytest.approx(0.0227501 + 3.39767e-6, rel=1e-5)
+    with pytest.raises(model.ModelError):
+        model.fraction_outside((45.0, 20.0))
