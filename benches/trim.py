@@ -22,9 +22,9 @@ Baitrim trim, {what}
 .include {root}/spice/baitrim.spice
 .include {root}/benches/{pins}
 
-* KLU: on mismatch sample 1 at typical the 128 code readings agreed with SPARSE within 0.02 uV,
-* in 47 s against 73 s
-.options klu
+* SPARSE: with the core's wire resistance extracted, KLU lost the operating point at the second
+* code of the core's own code sweep and needed gmin stepping at most codes of the whole circuit
+.options sparse
 * reltol 1e-5 here, against 1e-4 for the other benches: at 1e-4 typical mismatch sample 29 of 30
 * read a 1.39 mV and a -0.02 mV step at codes 79 to 82, which separate operating points at 1e-6
 * read 0.84 and 0.83 mV; at 1e-5 the sweep reads 0.84, 0.70, 0.84 and 0.71 mV, with no time

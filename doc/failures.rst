@@ -470,3 +470,74 @@ model's largest step read 3.09 to 3.19 mV at the three corners against the
 1.5 mV of row model_trim_step (fault run of the ``signoff run`` of revision
 e68c9fb).
 
+
+Drawn ladder that did not trim with its wires extracted
+-------------------------------------------------------
+
+Extracted with resistance, the earlier bgr_core read a largest step of 2.40 mV
+and 63 steps that did not rise at 27 C at typical (``signoff sim
+signoff/baitrim.toml trim --corner typical --samples 0`` on revision 7bb2106
+with ``parasitics = "rc"`` on bgr_core), where the capacitance-only
+extraction read 1.095 mV and none. The binary segments' parallel units were
+spread over the whole resistor row on 0.4 um Metal3 lanes of 22 to 49 Ohm,
+against an LSB of 30 Ohm, and the switches sat in a cell of their own. The
+switches are now in bgr_core, each segment in a tile directly above its own
+switch on wide plates with via arrays, and both configurations simulate the
+extraction with resistance (doc/trim.rst).
+
+Four times the npn units raised the noise
+-----------------------------------------
+
+With Q1:Q2:Q3 128:16:8 at the same 9.5 uA a branch, VBE2 fell by 36 mV and the
+fixed part of R_PTAT had to grow from 13.25 to 14.125 units to centre code 64
+(``signoff sim signoff/baitrim.toml trim --corner typical --schematic
+--samples 0``). The noise grows with R_PTAT / R, and the noise bench read
+55.6 uV at code 127 at typical and 55.7 uV at fast_hot (``noise_ends``,
+schematic), so the crossing at ss, 3.0 V and 125 C would pass 60 uV. The ratio
+went to 12 (144:12:6) with R of 7 units, which keeps the branch current and
+lowers R_PTAT / R by 10 % against the earlier core. The noise bench then read
+44.0 uV at code 64 at typical (``signoff sim signoff/baitrim.toml noise
+--corner typical --schematic``).
+
+KLU lost the operating point on the extraction with resistance
+--------------------------------------------------------------
+
+The trim bench's code sweep with KLU needed gmin stepping at most codes and
+stopped with "Timestep too small" at code 6 of typical mismatch sample 2, and
+the core's own code sweep (``benches/blocks/ladder_sweep.sp`` with KLU, seed 2)
+stopped at code 1, where SPARSE ran all codes in 65 s. The buffer and supply
+decks also lost their operating point with KLU at typical. DC decks and the
+AC decks keep SPARSE, and KLU stays only in the transient decks of the whole
+circuit (function, start-up, sequence, range step, shifter stress), where it
+cut a 60 us transient from 100 s to 33 s on the extracted core (same deck,
+``rusage``: the factor time fell from 58 s to 6 s).
+
+Node shunts that moved VREF
+---------------------------
+
+The trim bench reran a DC run that failed from scratch with 1 TOhm from every
+node to ground. On the extraction with resistance the base net alone has
+hundreds of pieces, and those shunts moved VREF by about 40 uV, so the bench's
+own check that a code reads the same in the sweep run as in the code run
+failed on typical mismatch samples 1 and 2. The shunts are now 1 POhm, and the
+same sample then read the same within 0.04 uV.
+
+Code sweep aborted at carries
+-----------------------------
+
+In code order a carry changes up to eleven switch lines in one DC step, and
+with the larger npn arrays the latches and shifters often needed gmin stepping
+there; typical mismatch sample 2 stopped at code 28 on the schematic core.
+The trim bench now reads the codes along a walk that changes one switch line a
+step (``benches/pins_walk.inc``): the three MSBs count up and the four LSBs run
+a reflected Gray code. The same sample then read all 128 codes
+(``ngspice`` on that sample's deck, schematic core).
+
+A floating dummy in the extraction
+----------------------------------
+
+The end dummies of the matched resistor row have both ends joined and float.
+With their devices dropped, their nets kept only wire resistors and
+capacitors, and every whole-circuit run warned of a singular matrix there.
+tools/merge_extracted.py now gives such a net 1 TOhm to VSS, as Magic does for
+a floating node.
