@@ -513,6 +513,12 @@ def circuit(code_model):
 
 
 def spread_samples():
+    """The seeds of the whole circuit's spread at this corner: BAITRIM_SPREAD_SAMPLES of them (100 by
+    default), at the corners that BAITRIM_SPREAD_CORNERS lists (commas between them; every corner by
+    default), none elsewhere."""
+    corners = os.environ.get("BAITRIM_SPREAD_CORNERS", "").strip()
+    if corners and os.environ.get("SIGNOFF_CORNER", "") not in [corner.strip() for corner in corners.split(",")]:
+        return range(0)
     count = int(os.environ.get("BAITRIM_SPREAD_SAMPLES", whole.SAMPLES))
     if count and count < 3:
         raise measure.MeasureError(f"BAITRIM_SPREAD_SAMPLES = {count}: a spread needs at least three, or 0 for none")
@@ -570,11 +576,11 @@ def main():
 
     # the whole circuit's untrimmed spread at code 64 and 27 C, and the reach of the trim
     seeds = spread_samples()
-    ends, nodesets = whole.nominal()
+    ends, start = whole.nominal()
     lap("reach")
     measured = None
     if len(seeds):
-        measured, reaches = whole.print_spread(whole.samples(nodesets, seeds), ends)
+        measured, reaches = whole.print_spread(whole.samples(start, seeds), ends)
         lap("spread")
 
     # each source's own spread, and the split of each into what the trim removes and what it leaves

@@ -260,3 +260,19 @@ def test_resistor_cell_joins_wires_when_asked(tmp_path):
     kept = bench.resistor_cell(netlist, name="bgr_core_w").splitlines()
     assert kept[0].startswith(".subckt bgr_core_w ")
     assert "rw2 e1__a_1 e1 0.3" in kept and "cw1 e1 vss 1f" in kept
+
+
+def test_joined_netlist_keeps_the_devices_and_the_other_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    other = ".subckt bgr_follow VDDA VSS N2 VBG VBD PG PC\nXMNO VDDA N2 VBG VSS sg13_hv_nmos w=40u l=1u\n.ends\n"
+    extracted = CORE.replace("XRR E1 X VSS", "XRR e1__a_1 X VSS").replace(
+        "Rw1 G0 G0__label3 0.5", "Rw1 G0 G0__label3 0.5\nRw2 e1__a_1 E1 0.3\nCw1 E1 VSS 1f")
+    netlist.write_text(other + extracted)
+    out = spread.joined_netlist(netlist, tmp_path / "joined.spice")
+    text = out.read_text()
+    assert "XMNO VDDA N2 VBG VSS" in text
+    assert "xrr e1 x vss rppd" in text and "xms0 l0 g0 l1 vss" in text
+    assert "rw2" not in text and "cw1" not in text and text.count(".subckt bgr_core ") == 1
+    # a schematic has no wires and is used as it is
+    netlist.write_text(other + CORE.replace("Rw1 G0 G0__label3 0.5\n", "").replace("G0__label3", "G0"))
+    assert spread.joined_netlist(netlist, tmp_path / "joined2.spice") == netlist
