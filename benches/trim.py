@@ -22,9 +22,10 @@ Baitrim trim, {what}
 .include {root}/spice/baitrim.spice
 .include {root}/benches/{pins}
 
-* SPARSE: with the core's wire resistance extracted, KLU lost the operating point at the second
-* code of the core's own code sweep and needed gmin stepping at most codes of the whole circuit
-.options sparse
+* KLU: on mismatch sample 1 at typical the 128 code readings agreed with SPARSE within 0.02 uV,
+* in 47 s against 73 s, before the core's wire resistance was extracted; on that extraction SPARSE
+* took minutes a temperature sweep
+.options klu
 * reltol 1e-5 here, against 1e-4 for the other benches: at 1e-4 typical mismatch sample 29 of 30
 * read a 1.39 mV and a -0.02 mV step at codes 79 to 82, which separate operating points at 1e-6
 * read 0.84 and 0.83 mV; at 1e-5 the sweep reads 0.84, 0.70, 0.84 and 0.71 mV, with no time
@@ -64,19 +65,6 @@ wrdata sweep_0v6_27.txt v(vref)
 dc temp -40 125 5
 wrdata sweep_0v6.txt v(vref)
 """
-
-# the ladder's own TC at both ends of the code range, 1.2 V range, one run for both codes;
-# 15 C steps are enough to see a ladder TC that fights R_PTAT's
-ENDS = """\
-alter vrange_sel dc = 0
-alter vcode dc = 0.5
-dc temp -40 125 15
-wrdata sweep_code0.txt v(vref)
-alter vcode dc = 127.5
-dc temp -40 125 15
-wrdata sweep_code127.txt v(vref)
-"""
-
 
 # A DC run whose operating point fails from scratch is run once more with 1 POhm from every
 # node to ground. Only then: the shunts make the rppd model warn on every iteration and the run
@@ -133,7 +121,6 @@ def read_codes(last=CODES - 1):
 
 def main():
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))
-    corner = os.environ.get("SIGNOFF_CORNER", "")
 
     # read every code at 27 C
     v_by_code = read_codes()
@@ -170,14 +157,6 @@ def main():
         print(f"drift_{label}_ppm = {drift:.3f}")
         print(f"vref_27_{label} = {at_27:.6f}")
 
-    # ladder TC against R_PTAT, at the ends of the code range: at typical, on the nominal run
-    # and on the first mismatch sample, so that a run of samples alone still prints it
-    if corner == "typical" and os.environ.get("SIGNOFF_SEED", "") in ("", "0", "1"):
-        run("sweep_ends", "codes 0 and 127 over temperature", ENDS)
-        for end in (0, 127):
-            temp, columns = measure.read_table(f"sweep_code{end}.txt", ["vref"])
-            vref = columns["vref"]
-            print(f"drift_code{end}_ppm = {measure.box_drift_ppm(temp, vref, vref[len(vref) // 2]):.3f}")
     return 0
 
 

@@ -134,3 +134,30 @@ def test_net_left_floating_by_a_dummy_gets_one_tie():
     assert ties[0].split()[1] in ("dum", "dum__a_4t0")
     assert ties[0].split()[2:] == ["VSS", "1e12"]
     assert text.splitlines().index(ties[0]) < text.splitlines().index(".ends")
+
+
+def test_body_in_device_order():
+    text, _, _ = merge(RC_NETLIST)
+    body = text.splitlines()
+    start = next(n for n, line in enumerate(body) if line.lower().startswith(".subckt"))
+    end = next(n for n, line in enumerate(body) if line.lower().startswith(".ends"))
+    kinds = []
+    for line in body[start + 1:end]:
+        low = line.lower()
+        kinds.append(0 if "npn13g2" in low else 1 if "_nmos" in low or "_pmos" in low
+                     else 2 if line.startswith(("X", "x")) else 3 if line.startswith(("R", "r")) else 4)
+    assert kinds == sorted(kinds)
+    assert kinds[-1] == 4
+
+
+def test_npn_moved_ahead_of_mos():
+    netlist = """.subckt cell A B C VSS
+X1 A B C VSS sg13_hv_nmos w=1u l=1u
+Rw0 A A__a_1 0.5
+X2 C B A VSS npn13g2 nx=1
+Cw0 A VSS 1e-15
+.ends
+"""
+    lines = merge(netlist)[0].splitlines()
+    assert [line.split()[0] for line in lines[1:5]] == ["X2", "X1", "Rw0", "Cw0"]
+    assert lines[0].startswith(".subckt") and lines[5] == ".ends"

@@ -147,7 +147,35 @@ def merge(text):
             text_out.append(" ".join([name] + nets + [model] + rest + [f"m={count}"]))
         else:
             text_out.append(item)
-    return "\n".join(text_out) + "\n", dropped, merged
+    return "\n".join(in_device_order(text_out)) + "\n", dropped, merged
+
+
+def in_device_order(lines):
+    """Each subcircuit's body with the npn first, then MOS, other devices, wire resistors and capacitors.
+
+    Magic lists devices in layout order. With the npn units after hundreds of MOS fingers and rppd
+    units, KLU lost the whole circuit's operating point at 27 C on the extraction with resistance,
+    and in this order the same deck swept -40 to 125 C on both ranges in 90 s."""
+    def rank(line):
+        if line.startswith(("X", "x")):
+            model = split_device(line)[2].lower()
+            return 0 if model == NPN else 1 if model in MOS else 2
+        return 3 if line.startswith(("R", "r")) else 4
+
+    ordered, body, inside = [], [], False
+    for line in lines:
+        low = line.lower()
+        if low.startswith(".subckt"):
+            ordered.append(line)
+            inside = True
+        elif low.startswith(".ends"):
+            ordered += sorted(body, key=rank) + [line]
+            body, inside = [], False
+        elif inside:
+            body.append(line)
+        else:
+            ordered.append(line)
+    return ordered + body
 
 
 def main():
