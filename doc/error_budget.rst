@@ -39,8 +39,8 @@ the last was measured on the schematic and worked out by hand below.
      - 0.3 mV
      - 0.1 mV
    * - closed ladder switches, TC against rppd, code 64
-     - 1.5 mV peak to peak
-     - 0.7 mV peak to peak
+     - 1.9 mV peak to peak
+     - 0.9 mV peak to peak
    * - limit (0.5 %)
      - 6.0 mV
      - 3.0 mV
@@ -54,28 +54,20 @@ Closed ladder switches
 ----------------------
 
 Each ladder segment is shorted by an sg13_hv NMOS whose on-resistance rises
-faster with temperature than the rppd unit's. At code 64 seven switches are
-closed (three thermometer and four binary). In LSB, which tracks the rppd
-unit, their sum goes from 2.44 LSB at -40 C to 4.09 LSB at 125 C, and is
-3.05 LSB at 27 C from the single-switch figures below; at code 0 all eleven are closed and the sum goes from 4.90
-to 8.22 LSB (schematic, ``tools/blocksim benches/blocks/trim_switch.sp
-typical``, which also gives 0.77 LSB for one thermometer switch and 0.185 LSB
-for one binary switch at 27 C). The same bench at slow_cold and fast_hot gives
-2.45 to 4.23 and 2.44 to 4.00 LSB at code 64. Over the crossings of
-doc/crossings.rst (``make crossings``, schematic) the widest swing is at ss
-with passives at bcs, 2.98 to 5.13 LSB at code 64, which is 1.3 times the
-swing at typical.
+faster with temperature than the rppd unit's. Every switch is sized to the same
+resistance for each LSB that it shorts, so at code c the closed switches add
+(127 - c) times that resistance. At 27 C it is 0.048 LSB, and between -40 and
+125 C it goes from 0.0385 to 0.0647 LSB (schematic, ``tools/blocksim
+benches/blocks/trim_switch.sp typical``, where the thermometer and the 1-LSB
+switch read the same to four digits). At code 64 the closed switches sum to
+2.43 to 4.07 LSB, and at code 0 to 4.89 to 8.21 LSB, as in the earlier ladder
+at those codes. At code 127 every switch is open and the term vanishes.
 
-One LSB moves VREF by 0.79 mV on average at 27 C (the trim bench's 128
-readings, ``signoff sim signoff/baitrim.toml trim --corner typical --samples
-0``, bgr_core extracted, other cells schematic, trim deck at reltol 1e-4), and that step scales with absolute temperature like the PTAT voltage
-across R_PTAT. Worked out by hand from those figures, the switches leave
--0.37 mV at -40 C and +1.09 mV at 125 C at code 64 after a trim at 27 C, about
-1.5 mV peak to peak (7.4 ppm/C by the box method), and about 2.9 mV peak to
-peak at code 0. The nominal trimmed drift of the whole circuit at code 62 was
-9.1 ppm/C in the same run, so the switches are the largest part of it.
-
-We keep the switch sizes and the segment order. Doubling every switch width
-would halve the term, at twice the gate area and gate capacitance on the
-switch lines, while the drift rows are met with a wide margin at every corner
-(README.md gives the figures of the ``.ci/run`` of a clean clone, bgr_core extracted).
+One LSB moves VREF by about 1.13 mV at 27 C (the trim bench's code readings
+step by 1.08 mV, which is 0.952 LSB, ``signoff sim signoff/baitrim.toml trim
+--corner typical --schematic --samples 0``), and that step scales with
+absolute temperature like the PTAT voltage across R_PTAT. Worked out by hand
+from those figures, the switches leave about 1.9 mV peak to peak at code 64
+and 3.7 mV at code 0 after a trim at 27 C, with opposite tilts at the two ends
+of the code range. Rows ``end_accuracy_*`` and ``end_drift_*`` hold a part
+trimmed to code 0 or 127 to the accuracy and drift limits at every corner.

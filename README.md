@@ -49,9 +49,8 @@ numpy, scipy, matplotlib and pytest (requirements.txt).
     make sim
 
 builds every netlist, draws and extracts bgr_core, runs the function bench at typical and
-ends with one line of VREF on both ranges (extracted core, other cells schematic). It took 88 s
-on this machine on revision e68c9fb, most of it the
-extraction. `make test` runs everything that CI runs.
+ends with one line of VREF on both ranges (extracted core with its wire resistance, other
+cells schematic). `make test` runs everything that CI runs.
 
 ## Results
 
@@ -125,8 +124,13 @@ means that everything that failed stands in signoff/pending.
 
 ## Where the circuit departs from the plan
 
-- Q3 is half of Q2 (2 units) and its collector current feeds bgr_bias, which mirrors the
-  core's PTAT current to the buffer.
+- Q1:Q2:Q3 is 144:12:6 units with R of 7 units. The kit draws one area factor for each
+  npn13G2 instance, so the 162 units narrow the untrimmed spread, and the 12:1 ratio keeps
+  R_PTAT / R, and with it the noise, below the plan's (doc/trim.rst). Q3's collector current
+  feeds bgr_bias, which mirrors the core's PTAT current to the buffer.
+- The ladder switches are in bgr_core, each beside its own segment, and are sized to the same
+  on-resistance for every LSB that they short, so every code step is the same 0.95 LSB. The LSB
+  is a twenty-fourth of the rppd unit (40.2 Ohm).
 - The core's output device is an NMOS follower (40 um / 1 um) driving VBG. It sits with the
   dominant-pole capacitor, the damping network, the cascode-gate resistor and the base
   divider in bgr_follow, which stays schematic; bgr_core holds the matched parts that are
@@ -137,8 +141,11 @@ means that everything that failed stands in signoff/pending.
   VREF must fall (R3-1).
 - Each Brokaw branch runs 9.5 uA, on an rppd unit of w = 2 um, l = 7.2 um, for noise
   (see doc/failures.rst).
-- The sequence, trim-monotonicity, rppd-noise and level-shifter stress rows are the
-  project's own, on top of the specification's.
+- bgr_core is extracted with its wire resistance, and tools/merge_extracted.py keeps every wire
+  resistor and capacitor while it merges fingers, drops dummies and lists the devices in the
+  order that KLU needs.
+- The sequence, trim-monotonicity, trim-reach, model-spread, end-code and rppd-noise rows and
+  the level-shifter stress row are the project's own, on top of the specification's.
 
 ## Documents
 
@@ -149,6 +156,7 @@ means that everything that failed stands in signoff/pending.
 - [doc/logic.rst](doc/logic.rst): the trim logic, its testbench, reset test and flow.
 - [doc/design_review.rst](doc/design_review.rst): the review's findings and what covers each.
 - [doc/failures.rst](doc/failures.rst): each design failure met, with its cause and fix.
+- [doc/trim.rst](doc/trim.rst): the ladder, the npn arrays, the reach and the drawn ladder's sweep.
 - [doc/error_budget.rst](doc/error_budget.rst): the error left after trim, term by term.
 - [doc/crossings.rst](doc/crossings.rst): block benches at the crossings (generated).
 - [doc/trim_spread.rst](doc/trim_spread.rst): the trim over 30 mismatch samples (generated).
