@@ -336,8 +336,9 @@ def write(run, out, run_revision):
         "",
         "The model traces each source through the Brokaw cell (Gupta and Rincón-Mora, \"Predicting the "
         "effects of error sources in bandgap reference circuits\", Sections 3 and 4). A random source "
-        "is taken at one sigma of its own spread, from 20 block mismatch runs inside the model bench at "
-        "typical; a systematic source is taken at its own size. The trim is modelled as a continuous "
+        "is taken at one sigma of its own spread, from block mismatch runs at 27 C inside the model bench "
+        "at typical (300 npn units at each density, 40 copies of the other blocks, on a seed far from "
+        "the samples'); a systematic source is taken at its own size. The trim is modelled as a continuous "
         "change of R_PTAT at 27 C, so the quantisation of the ladder is left out here.",
         "",
         "| Source | Before trim, 1.2 V (mV) | Before trim, 0.6 V (mV) | Left, 1.2 V (mV) | Left, 0.6 V (mV) | Trim removes it |",
@@ -353,7 +354,7 @@ def write(run, out, run_revision):
              "| Corner | Untrimmed sigma, model (mV) | Untrimmed sigma, samples (mV) | Trimmed error, model nominal (%) "
              "| Left sigma, model (mV) | Trimmed error, samples, worst (%) | Samples |",
              "|---|---|---|---|---|---|---|"]
-    below, beyond = [], []
+    beyond = []
     for corner in CORNERS:
         printed = models[corner][0]
         mine = [(p, codes) for c, p, codes, _ in samples if c == corner]
@@ -361,21 +362,35 @@ def write(run, out, run_revision):
         errors = [p["err_1v2_pct"] for p, _ in mine]
         spread = f"{np.std(untrimmed, ddof=1):.2f}" if len(untrimmed) > 1 else "-"
         worst_error = f"{max(errors, key=abs):.3f}" if errors else "-"
-        if len(untrimmed) > 1:
-            below.append(1 - printed["untrimmed_sigma_mv"] / np.std(untrimmed, ddof=1))
         if errors:
             beyond.append(abs(max(errors, key=abs)) - abs(printed["err_1v2_model_pct"]))
         text.append(f"| {corner} | {printed['untrimmed_sigma_mv']:.2f} | {spread} | "
                     f"{printed['err_1v2_model_pct']:.3f} | {printed['left_sigma_mv']:.3f} | {worst_error} | {len(mine)} |")
 
     text += ["", "A sigma from n samples is itself uncertain by about 1/sqrt(2(n - 1)) of its value: 24 % "
-             "for the 10 trim samples at a corner and 16 % for the model's 20 block samples. The spread of "
-             "the untrimmed error comes almost all from the three npn arrays, whose kit mismatch gives each "
-             "unit about 10 % of saturation current at typical."]
-    if below:
-        text += ["", f"The model's untrimmed sigma lies {min(below) * 100:.0f} to {max(below) * 100:.0f} % under "
-                 "the samples' at the three corners. Part of that is the sampling error above; the rest is "
-                 "not explained yet, so the model's spread should be read as a lower estimate."]
+             "for the 10 trim samples at a corner. The spread of the untrimmed error comes almost all from "
+             "the three npn arrays, whose kit mismatch gives each npn13G2 instance about 10 % of saturation "
+             "current whatever its size.", "",
+             "## Spread and reach of the trim", "",
+             "The model bench also draws 100 samples of the whole circuit at code 64 and 27 C on seeds far "
+             "from 1, the same draws at every corner, and reads code 0 and code 127 on the nominal circuit. "
+             "The reach is how far the end codes move VREF from its target, in mV and in sigma of that spread; "
+             "the fraction outside is the model's normal tail beyond the reach on both sides.", "",
+             "| Corner | Sigma, 1.2 V (mV, 90 % interval) | Sigma, 0.6 V (mV) | Model sigma, 1.2 V (mV) "
+             "| Below, 1.2 V (mV / sigma) | Above, 1.2 V (mV / sigma) | Smallest side, both ranges (sigma) "
+             "| Outside, model (%) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        printed = models[corner][0]
+        text.append(
+            f"| {corner} | {printed['spread_sigma_1v2_mv']:.2f} ({printed['spread_sigma_1v2_low_mv']:.2f} to "
+            f"{printed['spread_sigma_1v2_high_mv']:.2f}) | {printed['spread_sigma_0v6_mv']:.2f} | "
+            f"{printed['untrimmed_sigma_mv']:.2f} | {printed['reach_below_1v2_mv']:.1f} / "
+            f"{printed['reach_below_1v2_sigma']:.2f} | {printed['reach_above_1v2_mv']:.1f} / "
+            f"{printed['reach_above_1v2_sigma']:.2f} | {printed['trim_reach']:.2f} | "
+            f"{printed['outside_model_pct']:.1e} |")
+    text += ["", "Q1 runs at about 66 nA a unit, where its VBE lies below the range that the kit's npn13G2 "
+             "model card gives as valid, so the model's VBE there is an extrapolation of the kit's."]
     if beyond:
         text += ["", f"The samples' worst trimmed error lies at most {max(beyond):.3f} % beyond the model's nominal "
                  "figure. Half a trim step (about 0.04 %) and twice the model's left sigma (about 0.04 %) "
