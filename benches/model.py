@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Fit the error model from block simulations at this corner and hold it against the whole circuit.
-
-Parts, each timed: the blocks over temperature and the fit; the transistors trimmed as the tester
-does; the untrimmed spread of the whole circuit at code 64 and 27 C and the reach of the trim
-(benches/spread.py); each source's own spread from block mismatch samples at 27 C; the source noise.
-"""
+"""Fit the error model from block simulations at this corner and hold it against the whole circuit."""
 
 import math
 import os

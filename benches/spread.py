@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""The untrimmed spread of the whole circuit and the reach of its trim, at this corner.
-
-Every sample is the top cell baitrim with its pins driven as benches/pins_code.inc drives them, at
-code 64 and 27 C, read on both ranges. All samples run in one ngspice process: the header's seed
-option is taken out, and each sample sets its own seed and loads the circuit again (setseed, then
-source), which draws the kit's mismatch anew exactly as a header with that seed does. A sample
-loads the circuit file of each range anew after setting its seed (source), which draws the same
-mismatch on both ranges, and starts from the nominal circuit's operating point on that range
-(.nodeset), which KLU reaches in about 20 iterations.
-
-The reach is read on the nominal circuit at this corner: VREF at code 0 and code 127, 27 C, both
-ranges, against the target.
-
-Run alone as a command bench it prints the spread and the reach; benches/model.py runs the same
-functions and adds the model's prediction.
-"""
+"""The untrimmed spread of the whole circuit at code 64 and 27 C, and the reach of its trim."""
 
 import os
 import pathlib
