@@ -55,95 +55,95 @@ core_dc: Brokaw core at code 64, DC and over temperature
      - idd_ua
      - vbg_drift_ppm
    * - typical
-     - 1.201
-     - 0.805
-     - 0.8602
-     - 47.13
-     - 6.919
+     - 1.2
+     - 0.7655
+     - 0.8314
+     - 47.66
+     - 6.269
    * - slow_cold
-     - 1.205
-     - 0.9
-     - 0.9446
-     - 38.26
-     - 21.12
+     - 1.204
+     - 0.8696
+     - 0.9224
+     - 38.63
+     - 23.21
    * - fast_hot
-     - 1.194
-     - 0.657
-     - 0.7293
-     - 60.12
-     - 15.12
+     - 1.193
+     - 0.6038
+     - 0.6906
+     - 60.95
+     - 13.47
    * - ss_hot_3v0
-     - 1.209
-     - 0.6615
-     - 0.7383
-     - 49.37
-     - 21.12
+     - 1.208
+     - 0.6083
+     - 0.6998
+     - 50.05
+     - 23.21
    * - ff_cold_3v6
-     - 1.197
-     - 0.9054
-     - 0.9458
-     - 46.93
-     - 15.12
+     - 1.196
+     - 0.8749
+     - 0.9235
+     - 47.38
+     - 13.47
    * - ff_hot_3v0
-     - 1.195
-     - 0.6484
-     - 0.7241
-     - 59.65
-     - 13.76
+     - 1.194
+     - 0.5953
+     - 0.6855
+     - 60.48
+     - 11.54
    * - ss_cold_3v6
-     - 1.205
-     - 0.9126
-     - 0.9541
-     - 38.92
-     - 19.44
+     - 1.204
+     - 0.8821
+     - 0.9317
+     - 39.29
+     - 20.85
    * - ss_bcs_cold
-     - 1.197
-     - 0.8905
-     - 0.9352
-     - 45.99
-     - 12.13
+     - 1.196
+     - 0.8601
+     - 0.9131
+     - 46.44
+     - 9.351
    * - ss_bcs_hot
      - 1.195
-     - 0.6458
-     - 0.7231
-     - 59.52
-     - 12.13
+     - 0.5927
+     - 0.6845
+     - 60.36
+     - 9.351
    * - ff_wcs_cold
-     - 1.205
-     - 0.9158
-     - 0.9562
-     - 39.2
-     - 18.11
+     - 1.204
+     - 0.8853
+     - 0.9339
+     - 39.56
+     - 18.69
    * - ff_wcs_hot
-     - 1.208
-     - 0.6731
-     - 0.7454
-     - 49.97
-     - 18.11
+     - 1.207
+     - 0.6199
+     - 0.7066
+     - 50.65
+     - 18.69
    * - sf_cold
-     - 1.2
-     - 0.8961
-     - 0.94
-     - 41.9
-     - 7.479
+     - 1.199
+     - 0.8656
+     - 0.9178
+     - 42.3
+     - 7.031
    * - sf_hot
      - 1.2
-     - 0.6534
-     - 0.7296
-     - 54.03
-     - 7.479
+     - 0.6003
+     - 0.691
+     - 54.78
+     - 7.031
    * - fs_cold
-     - 1.2
-     - 0.8959
-     - 0.9399
-     - 41.79
-     - 7.083
+     - 1.199
+     - 0.8654
+     - 0.9177
+     - 42.19
+     - 6.482
    * - fs_hot
-     - 1.2
-     - 0.6531
-     - 0.7295
-     - 53.95
-     - 7.083
+     - 1.199
+     - 0.6
+     - 0.6908
+     - 54.7
+     - 6.482
 
 core_loop: Brokaw loop gain
 ---------------------------
@@ -156,65 +156,65 @@ core_loop: Brokaw loop gain
      - core_ugf_hz
      - core_dc_gain_db
    * - typical
-     - 95.42
-     - 4.479e+05
-     - 77.5
+     - 95.47
+     - 4.84e+05
+     - 78.54
    * - slow_cold
-     - 94.88
-     - 3.767e+05
-     - 79.62
+     - 95.07
+     - 4.06e+05
+     - 81.11
    * - fast_hot
-     - 96.1
-     - 5.351e+05
-     - 74.48
+     - 95.93
+     - 5.773e+05
+     - 75.68
    * - ss_hot_3v0
-     - 94.61
-     - 3.524e+05
-     - 74.15
+     - 94.87
+     - 3.807e+05
+     - 75.66
    * - ff_cold_3v6
-     - 96.4
-     - 5.698e+05
-     - 79.87
+     - 96.18
+     - 6.153e+05
+     - 81.12
    * - ff_hot_3v0
-     - 96.1
-     - 5.338e+05
-     - 74.15
+     - 95.93
+     - 5.755e+05
+     - 75.38
    * - ss_cold_3v6
-     - 94.88
-     - 3.774e+05
-     - 79.97
+     - 95.08
+     - 4.07e+05
+     - 81.53
    * - ss_bcs_cold
-     - 96.2
-     - 5.597e+05
-     - 79.41
+     - 96.02
+     - 6.041e+05
+     - 80.6
    * - ss_bcs_hot
-     - 95.9
-     - 5.249e+05
-     - 73.95
+     - 95.77
+     - 5.648e+05
+     - 75.17
    * - ff_wcs_cold
-     - 95.04
-     - 3.827e+05
-     - 80.01
+     - 95.22
+     - 4.134e+05
+     - 81.58
    * - ff_wcs_hot
-     - 94.78
-     - 3.587e+05
-     - 74.51
+     - 95
+     - 3.878e+05
+     - 75.97
    * - sf_cold
-     - 95.56
-     - 4.562e+05
-     - 79.62
+     - 95.57
+     - 4.921e+05
+     - 80.97
    * - sf_hot
-     - 95.28
-     - 4.278e+05
-     - 74.16
+     - 95.34
+     - 4.614e+05
+     - 75.53
    * - fs_cold
-     - 95.56
-     - 4.595e+05
-     - 79.59
+     - 95.57
+     - 4.956e+05
+     - 80.94
    * - fs_hot
-     - 95.28
-     - 4.31e+05
-     - 74.17
+     - 95.34
+     - 4.652e+05
+     - 75.54
 
 core_start, start 0: core start from a 1 us VDDA ramp
 -----------------------------------------------------
@@ -226,50 +226,50 @@ core_start, start 0: core start from a 1 us VDDA ramp
      - tsettle_us
      - vbg_end
    * - typical
-     - 2.226
-     - 1.201
+     - 2.129
+     - 1.2
    * - slow_cold
-     - 2.516
-     - 1.205
+     - 2.418
+     - 1.204
    * - fast_hot
-     - 2.351
-     - 1.194
+     - 2.301
+     - 1.193
    * - ss_hot_3v0
-     - 2.594
-     - 1.209
+     - 2.459
+     - 1.208
    * - ff_cold_3v6
-     - 2.334
-     - 1.197
+     - 1.353
+     - 1.196
    * - ff_hot_3v0
-     - 2.531
-     - 1.195
+     - 2.45
+     - 1.194
    * - ss_cold_3v6
-     - 2.463
-     - 1.205
+     - 2.316
+     - 1.204
    * - ss_bcs_cold
-     - 2.052
-     - 1.197
+     - 1.972
+     - 1.196
    * - ss_bcs_hot
-     - 2.599
+     - 2.521
      - 1.195
    * - ff_wcs_cold
-     - 2.376
-     - 1.205
+     - 2.263
+     - 1.204
    * - ff_wcs_hot
-     - 2.847
-     - 1.208
+     - 2.301
+     - 1.207
    * - sf_cold
-     - 2.316
-     - 1.2
+     - 2.231
+     - 1.199
    * - sf_hot
-     - 2.833
+     - 2.471
      - 1.2
    * - fs_cold
-     - 2.262
-     - 1.2
+     - 2.198
+     - 1.199
    * - fs_hot
-     - 3.085
-     - 1.2
+     - 2.929
+     - 1.199
 
 core_start, start 2: core start with VBG high and the cascodes off
 ------------------------------------------------------------------
@@ -281,50 +281,50 @@ core_start, start 2: core start with VBG high and the cascodes off
      - tsettle_us
      - vbg_end
    * - typical
-     - 1.408
-     - 1.201
+     - 1.395
+     - 1.2
    * - slow_cold
-     - 0.9865
-     - 1.205
+     - 0.6424
+     - 1.204
    * - fast_hot
-     - 1.559
-     - 1.194
+     - 1.491
+     - 1.193
    * - ss_hot_3v0
-     - 0.8852
-     - 1.209
+     - 0.862
+     - 1.208
    * - ff_cold_3v6
-     - 1.228
-     - 1.197
+     - 1.203
+     - 1.196
    * - ff_hot_3v0
-     - 1.029
-     - 1.195
+     - 1.12
+     - 1.194
    * - ss_cold_3v6
-     - 1.752
-     - 1.205
+     - 1.737
+     - 1.204
    * - ss_bcs_cold
-     - 1.348
-     - 1.197
+     - 1.229
+     - 1.196
    * - ss_bcs_hot
-     - 1.573
+     - 1.562
      - 1.195
    * - ff_wcs_cold
-     - 1.795
-     - 1.205
+     - 1.778
+     - 1.204
    * - ff_wcs_hot
-     - 2.192
-     - 1.208
+     - 2.123
+     - 1.207
    * - sf_cold
-     - 0.9718
-     - 1.2
+     - 0.5535
+     - 1.199
    * - sf_hot
-     - 0.759
+     - 0.7451
      - 1.2
    * - fs_cold
-     - 0.9422
-     - 1.2
+     - 0.5927
+     - 1.199
    * - fs_hot
-     - 0.8243
-     - 1.2
+     - 0.7907
+     - 1.199
 
 trim_switch: closed ladder switches in LSB at -40 and 125 C
 -----------------------------------------------------------
@@ -338,80 +338,80 @@ trim_switch: closed ladder switches in LSB at -40 and 125 C
      - code0_lsb_cold
      - code0_lsb_hot
    * - typical
-     - 2.438
-     - 4.089
-     - 4.901
-     - 8.219
+     - 2.427
+     - 4.073
+     - 4.893
+     - 8.212
    * - slow_cold
-     - 2.453
-     - 4.228
-     - 4.931
-     - 8.498
+     - 2.442
+     - 4.213
+     - 4.922
+     - 8.492
    * - fast_hot
-     - 2.445
-     - 4.004
-     - 4.915
-     - 8.048
+     - 2.434
+     - 3.989
+     - 4.907
+     - 8.04
    * - ss_hot_3v0
-     - 2.453
-     - 4.228
-     - 4.931
-     - 8.498
+     - 2.442
+     - 4.213
+     - 4.922
+     - 8.492
    * - ff_cold_3v6
-     - 2.445
-     - 4.004
-     - 4.915
-     - 8.048
+     - 2.434
+     - 3.989
+     - 4.907
+     - 8.04
    * - ff_hot_3v0
-     - 2.633
-     - 4.477
-     - 5.292
-     - 8.998
+     - 2.621
+     - 4.46
+     - 5.283
+     - 8.991
    * - ss_cold_3v6
-     - 2.297
-     - 3.781
-     - 4.617
-     - 7.601
+     - 2.287
+     - 3.767
+     - 4.61
+     - 7.594
    * - ss_bcs_cold
-     - 2.975
-     - 5.134
-     - 5.979
-     - 10.32
+     - 2.961
+     - 5.115
+     - 5.969
+     - 10.31
    * - ss_bcs_hot
-     - 2.975
-     - 5.134
-     - 5.979
-     - 10.32
+     - 2.961
+     - 5.115
+     - 5.969
+     - 10.31
    * - ff_wcs_cold
-     - 2.016
-     - 3.297
-     - 4.053
-     - 6.628
+     - 2.007
+     - 3.285
+     - 4.046
+     - 6.622
    * - ff_wcs_hot
-     - 2.016
-     - 3.297
-     - 4.053
-     - 6.628
+     - 2.007
+     - 3.285
+     - 4.046
+     - 6.622
    * - sf_cold
-     - 2.613
-     - 4.49
-     - 5.251
-     - 9.025
+     - 2.601
+     - 4.474
+     - 5.242
+     - 9.018
    * - sf_hot
-     - 2.613
-     - 4.49
-     - 5.251
-     - 9.025
+     - 2.601
+     - 4.474
+     - 5.242
+     - 9.018
    * - fs_cold
-     - 2.457
-     - 4.193
-     - 4.94
-     - 8.428
+     - 2.446
+     - 4.177
+     - 4.931
+     - 8.421
    * - fs_hot
-     - 2.457
-     - 4.193
-     - 4.94
-     - 8.428
+     - 2.446
+     - 4.177
+     - 4.931
+     - 8.421
 
 ota_loop: buffer loop gain
 --------------------------
@@ -784,32 +784,110 @@ top_noise: whole circuit output noise, 1.2 V range (specification limit 60 uV)
    * - Corner
      - vn_uv
    * - typical
-     - 45.48
+     - 43.99
    * - slow_cold
-     - 41.24
+     - 39.87
    * - fast_hot
-     - 50.89
+     - 49.25
    * - ss_hot_3v0
-     - 56.06
+     - 54.26
    * - ff_cold_3v6
-     - 37.48
+     - 36.23
    * - ff_hot_3v0
-     - 50.98
+     - 49.35
    * - ss_cold_3v6
-     - 41.2
+     - 39.83
    * - ss_bcs_cold
-     - 37.52
+     - 36.28
    * - ss_bcs_hot
-     - 51.04
+     - 49.42
    * - ff_wcs_cold
-     - 41.24
+     - 39.86
    * - ff_wcs_hot
-     - 55.98
+     - 54.16
    * - sf_cold
-     - 39.48
+     - 38.16
    * - sf_hot
-     - 53.63
+     - 51.92
    * - fs_cold
-     - 39.45
+     - 38.13
    * - fs_hot
-     - 53.59
+     - 51.87
+
+top_noise, code 0: whole circuit output noise at code 0, 1.2 V range
+--------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vn_uv
+   * - typical
+     - 38.07
+   * - slow_cold
+     - 34.46
+   * - fast_hot
+     - 42.72
+   * - ss_hot_3v0
+     - 47.17
+   * - ff_cold_3v6
+     - 31.27
+   * - ff_hot_3v0
+     - 42.86
+   * - ss_cold_3v6
+     - 34.41
+   * - ss_bcs_cold
+     - 261.7
+   * - ss_bcs_hot
+     - 43.02
+   * - ff_wcs_cold
+     - 34.39
+   * - ff_wcs_hot
+     - 46.94
+   * - sf_cold
+     - 32.98
+   * - sf_hot
+     - 45.12
+   * - fs_cold
+     - 32.94
+   * - fs_hot
+     - 45.05
+
+top_noise, code 127: whole circuit output noise at code 127, 1.2 V range
+------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vn_uv
+   * - typical
+     - 49.83
+   * - slow_cold
+     - 45.18
+   * - fast_hot
+     - 55.7
+   * - ss_hot_3v0
+     - 61.23
+   * - ff_cold_3v6
+     - 41.12
+   * - ff_hot_3v0
+     - 55.75
+   * - ss_cold_3v6
+     - 45.16
+   * - ss_bcs_cold
+     - 41.12
+   * - ss_bcs_hot
+     - 55.71
+   * - ff_wcs_cold
+     - 45.23
+   * - ff_wcs_hot
+     - 61.26
+   * - sf_cold
+     - 43.27
+   * - sf_hot
+     - 58.61
+   * - fs_cold
+     - 43.25
+   * - fs_hot
+     - 58.59
