@@ -89,17 +89,18 @@ signoff/bgr_core.toml judges the drawn core alone: DRC, LVS (145 devices, 20 por
 extraction, core_pm on the extracted cell and the planted layout fault. Our own measure of the
 kit's LU.b and wide-line spacing rules (`python3 layout/rules.py build/gds/bgr_core.gds
 bgr_core`, run by `make test`) finds no violation. Four planted faults are caught: the base
-divider ten units short (function_typical), the thermometer switches a decade too narrow
-(model_trim_step), an npn unit of Q2 wired as Q1 in the layout (LVS), and the thermometer
-decoder one segment high (logic_bench).
+divider ten units short (function_typical), the 2-LSB ladder segment typed and drawn with eight
+units in place of twelve (model_trim_step), an npn unit of Q2 wired as Q1 in the layout (LVS),
+and the thermometer decoder one segment high (logic_bench).
 
 Block benches at twelve crossings of process, supply, temperature and passives that the
 three corners miss are in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside
-CI). The spread of 30 mismatch samples at typical is in
-[doc/trim_spread.rst](doc/trim_spread.rst). What is not met stands in
-[signoff/pending](signoff/pending), which `make test` prints: the trim bench's time per
-sample, the 40 uV noise stretch goal (three attempts each in doc/failures.rst) and a
-comparison that signoff cannot make on the merged extraction.
+CI). [doc/trim_spread.rst](doc/trim_spread.rst) holds 30 trim samples of the earlier core
+(32:4:2 npn units, capacitance-only extraction) and was not rerun; the spread of the present
+core comes from the model bench's 100 samples and stands in the datasheet. What is not met
+stands in [signoff/pending](signoff/pending), which `make test` prints: the trim bench's time
+per sample, the 40 uV noise stretch goal (three attempts each in doc/failures.rst) and the
+noise at code 127 at two crossings.
 
 ## Commands
 
