@@ -374,6 +374,9 @@ def read_samples(log, text, seeds):
     return readings
 
 
+TRANSIENT_OP = "Transient op started"
+
+
 def run(name, what, header, control, deck=None, netlist=None):
     """Run a deck; returns its log and the values that it printed into NAME_values.txt.
 
@@ -391,8 +394,16 @@ def run(name, what, header, control, deck=None, netlist=None):
     path = pathlib.Path(name + ".sp")
     path.write_text(deck)
     ok, text = command.ngspice(path, name + ".log")
-    if not ok:
-        raise measure.MeasureError(f"ngspice failed in {path}, see {name}.log")
+    if not ok or TRANSIENT_OP in text:
+        # KLU lost the nominal operating point at slow_cold once, and a transient fallback can settle
+        # in a state that the circuit does not rest in: the run goes once more on SPARSE with 1 POhm
+        # node shunts, and the first try's log is kept
+        pathlib.Path(name + ".log").rename(name + "_try1.log")
+        path.write_text(deck.replace(".options klu\n", ".options sparse\n.options rshunt=1e15\n"))
+        values.unlink(missing_ok=True)
+        ok, text = command.ngspice(path, name + ".log")
+        if not ok or TRANSIENT_OP in text:
+            raise measure.MeasureError(f"ngspice failed in {path} on KLU and on SPARSE, see {name}.log")
     try:
         return text, values.read_text()
     except OSError:

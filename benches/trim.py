@@ -82,14 +82,18 @@ def run(name, what, control, pins="pins_code.inc"):
     for attempt in (1, 2):
         path.write_text(deck if attempt == 1 else deck.replace("\n.control\n", "\n" + SHUNTS + ".control\n", 1))
         ok, text = command.ngspice(path, log_path)
-        if ok:
+        # an operating point that only ngspice's transient fallback found can sit in a state that the
+        # circuit does not rest in: typical mismatch sample 1 at slow_cold read 0.348 V at -30 C
+        # on the 0.6 V range that way
+        if ok and "Transient op started" not in text:
             if attempt == 2:
                 print(f"trim: {name}.sp converged only with node shunts; the first try is in {name}_try1.log",
                       file=sys.stderr)
             return text
         if attempt == 1:
             log_path.rename(name + "_try1.log")
-    raise measure.MeasureError(f"ngspice failed in {name}.sp with and without node shunts, see {name}.log")
+    raise measure.MeasureError(f"ngspice failed in {name}.sp, or needed its transient fallback, with and without "
+                               f"node shunts, see {name}.log")
 
 
 def sweep(code, name="sweep"):
