@@ -541,3 +541,15 @@ With their devices dropped, their nets kept only wire resistors and
 capacitors, and every whole-circuit run warned of a singular matrix there.
 tools/merge_extracted.py now gives such a net 1 TOhm to VSS, as Magic does for
 a floating node.
+
+An operating point from the transient fallback
+----------------------------------------------
+
+In the ``.ci/run`` of revision 6c68b04, slow_cold mismatch sample 1 read
+0.348 V at -30 C on the 0.6 V range and 0.600 V at every other temperature, so
+rows accuracy_0v6 and drift_0v6 read -41.9 % and 2552 ppm/C. ngspice had lost
+that point to gmin and source stepping and took the state that its transient
+fallback settled in. In the same run the model bench's spread lost the nominal
+operating point at slow_cold on KLU. The trim bench now treats a run that
+needed the transient fallback as failed and reruns it with 1 POhm node shunts,
+and the spread reruns such a run on SPARSE with the same shunts.
