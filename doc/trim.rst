@@ -122,6 +122,18 @@ schematic reads code 0 at 68.9 mV below and code 127 at 68.0 mV above
 1.200 V at typical (``signoff sim signoff/baitrim.toml trim --corner typical
 --schematic --samples 0``), with every step between 1.059 and 1.079 mV.
 
+The model bench draws 100 samples of the whole circuit at code 64 and 27 C on
+seeds from 1,000,001, the same draws at every corner, and reads code 0 and
+code 127 on the nominal circuit of its corner. In the ``.ci/run`` of revision
+546824d (bgr_core extracted with resistance) the untrimmed sigma is 10.63 mV on
+the 1.2 V range (90 % interval 9.52 to 12.04 mV), against the model's 9.60 mV.
+The smallest of the four sides on both ranges reaches 6.33 sigma at typical,
+5.82 sigma at slow_cold and 5.95 sigma at fast_hot, where code 0 lies 62.1 mV
+below 1.200 V and code 127 lies 63.4 mV above it, and the model puts fewer
+than 1e-8 % of parts outside the reach.
+The earlier core's 18.2 mV spread and 2.5 to 3.4 sigma reach are in R4-2 of
+doc/design_review.rst.
+
 Parts trimmed at the ends of the code range carry the closed switches' TC at
 code 0 and none at code 127, and the PTAT gain of the top code. Rows
 ``end_accuracy_*`` and ``end_drift_*`` hold such a part to the accuracy and

@@ -158,7 +158,10 @@ def trim_samples(run):
     samples = []
     for folder in sorted((run / "spec/trim").glob("*_sample_*")):
         printed = figures(folder / "command.log")
-        _, codes = measure.read_table(folder / "codes.txt", ["vref"])
+        # the trim bench reads the codes along its walk, VREF and the seven TRIM pins a step
+        _, columns = measure.read_table(folder / "codes.txt", ["vref"] + [f"trim{bit}" for bit in range(7)])
+        codes = {"vref": np.empty(columns["vref"].size)}
+        codes["vref"][measure.walk_codes(columns["vref"].size)] = columns["vref"]
         sweeps = {label: measure.read_table(folder / f"sweep_{label}.txt", ["vref"]) for label in ("1v2", "0v6")}
         samples.append((corner_of(folder.name), printed, codes["vref"], sweeps))
     if not samples:
