@@ -269,24 +269,7 @@ def resistor_cell(netlist, name="bgr_core_r", wires=True):
     which leaves the devices alone (the mismatch is theirs, and 40 copies of 3000 wire resistors
     would only slow the run)."""
     ports, body = core_cell(netlist)
-    parent = {}
-
-    def root(net):
-        parent.setdefault(net, net)
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
-        return net
-
-    for tokens in body:
-        kind, nodes = whole.element_nodes(tokens)
-        if kind == "r":
-            first, second = root(nodes[0]), root(nodes[1])
-            if first != second:
-                # a port keeps its name, then a net named in the schematic (no __ piece suffix)
-                rank = {net: (net in ports, "__" not in net) for net in (first, second)}
-                keep, drop = (first, second) if rank[first] >= rank[second] else (second, first)
-                parent[drop] = keep
+    root = whole.wire_classes(ports, body)
 
     def device(tokens):
         kind, nodes = whole.element_nodes(tokens)
@@ -300,9 +283,7 @@ def resistor_cell(netlist, name="bgr_core_r", wires=True):
         wire = wires and kind in ("r", "c") and all(root(node) in touched for node in nodes)
         if device(tokens) or wire:
             if not wires:
-                renamed = {node: root(node) for node in nodes}
-                tokens = [tokens[0]] + [renamed.get(token, token) if k <= len(nodes) else token
-                                        for k, token in enumerate(tokens[1:], start=1)]
+                tokens = whole.join_wires(tokens, root)
             kept.append(" ".join(tokens))
     if not any(" rppd " in f" {line} " for line in kept):
         raise measure.MeasureError("bgr_core holds no rppd parts")

@@ -10,10 +10,11 @@ import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parent
-sys.path[:0] = [str(HERE), str(ROOT / "model")]
+sys.path[:0] = [str(HERE), str(ROOT / "model"), str(ROOT / "tools")]
 import baitrim_model as model  # noqa: E402
 import command  # noqa: E402
 import measure  # noqa: E402
+from wires import Nets, port_first  # noqa: E402
 
 # seeds far from 1 (small neighbouring seeds correlate), the same at every corner
 SEED_BASE = 1_000_001
@@ -230,24 +231,12 @@ def read_raw(path):
 def wire_classes(ports, body):
     """The nets of a cell joined through its wire resistors (an extraction's NET__piece parts): a
     function from a net to the name its class keeps, a port first, then a net without a piece suffix."""
-    parent = {}
-
-    def root(net):
-        parent.setdefault(net, net)
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
-        return net
-
+    nets = Nets(port_first(ports))
     for tokens in body:
         kind, nodes = element_nodes(tokens)
         if kind == "r":
-            first, second = root(nodes[0]), root(nodes[1])
-            if first != second:
-                rank = {net: (net in ports, "__" not in net) for net in (first, second)}
-                keep, drop = (first, second) if rank[first] >= rank[second] else (second, first)
-                parent[drop] = keep
-    return root
+            nets.join(nodes[0], nodes[1])
+    return nets
 
 
 def join_wires(tokens, root):
