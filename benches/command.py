@@ -9,6 +9,7 @@ import sys
 import measure
 
 _FAILED = re.compile(r"^Error|simulation\(s\) aborted|Timestep too small", re.M | re.I)
+FALLBACK = "Transient op started"
 
 
 def ngspice(deck, log):
@@ -17,6 +18,12 @@ def ngspice(deck, log):
         result = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT)
     text = pathlib.Path(log).read_text()
     return not (result.returncode or _FAILED.search(text)), text
+
+
+def check_operating_point(text, deck):
+    """Fail a run whose operating point only ngspice's transient fallback found."""
+    if FALLBACK in text:
+        raise measure.MeasureError(f"{deck} found its operating point only by the transient fallback")
 
 
 def entry(main, name):

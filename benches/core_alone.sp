@@ -5,9 +5,11 @@ Brokaw loop gain of bgr_core alone, opened between the base divider tap and the 
 .include build/xschem/bgr_bias.spice
 .include build/xschem/bgr_ota.spice
 
-* With the buffer's sink boost in the load, the operating point at fast_hot failed gmin and
-* source stepping; 1 TOhm from every node to ground (1 pA at 1 V) lets it converge.
-.options rshunt=1e12
+* Start the operating point near the working state. From ngspice's start at 0 V the Newton
+* iteration sits in the core's zero-current state, where the mirror's cascode nodes and the
+* buffer's inner nodes float: at slow_cold only the transient fallback found a point, and that
+* one had the loop off (-48.8 dB of loop gain).
+.nodeset v(vbg)=1.2 v(vin)=1.2 v(vref)=1.2 v(pg)={vdd - 0.86} v(n2)={vdd - 1.15}
 
 Vvdda VDDA 0 {vdd}
 Xcore VDDA 0 VBG VB PG PC N2 VCASN IPTAT G0 G1 G2 G3 G4 G5 G6 G7 G8 G9 G10 bgr_core

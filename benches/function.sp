@@ -26,7 +26,10 @@ Vib VBD VB 0
 save v(vref) v(vdda) v(xdut.xcore.c1) v(xdut.xcore.e1) v(xdut.xcore.c2)
 + v(xdut.xcore.c3) v(xdut.xcore.x) v(vb) v(xdut.vbg)
 + i(vib)
-tran 50n 380u
+* From the real power-up state: every node at 0 V and no operating point, because with both
+* supplies at 0 V the switch gate lines have no DC path. Steps of up to 1 us: the default cap of
+* one print step (50 ns) more than doubled the run time and moved no figure.
+tran 50n 380u 0 1u uic
 
 * VREF after reset (0.6 V range), after loads on 1.2 V and 0.6 V, at VDDA 3.6 V and 3.0 V
 meas tran vref_reset find v(vref) at=55u

@@ -59,7 +59,8 @@ Rvref VREF 0 1meg
 
 .control
 save v(trim0) v(vref) {saves}
-tran 20n {stop} 0 20n
+* from the real power-up state, every node at 0 V and no operating point
+tran 20n {stop} 0 1u uic
 wrdata lines.txt v(trim0) {saves}
 .endc
 .end
@@ -96,9 +97,10 @@ def main():
     deck = DECK.format(vdda=VDDA, vddd=VDDD, temp=TEMP, header="header_stress.spice",
                        netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT, saves=saves, stop=STOP)
     pathlib.Path("ls_stress.sp").write_text(deck)
-    ok, _ = command.ngspice("ls_stress.sp", "ls_stress.log")
+    ok, text = command.ngspice("ls_stress.sp", "ls_stress.log")
     if not ok:
         raise measure.MeasureError("ngspice failed in ls_stress.sp, see ls_stress.log")
+    command.check_operating_point(text, "ls_stress.sp")
 
     t, columns = measure.read_table("lines.txt", ["trim0"] + LINES)
     if t[-1] < STOP * 0.999:

@@ -112,6 +112,32 @@ def read_table(path, columns):
     return scale, vectors
 
 
+def read_raw_points(path):
+    """The points of an ASCII raw file, as {vector name: array over the points}; the sweep is the
+    first vector."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:")
+        names = [lines[start + 1 + k].split()[1] for k in range(count)]
+        tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path} is no ASCII raw file") from None
+    if count < 1 or points < 1 or len(tokens) != points * (count + 1):
+        raise MeasureError(f"{path} holds {len(tokens)} numbers for {points} points of {count} vectors")
+    if len(set(names)) != count:
+        raise MeasureError(f"{path} names a vector twice")
+    rows = np.array([[_number(token, f"{path}, point {k // (count + 1)}") for token in tokens[k:k + count + 1]]
+                     for k in range(0, len(tokens), count + 1)])
+    if np.any(rows[:, 0] != np.arange(points)):
+        raise MeasureError(f"{path} numbers its points out of order")
+    return {name: rows[:, column + 1] for column, name in enumerate(names)}
+
+
 def read_figures(text, required=()):
     """Collect the `name = number` lines of an ngspice log.
 

@@ -36,7 +36,8 @@ Vafter after 0 {step_case == 1 ? 1.2 : 0.6}
 
 .control
 save v(vref) v(step) v(before) v(after)
-tran 50n 140u
+* from the real power-up state, every node at 0 V and no operating point; steps of up to 1 us
+tran 50n 140u 0 1u uic
 let step_s = v(step)[0]
 let before_v = v(before)[0]
 let after_v = v(after)[0]

@@ -2,11 +2,6 @@ Baitrim supply sequences and start from the zero-current state
 .include spice/baitrim.spice
 * KLU: the extracted core with its wire resistors factors about ten times faster than with SPARSE
 .options klu method=gear reltol=1e-4
-* With a supply at 0 V, nodes inside the unpowered gates and shifters have no DC path: the
-* operating point of seq_case 3 failed without a path, and the run stalled at the detector's
-* release (timestep too small) with 50 ns steps. 1 TOhm from every node to ground (1 pA at 1 V)
-* and steps of at most 20 ns run all four cases.
-.options rshunt=1e12
 
 * seq_case 0: VDDD 100 us after VDDA, LOAD low, RST_N high
 * seq_case 1: VDDD first, VDDA 20 us later
@@ -14,6 +9,7 @@ Baitrim supply sequences and start from the zero-current state
 * seq_case 3: supplies up, core held at zero current (gate line at VDDA, VBG at 0 V)
 * seq_case 4: supplies up, core off with VBG high (gate line and N2 at VDDA, VCASN at 0 V)
 .param seq_case=0
+.csparam power_up={seq_case <= 2}
 .param vdda_at={seq_case == 1 ? 20u : 1n}
 .param vddd_at={seq_case == 0 ? 100u : 1n}
 .param up={seq_case >= 3 ? 1 : 0}
@@ -52,8 +48,17 @@ Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF
 Cload VREF 0 100p
 Rload VREF 0 1meg
 
-.ic v(xdut.xopen.pg)={seq_case >= 3 ? vdd : 0} v(xdut.xopen.vbg)={seq_case == 4 ? 2.1 : 0}
+* resting state of cases 3 and 4, held by .ic through the operating point
+.ic v(xdut.xopen.pg)={up*vdd} v(xdut.xopen.vbg)={seq_case == 4 ? 2.1 : 0}
 .ic v(xdut.xopen.n2)={seq_case == 4 ? vdd : 0} v(xdut.xopen.vcasn)=0
+* Every analog branch is off in that state, so the mirror's cascode nodes, the bias lines and the
+* buffer's inner nodes sit between devices that are off and are held only by the PSP model's
+* 1 fS. The operating point is singular unless they are given too, each at the rail that its
+* off branch leaves it at.
+.ic v(xdut.xopen.xcore.net1)={up*vdd} v(xdut.xopen.xcore.net2)={up*vdd} v(xdut.xopen.xcore.net3)={up*vdd}
+.ic v(xdut.xopen.iptat)={up*vdd} v(xdut.xopen.vbp)={up*vdd} v(xdut.xopen.vbpc)={up*vdd}
++ v(xdut.xopen.vbn)=0 v(xdut.xopen.vbnc)=0
+.ic v(xdut.xopen.xota.tail)={up*vdd} v(xdut.xopen.xota.d)={up*vdd} v(xdut.xopen.xota.x)=0
 
 * event time and expected level, read back by benches/sequence_post.py
 Vevent event 0 {seq_case == 0 ? vddd_at + ramp : seq_case == 1 ? vdda_at + ramp*3.0/vdd : seq_case == 2 ? drop_at + 22u : 0}
@@ -63,7 +68,13 @@ Vexpect expect 0 {seq_case >= 3 ? 1.2 : 0.6}
 save v(vref) v(event) v(expect) v(vdda) v(xdut.xopen.sel) v(xdut.xopen.g0) v(xdut.xopen.g1) v(xdut.xopen.g2)
 + v(xdut.xopen.g3) v(xdut.xopen.g4) v(xdut.xopen.g5) v(xdut.xopen.g6) v(xdut.xopen.g7) v(xdut.xopen.g8)
 + v(xdut.xopen.g9) v(xdut.xopen.g10)
-tran 50n 250u 0 20n
+* Cases 0 to 2 start from every node at 0 V with uic, because with both supplies at 0 V the switch
+* gate lines have no DC path. Cases 3 and 4 need the operating point that holds their .ic nodes.
+if power_up
+  tran 50n 250u 0 1u uic
+else
+  tran 50n 250u 0 1u
+end
 let event_s = v(event)[0]
 let expect_v = v(expect)[0]
 echo "event_s = $&event_s"

@@ -15,8 +15,10 @@ Vramp_s ramp_s 0 {tramp}
 Vramp_v ramp_v 0 {vdd}
 Vtarget target 0 {range_sel == 1 ? 0.6 : 1.2}
 
-* from the real power-up state: every node at 0 V and no operating point
-.tran {(tramp + 150u)/5000} {tramp + 150u} uic
+* From the real power-up state: every node at 0 V and no operating point. Steps of up to 1 us, or
+* a two-hundredth of a longer ramp, because the default cap of one print step nearly tripled the
+* run time and moved no figure by more than 7 ns.
+.tran {(tramp + 150u)/5000} {tramp + 150u} 0 {max(1u, tramp/200)} uic
 
 .control
 save v(vref) v(ramp_s) v(ramp_v) v(target)

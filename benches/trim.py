@@ -7,127 +7,387 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path[:0] = [str(HERE), str(HERE.parent / "model"), str(HERE.parent / "tools")]
+import baitrim_model as model  # noqa: E402
 import command  # noqa: E402
 import measure  # noqa: E402
+import spread  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
-TARGET = {"1v2": 1.2, "0v6": 0.6}
-CODES = 128
+TARGET = model.TARGET
+CODES = model.CODES
+# the walk's last step keeps the last code and sets RANGE (benches/pins_walk.inc)
+WALK = CODES + 1
+LINES = [f"g{k}" for k in range(11)] + ["sel"]
 
-DECK = """\
+CIRCUIT = """\
 Baitrim trim, {what}
 .include {header}
 .include {netlist}
 .include {root}/spice/baitrim.spice
 .include {root}/benches/{pins}
-
-* KLU: on mismatch sample 1 at typical the 128 code readings agreed with SPARSE within 0.02 uV,
-* in 47 s against 73 s, before the core's wire resistance was extracted; on that extraction SPARSE
-* took minutes a temperature sweep
+{nodesets}
+* KLU: on mismatch sample 1 at typical the 128 code readings agreed with SPARSE within 0.02 uV
 .options klu
 * reltol 1e-5 here, against 1e-4 for the other benches: at 1e-4 typical mismatch sample 29 of 30
 * read a 1.39 mV and a -0.02 mV step at codes 79 to 82, which separate operating points at 1e-6
-* read 0.84 and 0.83 mV; at 1e-5 the sweep reads 0.84, 0.70, 0.84 and 0.71 mV, with no time
-* added on samples 1 and 2 (219 s against 223 s for both); runs of signoff sim signoff/baitrim.toml
-* trim --corner typical with --samples 30 and 2, bgr_core extracted, see doc/failures.rst
+* read 0.84 and 0.83 mV (doc/failures.rst)
 .options reltol=1e-5
+* the trim is read at 27 C whatever the corner's temperature; the sweeps set their own
+.temp 27
 
-Vvdda VDDA 0 {{vdd}}
+Vvdda VDDA 0 dc {{vdd}} pwl(0 0 3u {{vdd}})
 Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF baitrim
+"""
 
+DECK = CIRCUIT + """
 .control
 {control}
 .endc
 .end
 """
 
-# every code at 27 C on the 1.2 V range, one DC sweep of the walk source (benches/pins_walk.inc),
-# which changes one switch line a step; in code order a carry flips up to eleven lines at once,
-# and at such steps the latches and shifters often needed gmin stepping or failed outright
-READ_CODES = """\
-dc vwalk 0.5 {last}.5 1 temp 27 27 1
-wrdata codes.txt v(vref) {pins}
+# one control block that loads circuit files itself
+RUNNER = """\
+Baitrim trim, {what}
+.control
+{control}
+.endc
+.end
 """
-TRIM_PINS = [f"v(trim{bit})" for bit in range(7)]
 
-# one code from -40 to 125 C on both ranges, in one run
-SWEEP = """\
+# Every code at 27 C on the 1.2 V range in one DC sweep of the walk source, which changes one
+# switch line a step; in code order a carry flips up to eleven lines at once. Only the first point
+# is solved from nothing. The nets that a .nodeset can hold are saved at every step, so that the
+# temperature sweeps start from the chosen code's own operating point. ngspice's transient
+# fallback is switched off (optran with no time): a step that gmin and source stepping cannot
+# solve ends the sweep there instead of leaving a state that was never proven.
+WALK_CONTROL = """\
+optran 1 1 1 0 0 0
+{saves}
+dc vwalk {first}.5 {last}.5 1
+rusage totiter
+set filetype=ascii
+set numdgt=12
+write {raw}
+"""
+
+# Each range's circuit is loaded with its nodesets and swept from 25 C outward, so each DC command
+# starts next to its solution: from nothing, an operating point took about 2,000 Newton
+# iterations, and a sweep upward from -40 C about 120 a point against 4 from 27 C. The same seed
+# draws the same mismatch at each load: the 1.2 V reading and the 0.6 V circuit's VBG at 27 C must
+# match the walk's, which RANGE moves by picovolts. A DC sweep of a source from a .nodeset start
+# lost it (singular matrix in the base divider, then gmin stepping), where a sweep of temperature
+# from the same start took 16 iterations.
+SWEEP_CONTROL = """\
+optran 1 1 1 0 0 0
+source {circuit_1v2}
 alter vcode dc = {code}.5
-alter vrange_sel dc = 0
+save v(vref) v(xdut.xopen.sel)
 dc temp 27 27 1
-wrdata sweep_1v2_27.txt v(vref)
-dc temp -40 125 5
-wrdata sweep_1v2.txt v(vref)
+wrdata {name}_1v2_27.txt v(vref) v(xdut.xopen.sel)
+dc temp 25 125 5
+wrdata {name}_1v2_up.txt v(vref) v(xdut.xopen.sel)
+dc temp 25 -40 -5
+wrdata {name}_1v2_down.txt v(vref) v(xdut.xopen.sel)
+rusage totiter
+destroy all
+remcirc
+source {circuit_0v6}
+alter vcode dc = {code}.5
 alter vrange_sel dc = 1
+save v(vref) v(xdut.xopen.sel) v(xdut.xopen.vbg)
 dc temp 27 27 1
-wrdata sweep_0v6_27.txt v(vref)
-dc temp -40 125 5
-wrdata sweep_0v6.txt v(vref)
+wrdata {name}_0v6_27.txt v(vref) v(xdut.xopen.sel) v(xdut.xopen.vbg)
+dc temp 25 125 5
+wrdata {name}_0v6_up.txt v(vref) v(xdut.xopen.sel)
+dc temp 25 -40 -5
+wrdata {name}_0v6_down.txt v(vref) v(xdut.xopen.sel)
+rusage totiter
 """
 
-# A DC run whose operating point fails from scratch is run once more with 1 POhm from every
-# node to ground. Only then: the shunts make the rppd model warn on every iteration and the run
-# slow. With the core's wire resistance extracted the base net alone has hundreds of pieces, and
-# 1 TOhm shunts moved VREF by 40 uV (typical mismatch samples 1 and 2); 1 POhm moves it by
-# under 0.1 uV. The first try's log is kept as NAME_try1.log.
-SHUNTS = ".options rshunt=1e15\n"
+# The real power-up at code 0: every node at 0 V, VDDD up in 100 ns, VDDA in 3 us, and 20 us to
+# settle, for a walk whose first point gmin and source stepping could not solve (typical mismatch
+# sample 5). Only the last points are kept; they start the walk as a .nodeset of every net.
+POWER_UP_CONTROL = """\
+{saves}
+tran 0.5u 20u 19u uic
+rusage totiter
+set filetype=ascii
+set numdgt=12
+write {raw}
+"""
+
+# a code without a walk: its operating point from nothing, then RANGE set at 27 C
+START_CONTROL = """\
+optran 1 1 1 0 0 0
+{saves}
+alter vcode dc = {code}.5
+dc vrange_sel 0 1 1 temp 27 27 1
+rusage totiter
+set filetype=ascii
+set numdgt=12
+write {raw}
+"""
 
 
-def run(name, what, control, pins="pins_code.inc"):
-    deck = DECK.format(what=what, header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=ROOT, control=control, pins=pins)
+# The walk's first point is solved from nothing, held near the working state by a designer's
+# nodeset of the core, follower, bias and buffer nodes. Without it, gmin and source stepping both
+# failed on typical mismatch samples 2 and 8, and with the top-level nodes alone on sample 8;
+# the circuit has another operating point with VBG near 1.67 V (doc/failures.rst).
+# The switch lines get none: the same nodeset also serves every step that ngspice solves again
+# from nothing, and a nodeset of code 0's lines made that fail at walk step 6 of the same sample.
+START = {
+    "xdut.xopen.vbg": "1.15", "xdut.vb": "1.0", "xdut.xopen.vin": "1.15", "vref": "1.15",
+    "xdut.xopen.n2": "2.09", "xdut.xopen.vcasn": "2.2", "xdut.xopen.pg": "{vdd-0.86}",
+    "xdut.xopen.pc": "{vdd-1.16}", "xdut.xopen.iptat": "{vdd-1.02}", "xdut.xopen.vbp": "{vdd-1.2}",
+    "xdut.xopen.vbpc": "{vdd-1.52}", "xdut.xopen.vbn": "1.0", "xdut.xopen.vbnc": "1.31",
+    # core: collectors, Q1's emitters, the R_PTAT top and the mirror's source nodes
+    "xdut.xopen.xcore.c1": "1.15", "xdut.xopen.xcore.c2": "1.15", "xdut.xopen.xcore.c3": "1.15",
+    "xdut.xopen.xcore.e1": "0.4", "xdut.xopen.xcore.x": "0.33", "xdut.xopen.xcore.net1": "{vdd-0.29}",
+    "xdut.xopen.xcore.net2": "{vdd-0.29}", "xdut.xopen.xcore.net3": "{vdd-0.29}",
+    "xdut.xopen.xfol.net1": "2.09", "xdut.xopen.xsu.su": "0.04",
+    # buffer: output gate, mirror, tail, folding nodes and the sink boost's sense chain
+    "xdut.xopen.xota.x": "1.98", "xdut.xopen.xota.d": "{vdd-1.3}", "xdut.xopen.xota.net1": "{vdd-0.57}",
+    "xdut.xopen.xota.net2": "{vdd-0.57}", "xdut.xopen.xota.tail": "1.82", "xdut.xopen.xota.f1": "0.56",
+    "xdut.xopen.xota.f2": "0.56", "xdut.xopen.xota.sense": "{vdd-0.78}", "xdut.xopen.xota.copy": "0.64",
+    "xdut.xopen.xota.boost": "0.04",
+}
+
+
+def start_nodesets():
+    return "\n".join(f".nodeset v({net})={value}" for net, value in START.items())
+
+
+def deck_files():
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+
+def nodeset_nets():
+    """The nets of the circuit that a .nodeset may hold under KLU."""
+    return spread.nodeset_nets(os.environ["SIGNOFF_NETLIST"])
+
+
+def save_lines(nets, extra):
+    vectors = list(dict.fromkeys(extra + [f"v({net})" for net in nets]))
+    return "\n".join("save " + " ".join(vectors[k:k + 40]) for k in range(0, len(vectors), 40))
+
+
+def run(name, what, control, pins="pins_code.inc", nodesets="", deck=None):
+    """Run one deck on its first try; a failure, or an operating point that only ngspice's
+    transient fallback found, fails the bench."""
+    header, netlist = deck_files()
+    if deck is None:
+        deck = DECK.format(what=what, header=header, netlist=netlist, root=ROOT, control=control, pins=pins,
+                           nodesets=nodesets)
     path = pathlib.Path(name + ".sp")
-    log_path = pathlib.Path(name + ".log")
-    for attempt in (1, 2):
-        path.write_text(deck if attempt == 1 else deck.replace("\n.control\n", "\n" + SHUNTS + ".control\n", 1))
-        ok, text = command.ngspice(path, log_path)
-        # an operating point that only ngspice's transient fallback found can sit in a state that the
-        # circuit does not rest in: typical mismatch sample 1 at slow_cold read 0.348 V at -30 C
-        # on the 0.6 V range that way
-        if ok and "Transient op started" not in text:
-            if attempt == 2:
-                print(f"trim: {name}.sp converged only with node shunts; the first try is in {name}_try1.log",
-                      file=sys.stderr)
-            return text
-        if attempt == 1:
-            log_path.rename(name + "_try1.log")
-    raise measure.MeasureError(f"ngspice failed in {name}.sp, or needed its transient fallback, with and without "
-                               f"node shunts, see {name}.log")
+    path.write_text(deck)
+    ok, text = command.ngspice(path, name + ".log")
+    if not ok:
+        raise measure.MeasureError(f"ngspice failed in {name}.sp, see {name}.log")
+    if spread.TRANSIENT_OP in text:
+        raise measure.MeasureError(f"{name}.sp found an operating point only by the transient fallback, "
+                                   f"see {name}.log")
+    return text
 
 
-def sweep(code, name="sweep"):
-    """VREF at 27 C and from -40 to 125 C at one code, for each range."""
-    run(name, f"code {code} over temperature", SWEEP.format(code=code).replace("sweep_", f"{name}_"))
+def expected_lines(code, range_sel):
+    """Switch gates high where their segment is shorted out, SEL high on the 0.6 V range."""
+    want = {f"g{k}": not stays for k, stays in enumerate(model.segments_in(int(code)))}
+    want["sel"] = bool(range_sel)
+    return want
+
+
+def check_walk(table, vddd, vdda):
+    """The walk's pins, switch gates and range select at every step, against the codes it visits."""
+    steps = table["v(v-sweep)"] if "v(v-sweep)" in table else None
+    if steps is None or steps.size != WALK or np.any(np.floor(steps) != np.arange(WALK)):
+        raise measure.MeasureError(f"the walk read {0 if steps is None else steps.size} of its {WALK} steps")
+    codes = np.append(measure.walk_codes(CODES), measure.walk_codes(CODES)[-1])
+    pins = np.array([table[f"v(trim{bit})"] for bit in range(7)])
+    measure.check_pin_codes(pins, vddd, codes)
+    wrong = []
+    for step, code in enumerate(codes):
+        levels = {line: table[f"v(xdut.xopen.{line})"][step] for line in LINES}
+        for line in measure.wrong_levels(levels, expected_lines(code, step == CODES), vdda):
+            wrong.append(f"{line} at step {step} (code {code}) reads {levels[line]:.3f} V")
+    if wrong:
+        raise measure.MeasureError(f"{len(wrong)} switch lines off their rail in the walk, the first {wrong[0]}")
+    return codes
+
+
+# a walk that gmin and source stepping cannot take through a step is resumed from the last step it
+# solved, held there by a .nodeset of every net; at most this many times a sample
+RESUMES = 8
+
+
+def walk():
+    """VREF at every code from 0 to 127 at 27 C, 1.2 V range, in code order, the walk's table and the
+    nets that a .nodeset can hold."""
+    nets = nodeset_nets()
+    saves = save_lines(nets, ["v(vref)", "v(xdut.xopen.vbg)"] + [f"v(trim{bit})" for bit in range(7)]
+                       + [f"v(xdut.xopen.{line})" for line in LINES])
+    parts, first, held, powered = [], 0, start_nodesets(), False
+    for resume in range(RESUMES + 1):
+        name = "walk" if resume == 0 else f"walk_resume{resume}"
+        header, netlist = deck_files()
+        deck = DECK.format(what=f"walk steps {first} to {WALK - 1} at 27 C", header=header, netlist=netlist,
+                           root=ROOT, pins="pins_walk.inc", nodesets=held,
+                           control=WALK_CONTROL.format(saves=saves, first=first, last=WALK - 1, raw=f"{name}.raw"))
+        pathlib.Path(name + ".sp").write_text(deck)
+        ok, text = command.ngspice(name + ".sp", name + ".log")
+        if spread.TRANSIENT_OP in text:
+            raise measure.MeasureError(f"{name}.sp fell back to a transient operating point, see {name}.log")
+        table = measure.read_raw_points(f"{name}.raw") if pathlib.Path(f"{name}.raw").exists() else {}
+        solved = table.get("v(v-sweep)", np.array([]))
+        if parts and solved.size:
+            # the resumed walk re-solves the step it starts from
+            if abs(table["v(vref)"][0] - parts[-1]["v(vref)"][-1]) > 20e-6:
+                raise measure.MeasureError(f"{name}.sp reads step {first} {table['v(vref)'][0]} V, "
+                                           f"{parts[-1]['v(vref)'][-1]} V before")
+            table = {key: values[1:] for key, values in table.items()}
+        if table.get("v(v-sweep)", np.array([])).size:
+            parts.append(table)
+        done = sum(part["v(v-sweep)"].size for part in parts)
+        if ok and done == WALK:
+            break
+        if ok:
+            raise measure.MeasureError(f"the walk stopped at step {done} without an error, see {name}.log")
+        if done == 0 and not powered:
+            held, powered = power_up(saves, nets), True
+            print(f"trim: the walk's first point failed; started from a power-up transient, see {name}.log",
+                  file=sys.stderr)
+            continue
+        if done == 0 or solved.size <= 1:
+            raise measure.MeasureError(f"the walk stopped at step {done} and cannot be resumed, see {name}.log")
+        first = done - 1
+        held = nodesets(parts[-1], parts[-1]["v(v-sweep)"].size - 1, nets)
+        print(f"trim: the walk stopped at step {done}; resumed from step {first}, see {name}.log", file=sys.stderr)
+    else:
+        raise measure.MeasureError(f"the walk needed more than {RESUMES} resumes")
+    table = {key: np.concatenate([part[key] for part in parts]) for key in parts[0]}
+    print(f"walk_resumes = {resume}")
+    codes = check_walk(table, float(os.environ["SIGNOFF_VDDD"]), float(os.environ["SIGNOFF_VDD"]))
+    v_by_code = np.empty(CODES)
+    v_by_code[codes[:CODES]] = table["v(vref)"][:CODES]
+    return v_by_code, codes, table, nets
+
+
+def power_up(saves, nets):
+    """.nodeset lines for every net from the end of a power-up transient at walk step 0."""
+    run("power_up", "power-up at walk step 0", POWER_UP_CONTROL.format(saves=saves, raw="power_up.raw"),
+        pins="pins_walk.inc")
+    table = measure.read_raw_points("power_up.raw")
+    if table["time"].size < 2 or abs(table["time"][-1] - 20e-6) > 1e-9:
+        raise measure.MeasureError("the power-up transient did not reach 20 us")
+    return nodesets(table, table["time"].size - 1, nets)
+
+
+def nodesets(table, step, nets, shift=None):
+    """.nodeset lines for the nets at one step of a raw table, each moved by shift[net] if given."""
+    values = {}
+    for net in nets:
+        key = f"v({net})"
+        if key not in table:
+            raise measure.MeasureError(f"the walk saved no {key}")
+        values[key] = float(table[key][step]) + (0.0 if shift is None else shift[key])
+    return spread.nodeset_lines(values, nets)
+
+
+def circuit_file(name, what, pins, lines):
+    header, netlist = deck_files()
+    path = pathlib.Path(name + ".sp").resolve()
+    path.write_text(CIRCUIT.format(what=what, header=header, netlist=netlist, root=ROOT, pins=pins,
+                                   nodesets=lines) + ".end\n")
+    return path
+
+
+def read_half(path, range_sel):
+    temp, columns = measure.read_table(path, ["vref", "sel"])
+    rail = float(os.environ["SIGNOFF_VDD"])
+    if measure.wrong_levels({"sel": float(np.min(columns["sel"]) if range_sel else np.max(columns["sel"]))},
+                            {"sel": bool(range_sel)}, rail):
+        raise measure.MeasureError(f"{path}: the range select is off its rail")
+    return temp, columns["vref"]
+
+
+def sweep_from(code, start, name="sweep"):
+    """VREF at 27 C and from -40 to 125 C at one code on each range, from the operating points in
+    start ({label: .nodeset lines}); also the 1.2 V reading at 27 C from the 0.6 V circuit's start."""
+    circuits = {label: circuit_file(f"{name}_{label}", f"code {code}, {label} range", "pins_code.inc", start[label])
+                for label in TARGET}
+    control = SWEEP_CONTROL.format(name=name, code=code, circuit_1v2=circuits["1v2"], circuit_0v6=circuits["0v6"])
+    run(name, f"code {code} over temperature", control, deck=RUNNER.format(what=f"code {code} over temperature",
+                                                                          control=control))
     result = {}
-    for label in TARGET:
-        _, at_27 = measure.read_table(f"{name}_{label}_27.txt", ["vref"])
-        temp, columns = measure.read_table(f"{name}_{label}.txt", ["vref"])
-        result[label] = (float(at_27["vref"][0]), temp, columns["vref"])
+    for k, label in enumerate(TARGET):
+        up_temp, up = read_half(f"{name}_{label}_up.txt", k)
+        down_temp, down = read_half(f"{name}_{label}_down.txt", k)
+        if up_temp[0] != 25 or down_temp[0] != 25 or abs(up[0] - down[0]) > 2e-6:
+            raise measure.MeasureError(f"the two {label} sweeps start apart at 25 C: {up[0]} and {down[0]} V")
+        temp = np.concatenate((down_temp[::-1], up_temp[1:]))
+        vref = np.concatenate((down[::-1], up[1:]))
+        if temp.size != 34 or not np.allclose(temp, np.arange(-40, 126, 5)):
+            raise measure.MeasureError(f"the {label} sweep ran at other temperatures")
+        result[label] = (None, temp, vref)
+    _, at_27 = read_half(f"{name}_1v2_27.txt", 0)
+    _, other = measure.read_table(f"{name}_0v6_27.txt", ["vref", "sel", "vbg"])
+    if at_27.size != 1 or other["vref"].size != 1:
+        raise measure.MeasureError(f"the 27 C readings hold {at_27.size} and {other['vref'].size} points, not one")
+    if measure.wrong_levels({"sel": other["sel"][0]}, {"sel": True}, float(os.environ["SIGNOFF_VDD"])):
+        raise measure.MeasureError(f"{name}_0v6_27.txt: the range select is off its rail")
+    result["1v2"] = (float(at_27[0]),) + result["1v2"][1:]
+    result["0v6"] = (float(other["vref"][0]),) + result["0v6"][1:]
+    result["vbg_0v6"] = float(other["vbg"][0])
     return result
 
 
-def read_codes(last=CODES - 1):
-    """VREF at every code from 0 to last at 27 C, 1.2 V range, in code order."""
-    run("codes", f"codes 0 to {last} at 27 C", READ_CODES.format(last=last, pins=" ".join(TRIM_PINS)),
-        pins="pins_walk.inc")
-    steps, columns = measure.read_table("codes.txt", ["vref"] + [f"trim{bit}" for bit in range(7)])
-    if len(steps) != last + 1 or np.any(np.floor(steps) != np.arange(last + 1)):
-        raise measure.MeasureError(f"read {len(steps)} of {last + 1} codes")
-    vddd = float(os.environ["SIGNOFF_VDDD"])
-    pins = np.array([columns[f"trim{bit}"] for bit in range(7)])
-    codes = measure.walk_codes(last + 1)
-    measure.check_pin_codes(pins, vddd, codes)
-    v_by_code = np.empty(last + 1)
-    v_by_code[codes] = columns["vref"]
-    return v_by_code
+def sweep(code, name="sweep"):
+    """VREF at 27 C and from -40 to 125 C at one code, for each range, with no walk before it."""
+    if not isinstance(code, (int, np.integer)) or not 0 <= code < CODES:
+        raise measure.MeasureError(f"not a trim code: {code!r}")
+    nets = nodeset_nets()
+    saves = save_lines(nets, ["v(vref)", "v(xdut.xopen.sel)", "v(xdut.xopen.vbg)"])
+    run(f"{name}_start", f"code {code} at 27 C on both ranges",
+        START_CONTROL.format(saves=saves, code=code, raw=f"{name}_start.raw"), nodesets=start_nodesets())
+    table = measure.read_raw_points(f"{name}_start.raw")
+    if table["v(v-sweep)"].size != 2:
+        raise measure.MeasureError(f"{name}_start.raw holds {table['v(v-sweep)'].size} points, not 2")
+    start = {label: nodesets(table, k, nets) for k, label in enumerate(TARGET)}
+    result = sweep_from(code, start, name)
+    check_same(result, float(table["v(vref)"][0]), float(table["v(xdut.xopen.vbg)"][0]), code)
+    return result
+
+
+def check_same(result, walk_1v2, walk_vbg, code):
+    """The sweeps load the sample anew: the same code on the same sample must read the same at 27 C."""
+    for where, value, before in (("VREF in the 1.2 V sweep", result["1v2"][0], walk_1v2),
+                                 ("VBG in the 0.6 V sweep", result["vbg_0v6"], walk_vbg)):
+        if abs(value - before) > 20e-6:
+            raise measure.MeasureError(f"code {code} reads {where} {value} V, {before} V before")
+
+
+def aims():
+    """The tester's aim, then any other aim that BAITRIM_TRIM_ALSO_AIM names (in volts; make trim-spread
+    compares the 1.200 V aim this way), with the suffix of its figures."""
+    extra = os.environ.get("BAITRIM_TRIM_ALSO_AIM", "").strip()
+    found = [("", model.AIM_1V2)]
+    if extra:
+        try:
+            found.append(("_also", float(extra)))
+        except ValueError:
+            raise measure.MeasureError(f"BAITRIM_TRIM_ALSO_AIM = {extra!r} is not a voltage") from None
+        if not 1.1 < found[-1][1] < 1.3:
+            raise measure.MeasureError(f"BAITRIM_TRIM_ALSO_AIM = {extra} V is no aim on the 1.2 V range")
+    return found
 
 
 def main():
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))
 
     # read every code at 27 C
-    v_by_code = read_codes()
+    v_by_code, codes, table, nets = walk()
 
     steps = np.diff(v_by_code) * 1e3
     backwards = int(np.sum(steps <= 0))
@@ -139,28 +399,36 @@ def main():
         print(f"trim: {error}", file=sys.stderr)
     print(f"cover_mv = {measure.cover_mv(v_by_code, TARGET['1v2']):.4f}")
 
-    # the tester's choice from its own 27 C readings
-    code = measure.choose_code(v_by_code, TARGET["1v2"])
+    # the tester's choice from its own 27 C readings, aimed at the 27 C reading that centres the
+    # trimmed box; every error below is against the range's target
+    code = measure.choose_code(v_by_code, model.AIM_1V2)
     split = measure.split_error(v_by_code[64], v_by_code[code], TARGET["1v2"])
+    print(f"aim_v = {model.AIM_1V2:.6f}")
     print(f"code = {code}")
     print(f"untrimmed_mv = {split.untrimmed_mv:.4f}")
     print(f"trim_removes_mv = {split.removed_mv:.4f}")
     print(f"quantisation_mv = {split.residual_mv:.4f}")
 
-    swept = sweep(code)
-    for label in ("1v2", "0v6"):
-        at_27, temp, vref = swept[label]
-        # the same sample and code in a fresh run must read the same at 27 C
-        if label == "1v2" and abs(at_27 - v_by_code[code]) > 20e-6:
-            raise measure.MeasureError(f"code {code} reads {at_27} V in the sweep run, {v_by_code[code]} V before")
-        error = measure.worst_error_pct(vref, TARGET[label])
-        drift = measure.box_drift_ppm(temp, vref, TARGET[label])
-        print(f"err_{label}_pct = {error:.4f}")
-        # what the trim leaves: the trimmed error, worst over -40 to 125 C
-        print(f"trim_leaves_{label}_mv = {error * TARGET[label] * 10:.4f}")
-        print(f"drift_{label}_ppm = {drift:.3f}")
-        print(f"vref_27_{label} = {at_27:.6f}")
-
+    # the sweeps start from the walk's own operating points: the chosen code on the 1.2 V range, and
+    # for the 0.6 V range the same moved by what RANGE moved at the walk's last code
+    shift = {f"v({net})": float(table[f"v({net})"][CODES] - table[f"v({net})"][CODES - 1]) for net in nets}
+    for label, aim in aims():
+        if label:
+            code = measure.choose_code(v_by_code, aim)
+            print(f"code{label} = {code}")
+        step = int(np.flatnonzero(codes[:CODES] == code)[0])
+        start = {"1v2": nodesets(table, step, nets), "0v6": nodesets(table, step, nets, shift)}
+        swept = sweep_from(code, start, name=f"sweep{label}")
+        check_same(swept, v_by_code[code], float(table["v(xdut.xopen.vbg)"][step]), code)
+        for range_label in TARGET:
+            at_27, temp, vref = swept[range_label]
+            error = measure.worst_error_pct(vref, TARGET[range_label])
+            drift = measure.box_drift_ppm(temp, vref, TARGET[range_label])
+            print(f"err_{range_label}{label}_pct = {error:.4f}")
+            # what the trim leaves: the trimmed error, worst over -40 to 125 C
+            print(f"trim_leaves_{range_label}{label}_mv = {error * TARGET[range_label] * 10:.4f}")
+            print(f"drift_{range_label}{label}_ppm = {drift:.3f}")
+            print(f"vref_27_{range_label}{label} = {at_27:.6f}")
     return 0
 
 

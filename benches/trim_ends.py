@@ -9,6 +9,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import command  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
+from trim import model  # noqa: E402
 
 ENDS = (0, trim.CODES - 1)
 
@@ -18,13 +19,14 @@ def main():
     errors = {label: [] for label in trim.TARGET}
     drifts = {label: [] for label in trim.TARGET}
 
-    # A part that needs code 0 or 127 carries a PTAT error that the code cancels at 27 C. We take
-    # that error out of the nominal part read at the end code, in proportion to absolute temperature,
-    # and what is left over temperature is the ladder's and the switches' own TC at that code.
+    # A part that needs code 0 or 127 carries a PTAT error that the code cancels at 27 C, where the
+    # tester brings it to its aim. We take that error out of the nominal part read at the end code,
+    # in proportion to absolute temperature, and what is left over temperature is the ladder's and
+    # the switches' own TC at that code.
     for code in ENDS:
         swept = trim.sweep(code, name=f"code{code}")
         at_27, temp, vref = swept["1v2"]
-        error_27 = at_27 - trim.TARGET["1v2"]
+        error_27 = at_27 - model.AIM_1V2
         print(f"vref_code{code}_27 = {at_27:.6f}")
         for label in ("1v2", "0v6"):
             at_27_range, temp, vref = swept[label]

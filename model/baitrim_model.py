@@ -19,6 +19,11 @@ ZERO_C = 273.15
 T_TRIM = 27.0
 TEMPS = np.arange(-40.0, 126.0, 5.0)
 TARGET = {"1v2": 1.2, "0v6": 0.6}
+# The tester's 27 C aim on the 1.2 V range, used wherever a code is chosen; TARGET stays the
+# reference of every error. The nominal part's trimmed curve peaks near 27 C, so an aim at 1.200 V
+# puts the whole box below it: this aim centres the box of the nominal part at typical (tools/aim.py
+# on the nominal trim runs, `signoff sim signoff/baitrim.toml trim --corner typical --samples 0`).
+AIM_1V2 = 1.20055
 CODES = 128
 
 
@@ -272,7 +277,7 @@ def codes_at_trim(params, errors=Errors()):
     return np.array([float(vref(T_TRIM, code, params, errors)["1v2"]) for code in range(CODES)])
 
 
-def choose_code(readings, target=TARGET["1v2"]):
+def choose_code(readings, target=AIM_1V2):
     """The tester's choice from a full set of readings, as the trim bench makes it."""
     readings = _finite("code readings", readings)
     if readings.shape != (CODES,):
@@ -281,7 +286,7 @@ def choose_code(readings, target=TARGET["1v2"]):
 
 
 def trimmed(params, errors=Errors(), temps=TEMPS):
-    """The tester's trim: the code nearest 1.200 V at 27 C, then VREF over temperature at that code."""
+    """The tester's trim: the code nearest the aim at 27 C, then VREF over temperature at that code."""
     readings = codes_at_trim(params, errors)
     code = choose_code(readings)
     return code, readings, vref(temps, code, params, errors)

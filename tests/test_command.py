@@ -40,6 +40,35 @@ def test_missing_deck_fails(tmp_path):
     assert not ok
 
 
+# node b sits between two capacitors, so the operating point has no DC path there
+FLOATING = """floating node, found only by the transient fallback
+V1 a 0 1
+C1 a b 1p
+C2 b 0 1p
+.control
+op
+print v(b)
+.endc
+.end
+"""
+
+
+def test_fallback_fails(tmp_path):
+    deck = tmp_path / "floating.sp"
+    deck.write_text(FLOATING)
+    ok, text = command.ngspice(deck, tmp_path / "floating.log")
+    assert ok
+    with pytest.raises(command.measure.MeasureError, match="transient fallback"):
+        command.check_operating_point(text, "floating.sp")
+
+
+def test_converged_operating_point_passes(tmp_path):
+    deck = tmp_path / "ok.sp"
+    deck.write_text(DIVIDER)
+    _, text = command.ngspice(deck, tmp_path / "ok.log")
+    command.check_operating_point(text, "ok.sp")
+
+
 def test_entry_exits_1_on_a_measurement_error(capsys):
     def main():
         raise command.measure.MeasureError("no value")

@@ -43,3 +43,35 @@ def test_main_fails_when_a_run_fails(tmp_path, monkeypatch, failed_corner, code)
     assert text.count("(run failed)") == (0 if failed_corner is None else 1)
     if failed_corner:
         assert f"   * - {failed_corner} (run failed)" in text
+
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_fallback_log_counts_as_failed():
+    assert crossings.fell_back(CASES / "ngspice_fallback.log")
+
+
+def test_converged_log_passes():
+    assert not crossings.fell_back(CASES / "ngspice_converged.log")
+
+
+def test_missing_log_counts_as_failed(tmp_path):
+    assert crossings.fell_back(tmp_path / "none.log")
+
+
+@pytest.mark.parametrize("log, failed", [("ngspice_converged.log", False), ("ngspice_fallback.log", True)])
+def test_run_marks_a_fallback(tmp_path, monkeypatch, log, failed):
+    # blocksim printed every figure and exited 0; only its log tells the fallback
+    class Done:
+        returncode = 0
+        stdout = "vn_uv = 45.1\n"
+
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings.subprocess, "run", lambda *args, **kwargs: Done())
+    folder = tmp_path / "build/blocks/top_noise_code0.ss_bcs_cold.0"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text((CASES / log).read_text())
+    values, run_failed = crossings.run(tmp_path / "top_noise_code0.sp", "ss_bcs_cold", ["vn_uv"])
+    assert values == {"vn_uv": "45.1"}
+    assert run_failed == failed

@@ -582,3 +582,56 @@ def test_read_run_missing_table(tmp_path):
     (tmp_path / "run.log").write_text("event_s = 2e-05\n")
     with pytest.raises(measure.MeasureError):
         measure.read_run(tmp_path, "out.txt", ("event_s",))
+
+
+# read_raw_points
+
+RAW = """\
+Title: walk
+Date: today
+Plotname: DC transfer characteristic
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\tv-sweep\tvoltage
+\t1\tv(vref)\tvoltage
+\t2\ti(vdd)\tcurrent
+Values:
+ 0\t5.000000000000e-01
+\t1.200000000000e+00
+\t-2.500000000000e-05
+ 1\t1.500000000000e+00
+\t1.201000000000e+00
+\t-2.600000000000e-05
+"""
+
+
+def test_raw_points_read_every_vector(tmp_path):
+    path = tmp_path / "walk.raw"
+    path.write_text(RAW)
+    table = measure.read_raw_points(path)
+    assert list(table) == ["v-sweep", "v(vref)", "i(vdd)"]
+    assert table["v-sweep"].tolist() == [0.5, 1.5]
+    assert table["v(vref)"].tolist() == [1.2, 1.201]
+    assert table["i(vdd)"][1] == pytest.approx(-2.6e-5)
+
+
+@pytest.mark.parametrize("change", [
+    ("No. Points: 2", "No. Points: 3"),
+    ("\t1.201000000000e+00", "\tnan"),
+    ("\t1.201000000000e+00", "\tgarbled"),
+    (" 1\t1.500000000000e+00", " 2\t1.500000000000e+00"),
+    ("\t2\ti(vdd)\tcurrent", "\t2\tv(vref)\tvoltage"),
+    ("Values:\n", ""),
+])
+def test_raw_points_refuse_a_broken_file(tmp_path, change):
+    path = tmp_path / "walk.raw"
+    path.write_text(RAW.replace(*change))
+    with pytest.raises(MeasureError):
+        measure.read_raw_points(path)
+
+
+def test_raw_points_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_raw_points(tmp_path / "missing.raw")

@@ -96,8 +96,13 @@ def test_codes_raise_vref_and_the_choice_is_the_nearest():
     params = round_circuit()
     readings = model.codes_at_trim(params)
     assert np.all(np.diff(readings) > 0)
+    # the tester aims at the reading that centres the trimmed box, not at 1.200 V
     code = model.choose_code(readings)
-    assert abs(readings[code] - 1.2) <= min(abs(readings[code - 1] - 1.2), abs(readings[code + 1] - 1.2))
+    aim = model.AIM_1V2
+    assert abs(readings[code] - aim) <= min(abs(readings[code - 1] - aim), abs(readings[code + 1] - aim))
+    plain = model.choose_code(readings, 1.2)
+    assert abs(readings[plain] - 1.2) <= min(abs(readings[plain - 1] - 1.2), abs(readings[plain + 1] - 1.2))
+    assert 1.2 < aim < 1.201
 
 
 def test_choose_code_refuses_a_short_or_garbled_reading():

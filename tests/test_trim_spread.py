@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -8,41 +9,82 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import trim_spread  # noqa: E402
 
-NAMES = [name for name, _, _ in trim_spread.FIGURES]
+TEMPS = trim_spread.TEMPS
 
 
-def write_log(path, values, skip=()):
-    path.write_text("".join(f"{name} = {values.get(name, 1.0)}\n" for name in NAMES if name not in skip))
-    return path
+def write_sweep(folder, name, label, vref):
+    """A sweep as the trim bench writes it: two halves from 25 C, wrdata's columns."""
+    for half, temps in (("down", TEMPS[TEMPS <= 25][::-1]), ("up", TEMPS[TEMPS >= 25])):
+        rows = [f" {t:.6e} {vref[np.flatnonzero(TEMPS == t)[0]]:.9e} {t:.6e} 0.0" for t in temps]
+        (folder / f"{name}_{label}_{half}.txt").write_text("\n".join(rows) + "\n")
 
 
-def test_spread_of_known_values(tmp_path):
-    samples = [trim_spread.read_sample(write_log(tmp_path / f"log{k}", {"untrimmed_mv": v, "code": c}))
-               for k, (v, c) in enumerate([(-10.0, 40), (2.0, 70), (14.0, 82)])]
-    rows = dict((row[0], row[2:]) for row in trim_spread.spread(samples))
-    mean, sigma, least, greatest = rows["untrimmed error at code 64, 27 C, 1.2 V range"]
-    assert (mean, sigma, least, greatest) == pytest.approx((2.0, 12.0, -10.0, 14.0))
-    assert rows["chosen code"][2:] == pytest.approx((40, 82))
+def write_part(root, seed, offset, code=64, also_offset=None):
+    folder = root / f"typical_sample_{seed}"
+    folder.mkdir()
+    (folder / "command.log").write_text(f"code = {code}\ncode_also = {code + 1}\n")
+    for suffix, shift in (("", offset), ("_also", offset if also_offset is None else also_offset)):
+        for label, target in (("1v2", 1.2), ("0v6", 0.6)):
+            write_sweep(folder, "sweep" + suffix, label, np.full(TEMPS.size, target + shift * target / 1.2))
+    return folder
 
 
-def test_order_of_samples_does_not_matter(tmp_path):
-    a = trim_spread.read_sample(write_log(tmp_path / "a", {"cover_mv": 3.0}))
-    b = trim_spread.read_sample(write_log(tmp_path / "b", {"cover_mv": -1.0}))
-    assert trim_spread.spread([a, b]) == trim_spread.spread([b, a])
+def test_band_of_known_parts():
+    errors = np.array([[-1e-3, 0.0], [0.0, 1e-3], [1e-3, 2e-3]])
+    mean, three_sigma, figure = trim_spread.band(errors)
+    assert mean == pytest.approx([0.0, 1e-3])
+    assert three_sigma == pytest.approx([3e-3, 3e-3])
+    # |mean| + 3 sigma is largest at the second temperature
+    assert figure == pytest.approx(4e-3)
 
 
-def test_missing_figure_fails(tmp_path):
-    with pytest.raises(trim_spread.SpreadError, match="err_0v6_pct"):
-        trim_spread.read_sample(write_log(tmp_path / "log", {}, skip=("err_0v6_pct",)))
+def test_band_takes_the_magnitude_of_a_negative_mean():
+    errors = -np.array([[1e-3, 0.0], [2e-3, 0.0], [3e-3, 0.0]])
+    _, _, figure = trim_spread.band(errors)
+    assert figure == pytest.approx(2e-3 + 3e-3)
+    assert trim_spread.band(errors[::-1])[2] == pytest.approx(figure)
+
+
+def test_too_few_parts_fail():
+    with pytest.raises(trim_spread.SpreadError):
+        trim_spread.band(np.zeros((2, 5)))
+
+
+def test_summary_reads_parts_from_their_folders(tmp_path):
+    offsets = [-0.6e-3, -0.1e-3, 0.3e-3, 0.8e-3]
+    parts = [trim_spread.read_part(write_part(tmp_path, seed, offset, code=60 + seed))
+             for seed, offset in enumerate(offsets, start=1)]
+    result = trim_spread.summary(parts, "")["1v2"]
+    sigma = np.std(offsets, ddof=1)
+    assert result["figure_pct"] == pytest.approx((abs(np.mean(offsets)) + 3 * sigma) / 1.2 * 100)
+    assert result["worst_seed"] == 4 and result["worst_code"] == 64
+    assert result["worst_pct"] == pytest.approx(0.8e-3 / 1.2 * 100)
+    low, high = result["interval_pct"]
+    assert low <= result["figure_pct"] * 1.001 and high >= low
+    # the 0.6 V range sees half the error in volts, so the same share in %
+    assert trim_spread.summary(parts, "")["0v6"]["figure_pct"] == pytest.approx(result["figure_pct"])
+
+
+def test_missing_sweep_fails(tmp_path):
+    folder = write_part(tmp_path, 1, 0.0)
+    (folder / "sweep_also_0v6_up.txt").unlink()
+    with pytest.raises(trim_spread.SpreadError):
+        trim_spread.read_part(folder)
+
+
+def test_missing_code_fails(tmp_path):
+    folder = write_part(tmp_path, 1, 0.0)
+    (folder / "command.log").write_text("code = 64\n")
+    with pytest.raises(trim_spread.SpreadError, match="code_also"):
+        trim_spread.read_part(folder)
 
 
 def test_garbled_figure_fails(tmp_path):
-    log = write_log(tmp_path / "log", {})
-    log.write_text(log.read_text().replace("code = 1.0", "code = 6x4"))
+    folder = write_part(tmp_path, 1, 0.0)
+    (folder / "command.log").write_text("code = 6x4\ncode_also = 65\n")
     with pytest.raises(trim_spread.SpreadError):
-        trim_spread.read_sample(log)
+        trim_spread.read_part(folder)
 
 
-def test_one_sample_is_no_spread(tmp_path):
-    with pytest.raises(trim_spread.SpreadError):
-        trim_spread.spread([trim_spread.read_sample(write_log(tmp_path / "log", {}))])
+def test_histogram_bins_codes():
+    assert trim_spread.histogram([0, 7, 8, 64, 127]) == [(0, 7, 2), (8, 15, 1), (64, 71, 1), (120, 127, 1)]

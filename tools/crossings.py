@@ -54,6 +54,7 @@ BENCHES = [
 ]
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
+FALLBACK = "Transient op started"
 
 
 class CrossingError(Exception):
@@ -95,11 +96,22 @@ def parse(stdout, wanted):
     return values
 
 
+def fell_back(log):
+    """True when ngspice found the run's operating point only by its transient fallback, or left no log."""
+    try:
+        return FALLBACK in pathlib.Path(log).read_text()
+    except OSError:
+        return True
+
+
 def run(deck, corner, wanted):
     result = subprocess.run([sys.executable, str(ROOT / "tools/blocksim"), str(deck), corner],
                             cwd=ROOT, capture_output=True, text=True)
     values = parse(result.stdout, wanted)
-    failed = result.returncode != 0 or any(v in ("missing", "unreadable") for v in values.values())
+    # a figure read from a state that the transient fallback settled in is not a result
+    log = ROOT / "build/blocks" / f"{pathlib.Path(deck).stem}.{corner}.0" / "run.log"
+    failed = (result.returncode != 0 or any(v in ("missing", "unreadable") for v in values.values())
+              or fell_back(log))
     return values, failed
 
 
@@ -117,8 +129,9 @@ def write(path, results):
     lines = ["Crossings", "=========", "",
              "Written by ``tools/crossings.py`` (``make crossings``), which runs every block bench of",
              "``benches/blocks`` below with ``tools/blocksim`` at each corner listed here, schematic",
-             "netlists made by xschem from the schematics, nominal devices. Do not edit it by hand. A run that failed",
-             "or printed no figure is marked, and its log is in ``build/blocks``.", "",
+             "netlists made by xschem from the schematics, nominal devices. Do not edit it by hand. A run that failed,",
+             "printed no figure or found its operating point only by the transient fallback is marked, and its log",
+             "is in ``build/blocks``.", "",
              ".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Devices, supply, temperature"]
     for corner in CORNERS:
         lines += [f"   * - {corner}", f"     - {CORNER_TEXT[corner]}"]

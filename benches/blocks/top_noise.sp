@@ -12,6 +12,9 @@ Whole circuit output noise, 10 Hz to 100 kHz, 1.2 V range, from the cell sources
 .include spice/baitrim.spice
 .include benches/pins_code.inc
 .options sparse
+* the sign-off's tolerance and iteration limits: at ngspice's default reltol of 1e-3 the operating
+* point at code 0 (ss, passives bcs, 3.0 V, -40 C) fell to the transient fallback and read 261.7 uV
+.options reltol=1e-4 itl1=500 itl2=200
 .param code=64
 .csparam code_level={code+0.5}
 
