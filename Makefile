@@ -73,6 +73,16 @@ crossings: netlists
 flow:
 	flow/run.sh build/flow
 
+# 100 parts trimmed as the trim bench trims them, at typical on a far seed base, with the centred
+# aim and with the 1.200 V aim; writes doc/trim_spread.rst (outside CI: about four core-hours)
+TRIM_SPREAD_CORES ?= 6
+.PHONY: trim-spread
+trim-spread: netlists build/pex/bgr_core.spice
+	BAITRIM_TRIM_ALSO_AIM=1.2 signoff sim -j $(TRIM_SPREAD_CORES) signoff/baitrim.toml trim --corner typical \
+		--samples 100 --seed 300 --out build/trim_spread
+	python3 tools/trim_spread.py build/trim_spread/spec/trim \
+		--run "make trim-spread (signoff sim signoff/baitrim.toml trim --corner typical --samples 100 --seed 300)"
+
 # doc/datasheet.md and its plots, from the last `signoff run signoff/baitrim.toml` and the model
 .PHONY: datasheet
 datasheet:
