@@ -3,6 +3,7 @@
 
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -61,10 +62,11 @@ Baitrim trim, {what}
 # switch line a step; in code order a carry flips up to eleven lines at once. Only the first point
 # is solved from nothing. The nets that a .nodeset can hold are saved at every step, so that the
 # temperature sweeps start from the chosen code's own operating point. ngspice's transient
-# fallback is switched off (optran with no time): a step that gmin and source stepping cannot
-# solve ends the sweep there instead of leaving a state that was never proven.
+# fallback is switched off (optran with no time), and so is source stepping, which never solved a
+# step that gmin stepping could not and took about 10,000 iterations to fail: such a step ends the
+# sweep there instead of leaving a state that was never proven.
 WALK_CONTROL = """\
-optran 1 1 1 0 0 0
+optran 1 1 0 0 0 0
 {saves}
 dc vwalk {first}.5 {last}.5 1
 rusage totiter
@@ -109,7 +111,7 @@ rusage totiter
 
 # The real power-up at code 0: every node at 0 V, VDDD up in 100 ns, VDDA in 3 us, and 20 us to
 # settle, for a walk whose first point gmin and source stepping could not solve (typical mismatch
-# sample 5). Only the last points are kept; they start the walk as a .nodeset of every net.
+# sample 5). Only the last points are kept; their analog nets start the walk as a .nodeset.
 POWER_UP_CONTROL = """\
 {saves}
 tran 0.5u 20u 19u uic
@@ -169,6 +171,18 @@ def nodeset_nets():
     return spread.nodeset_nets(os.environ["SIGNOFF_NETLIST"])
 
 
+# the logic, the shifters, the switch and range-select lines and the detector: a .nodeset of their
+# state at one code holds them there whenever ngspice solves a later step again from nothing, and
+# then nearly every step needs gmin stepping (33 of 60 in a resumed walk of typical sample 3)
+_LOGIC = re.compile(r"^xdut\.xopen\.(x(ctrl|ls\d+|det)\.|(th\d|bn\d|rng|g\d+|sel|sel_b|frc|por_n|\w+_a)$|"
+                    r"xcore\.g\d+(__|$)|xrange\.g[hl]$)")
+
+
+def analog_nets(nets):
+    """The nets that do not change state from one code or range to the next."""
+    return [net for net in nets if not _LOGIC.match(net)]
+
+
 def save_lines(nets, extra):
     vectors = list(dict.fromkeys(extra + [f"v({net})" for net in nets]))
     return "\n".join("save " + " ".join(vectors[k:k + 40]) for k in range(0, len(vectors), 40))
@@ -218,7 +232,7 @@ def check_walk(table, vddd, vdda):
 
 
 # a walk that gmin and source stepping cannot take through a step is resumed from the last step it
-# solved, held there by a .nodeset of every net; at most this many times a sample
+# solved, its analog nets held there by a .nodeset; at most this many times a sample
 RESUMES = 8
 
 
@@ -262,7 +276,7 @@ def walk():
         if done == 0 or solved.size <= 1:
             raise measure.MeasureError(f"the walk stopped at step {done} and cannot be resumed, see {name}.log")
         first = done - 1
-        held = nodesets(parts[-1], parts[-1]["v(v-sweep)"].size - 1, nets)
+        held = nodesets(parts[-1], parts[-1]["v(v-sweep)"].size - 1, analog_nets(nets))
         print(f"trim: the walk stopped at step {done}; resumed from step {first}, see {name}.log", file=sys.stderr)
     else:
         raise measure.MeasureError(f"the walk needed more than {RESUMES} resumes")
@@ -281,7 +295,7 @@ def power_up(saves, nets):
     table = measure.read_raw_points("power_up.raw")
     if table["time"].size < 2 or abs(table["time"][-1] - 20e-6) > 1e-9:
         raise measure.MeasureError("the power-up transient did not reach 20 us")
-    return nodesets(table, table["time"].size - 1, nets)
+    return nodesets(table, table["time"].size - 1, analog_nets(nets))
 
 
 def nodesets(table, step, nets, shift=None):

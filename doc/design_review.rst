@@ -16,7 +16,10 @@ the model, which extracted the core with its wire resistance and drew 100
 fresh mismatch samples; P-1 to P-5 from a review of the plan's next steps;
 R5-1 to R5-4 from a review of the ladder and array change by a reviewer who
 had only the specification and the plan, and who worked by hand and with
-decks of an idealized core. Rows marked open are covered by parts that are
+decks of an idealized core. R6-1 to R6-8 come from a review of the sign-off
+itself (its convergence, its cost and the trimmed figure over many parts),
+which read the logs of the ``.ci/run`` of revision 9e0f9aa and ran the
+benches' decks by hand. Rows marked open are covered by parts that are
 not built yet, named in the last column. "Covered by" names the row of ``signoff/baitrim.toml`` (or its
 locked limits) or the bench that shows it; rows whose parts are not built yet
 stand in ``signoff/pending``.
@@ -369,3 +372,80 @@ stand in ``signoff/pending``.
      - minor
      - Written as a caveat in the datasheet.
      - None: a limit of the kit's model.
+   * - R6-1
+     - Operating points that only ngspice's transient fallback found: the
+       function bench and the three range_step cases at slow_cold, ls_stress,
+       the spread's nominal at slow_cold and fast_hot, and the first try of 15
+       of 30 trim samples; three of 100 far-seed samples found none.
+     - serious
+     - Extraction: wires under 0.1 Ohm joined, capacitor-only islands tied
+       (tools/merge_extracted.py). Power-up benches start from every node at
+       0 V with ``uic``; the sequence bench's resting states are stated with
+       ``.ic`` and its node shunts are gone. The trim bench turns the transient
+       fallback off, starts its walk from a designer's nodeset, and resumes a
+       walk that gmin and source stepping cannot take through a step
+       (doc/failures.rst, "Steps of the trim walk that Newton cannot take").
+     - Every bench fails a run whose log shows the fallback; trim prints
+       ``walk_resumes``; the resumed walks stay in ``signoff/pending``
+       (``trim_sample_time``).
+   * - R6-2
+     - ``.ci/run`` took 65 minutes and about 22,100 core-seconds on 8 cores,
+       three times a two-core machine's share of CI's 120 minutes.
+     - serious
+     - Cuts at the causes after a profile (doc/cost.rst): the step cap of the
+       transient benches, the supply bench on KLU, the spread in a bench of its
+       own, the ladder fault on a short bench.
+     - The ``.ci/run`` figures in doc/cost.rst; what is over the target stands
+       in ``signoff/pending``.
+   * - R6-3
+     - After its trim, typical sample 1 reads -1.10 mV at -40 C, +0.11 mV at
+       35 C and -0.81 mV at 125 C: the trimmed box lies below 1.200 V.
+     - moderate
+     - The tester aims at 1.20055 V at 27 C, the reading that centres the
+       nominal part's trimmed box (``AIM_1V2`` in model/baitrim_model.py,
+       from tools/aim.py on the nominal trim runs).
+     - Rows ``accuracy_*`` and ``drift_*``; doc/trim_spread.rst holds 100 parts
+       with each aim.
+   * - R6-4
+     - The power-up benches ramp the supplies from 0 V but solve an operating
+       point at 0 V supply first, where the G lines have no DC path.
+     - serious
+     - As R6-1: ``uic`` from every node at 0 V.
+     - Rows of function, range_step, sequence, startup, supply and ls_stress at
+       every corner, with no fallback in their logs.
+   * - R6-5
+     - The model bench is one serial process of 640 to 800 s and the ladder
+       fault reruns it at three corners, so the wall time cannot reach 25
+       minutes on any number of cores.
+     - serious
+     - The 100-sample spread and the block mismatch in the ``spread`` bench;
+       the ladder fit in the short ``ladder`` bench that the fault reruns.
+     - Rows ``trim_reach``, ``model_sigma`` (spread), ``model_trim_step``
+       (ladder) and the ladder fault.
+   * - R6-6
+     - Levers that would weaken the sign-off: a shifter redesigned for the DC
+       walk, sources on G0 to G10, a walk that checks only the TRIM pins, a
+       trim deck at reltol 1e-4.
+     - serious
+     - The logic cells stay, no source drives an internal line, every walk
+       step checks G0 to G10 and SEL at their rails, and the trim deck stays
+       at reltol 1e-5.
+     - ``benches/trim.py`` (``check_walk``) and its tests; tools/op_check.py
+       holds the walk against separate operating points at reltol 1e-6.
+   * - R6-7
+     - One constant served as the tester's aim and as the reference of every
+       error, so a centred aim would have moved the specification's target.
+     - serious
+     - ``AIM_1V2`` chooses the code in the trim bench, the trim_ends bench,
+       the model and the model bench; ``TARGET`` (1.200 and 0.600 V) stays the
+       reference of every row.
+     - Tests of the model's choice (tests/test_model.py); the trim bench prints
+       ``aim_v``.
+   * - R6-8
+     - The spread of each part's signed worst error turns bimodal once the box
+       is centred, so its 3 sigma doubles.
+     - serious
+     - At each temperature the mean and 3 sigma of VREF minus its target over
+       the parts, and the largest of \|mean\| + 3 sigma over temperature, with
+       an interval from resampling the parts.
+     - tools/trim_spread.py and its tests; doc/trim_spread.rst.

@@ -553,3 +553,126 @@ fallback settled in. In the same run the model bench's spread lost the nominal
 operating point at slow_cold on KLU. The trim bench now treats a run that
 needed the transient fallback as failed and reruns it with 1 POhm node shunts,
 and the spread reruns such a run on SPARSE with the same shunts.
+
+Operating points of the power-up benches at zero supply
+-------------------------------------------------------
+
+function, range_step and ls_stress ramp both supplies from 0 V but ran ``tran``
+without ``uic``, so ngspice first solved a point with both supplies at 0 V,
+where the switch gate lines G0 to G10 have no DC path (a singular matrix at a
+G1 piece). At slow_cold that point came only from the transient fallback.
+They now start from every node at 0 V with ``uic``, as the start-up bench
+does; the supply bench also gets VDDD from 0 V in 100 ns and KLU. None falls
+back at typical, slow_cold or fast_hot (``signoff sim signoff/baitrim.toml
+BENCH --corner CORNER`` on the tree after revision 4736150).
+
+The sequence bench's cases 3 and 4 start with the supplies up and the core
+held off. In that state every analog branch is off: the mirror's cascode
+nodes, the bias lines and the buffer's inner nodes sit between devices that
+are off and are held only by the PSP model's 1 fS, and the operating point
+failed every method without the 1 TOhm node shunts, on the extracted and on
+the schematic core. The shunts had set those nodes arbitrarily (the buffer's
+tail read 2.64 V with 1 TOhm and 0.91 V with 10 TOhm) and moved VREF by about
+18 uV. The deck now states the whole resting state with ``.ic``, each node at
+the rail that its off branch leaves it at, and has no shunts; the operating
+point converges by gmin stepping at all three corners. core_alone.sp (the
+bgr_core configuration's loop bench) replaces its shunts with a ``.nodeset``
+on VBG, VIN, VREF, PG and N2; core_pm moves by at most 0.002 deg.
+
+Transient benches at one print step
+-----------------------------------
+
+With no largest step given, ngspice limits every step to the print step
+(50 ns, or 20 ns in the sequence bench), and 77 % of the run time is device
+evaluation, so the cost follows the number of points: the function bench
+took 9006 points and 118 s at typical. A limit of 1 us (tramp/200 on the long
+start-up ramps) cut it to 56 s, the start-up bench to 223 s and the sequence
+bench to 178 s at typical. Against a run at 10 ns steps the overshoot rows
+now read about 0.04 % of the target high (range_excursion of step case 1
+0.1847 % against 0.1454 %), far inside their limits. ``trtol=1`` stays in
+``[spice]``: 7 costs a third less but moved a base-current peak by 7 % and a
+settling time by 20 ns.
+
+Noise of the whole circuit at a crossing from a false state
+------------------------------------------------------------
+
+``benches/blocks/top_noise.sp`` ran at ngspice's default tolerance (reltol
+1e-3). At code 0, ss, passives bcs, 3.0 V and -40 C its operating point came
+from the transient fallback and read 261.7 uV. With the sign-off's
+``reltol=1e-4 itl1=500 itl2=200`` it converges and reads 31.38 uV
+(``tools/blocksim build/crossings/top_noise_code0.sp ss_bcs_cold``).
+tools/crossings.py now fails a run whose log shows the fallback.
+
+Wires of a few milliohms and floating rppd bodies in the extraction
+--------------------------------------------------------------------
+
+The extraction with resistance held 106 wire resistors under 0.1 Ohm (down to
+2 mOhm, mostly between via pieces of the G lines) and 101 rppd body nodes and
+two dummy nets that only capacitors and Magic's 1 POhm ties reached.
+tools/merge_extracted.py now joins the wires under 0.1 Ohm (the largest
+carries the ladder's 24 uA and drops 2.4 nV) and ties each such island into
+the node of its largest capacitance, which changes no DC solution. The drawn
+core still passes LVS and its loop bench (``signoff run
+signoff/bgr_core.toml``, 84.57 deg at fast_hot as before).
+
+Steps of the trim walk that Newton cannot take (open)
+-----------------------------------------------------
+
+Each step of the trim bench's walk flips one latch and one level shifter, and
+ngspice often cannot take that step from the previous point: in ten typical
+mismatch samples (``signoff sim signoff/baitrim.toml trim --corner typical
+--samples 10`` on revision 301f395) the walk fell back to gmin stepping at 1 to
+11 of its 129 steps, and in one sample gmin and source stepping both failed at
+the first point. Each fallback costs about 2,000 Newton iterations, about as
+much as the whole first operating point, so a sample takes 90 to 250 s.
+
+We found the cause to lie in the coupling and in the solver, not in the
+circuit's states. With the switch gates driven by ideal sources and the
+shifters left to flip on their own, the same walk takes a few iterations a
+step, and the ideal gate lines can even step to 1 kV and back without a
+fallback; the logic and shifters alone walk all 129 steps at about 29
+iterations a step with none. Together, a step that fails from the previous
+point in one netlist order passes when the analog instances come first in
+``baitrim_open``, while other steps then fail. ngspice factors the matrix
+with fresh pivots only at the first iteration of an analysis or after a zero
+pivot, and refactors every later iteration with those pivots (KLU's
+``klu_refactor``), so the numerical quality of each solve depends on the
+state in which the pivots were picked. Before each fallback the logs show the
+rppd model warning that its terminal voltage is far out of range and a
+singular matrix inside an rppd or PSP instance.
+
+Attempts, each on the failing step 5 to 6 of typical sample 4 or on whole
+walks of the failing samples (hand runs of the bench's own decks):
+
+1. A limit of 1000 iterations a step: the failing steps still failed, and a
+   whole walk took 29,045 iterations against 12,996.
+2. SPARSE with ``pivrel=0.1``: 3 to 5 fallbacks a walk, as with KLU.
+3. The pins moved in four sub-steps a code: more fallbacks, and the
+   transient fallback twice in ten codes.
+4. Each code solved as a separate operating point with ngspice's node
+   damping: every point needed gmin stepping, because an operating point
+   refactors with new pivots at its first iteration, where the matrix of the
+   buffer's mirror (MP5's internal source node) is singular.
+5. ``gmin=1e-10``, a copy of the kit with the MOS gate current or the impact
+   ionization turned off (diagnosis only): the step still failed.
+
+The bench now keeps ngspice's gmin stepping at such steps and turns its
+transient fallback off (``optran 1 1 1 0 0 0``), so a step that gmin and
+source stepping cannot solve stops the walk instead of leaving a state that
+was never proven. The bench then resumes the walk from the last step it
+solved, held there by a ``.nodeset`` of every net, and starts from a power-up
+transient when the very first point fails. It prints ``walk_resumes``. The
+first point is held near the working state by a designer's nodeset of the
+core, follower, bias and buffer nodes; without it, gmin and source stepping
+failed on typical samples 2 and 8. The trim bench's time per sample and its
+resumed walks stay in signoff/pending.
+
+A second operating point with VBG near 1.67 V
+---------------------------------------------
+
+A DC solution taken from the end of a 300 ns transient at walk step 6 of
+typical mismatch sample 4 converged with VBG at 1.668 V, N2 at 2.85 V, PG at
+2.13 V and VREF at 1.649 V, against 1.152 V for VBG in the walk. It is a
+solution of the DC equations; whether the circuit can rest there was not
+simulated. The start-up and sequence benches, which start from 0 V and from
+VBG at 2.1 V, reach the normal point at every corner.

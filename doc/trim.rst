@@ -2,8 +2,8 @@ Trim ladder and its reach
 =========================
 
 R_PTAT is a fixed part in series with a ladder of 127 LSB at its ground end.
-The tester reads VREF at every code at 27 C and keeps the code nearest
-1.200 V, so the ladder must reach every part that the process and mismatch
+The tester reads VREF at every code at 27 C and keeps the code nearest its
+aim of 1.20055 V (see "The tester's aim" below), so the ladder must reach every part that the process and mismatch
 can make, in steps small enough to land within the accuracy rows. This note
 explains how the ladder and the npn arrays were sized for that, and what the
 drawn ladder reads once its wires are extracted.
@@ -190,3 +190,53 @@ once extracted with resistance (``signoff sim signoff/baitrim.toml trim
 --corner typical --samples 0`` on revision 7bb2106 with ``parasitics = "rc"``
 on bgr_core). At 125 C the design review read 3.13 mV and 56 such steps on
 the same extraction.
+
+The tester's aim
+----------------
+
+The trimmed curve of a part peaks near 27 C and falls towards both ends of
+the temperature range, because the curvature of VBE is left after the trim.
+An aim of 1.200 V at 27 C therefore puts the whole box below the target: the
+nominal part at typical, trimmed to 1.200 V, spans -1.11 to 0 mV. The tester
+instead aims at the 27 C reading that centres the nominal part's box,
+
+    aim = 1.200 V - (max + min) / 2 of VREF(T) - VREF(27 C),
+
+taken from the transistors' nominal trimmed curve at typical (tools/aim.py on
+``signoff sim signoff/baitrim.toml trim --corner typical --samples 0`` at
+revision 301f395, bgr_core extracted with resistance): the box centre lies
+0.553 mV below the 27 C reading, so the aim is 1.20055 V (``AIM_1V2`` in
+model/baitrim_model.py). The model, fitted from the model bench's block runs
+at typical, puts the centre of its own trimmed curve 0.633 mV below the 27 C
+reading, 0.08 mV from the transistors (``model.trimmed`` on the blocks of
+``signoff sim signoff/baitrim.toml model --corner typical`` at revision
+9e0f9aa). The aim is used wherever a code is chosen: the trim and
+trim_ends benches, the model and the model bench. Every row and figure is
+still the error against 1.200 V or 0.600 V.
+
+One aim serves both ranges. The 0.6 V range follows the 1.2 V range at half
+the voltage, so it moves by half the aim's offset, 0.28 mV, and its own box
+is centred as well. With the same aim and a continuous trim, the nominal
+part's box is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.2 V range
+     - 0.6 V range
+   * - typical
+     - -0.56 to +0.56 mV
+     - -0.27 to +0.29 mV
+   * - slow_cold
+     - -0.73 to +0.59 mV
+     - -0.36 to +0.30 mV
+   * - fast_hot
+     - -0.75 to +0.55 mV
+     - -0.36 to +0.29 mV
+
+At slow_cold and fast_hot the curve is wider by about 0.2 mV and not quite
+centred, so the aim of typical leaves up to 0.1 mV of offset there. The
+tester trims to the nearest code, which adds up to half a step (0.6 mV) of
+quantisation at 27 C to each part. doc/trim_spread.rst gives the trimmed
+error of 100 parts with this aim and with an aim at 1.200 V.
