@@ -121,18 +121,23 @@ def table(header, rows):
     return lines + [""]
 
 
-def page(parts, run, aim):
-    """doc/trim_spread.rst from the parts."""
+def page(parts, run, aim, missing=()):
+    """doc/trim_spread.rst from the parts, naming the samples of the run that gave no result."""
     results = {suffix: summary(parts, suffix) for suffix in AIMS}
     n = len(parts)
-    lines = ["Trimmed accuracy over 100 parts", "===============================", "",
+    title = f"Trimmed accuracy over {n} parts"
+    lines = [title, "=" * len(title), "",
              f"Written by ``tools/trim_spread.py`` from {n} mismatch samples of ``{run}``; do not edit it by hand.",
              "Each part is trimmed as the trim bench trims it: all 128 codes are read at 27 C on the 1.2 V",
              f"range, the tester takes the code nearest its aim ({aim * 1e3:.2f} mV with the centred aim, and",
              "1200.00 mV for comparison), and the part is swept from -40 to 125 C on both ranges at that code.",
              "bgr_core is simulated from its extraction with wire resistance, every other cell from its",
              "schematic. The parts differ only by mismatch at the typical corner: process, supply and",
-             "temperature corners are not in this figure.", "",
+             "temperature corners are not in this figure.", ""]
+    if missing:
+        lines += [f"{len(missing)} of the run's {n + len(missing)} samples gave no result and are left out "
+                  f"(seeds {', '.join(str(seed) for seed in missing)}); their logs are in the run folder.", ""]
+    lines += [
              "The figure is the one published single-trim references give: at each temperature the mean and",
              "three standard deviations of VREF minus its target over the parts, and the largest of",
              "\\|mean\\| + 3 sigma over temperature. Its 90 % interval comes from resampling the parts",
@@ -170,13 +175,20 @@ def main():
     parser.add_argument("folder", type=pathlib.Path, help="the trim bench's folder of a signoff sim run (spec/trim)")
     parser.add_argument("--run", required=True, help="the command that made the run, for the document")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc/trim_spread.rst")
+    parser.add_argument("--partial", action="store_true", help="leave out samples that gave no result, and name them")
     args = parser.parse_args()
     folders = sorted(args.folder.glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     try:
         if len(folders) < 3:
             raise SpreadError(f"{args.folder} holds {len(folders)} sample folders")
-        parts = [read_part(folder) for folder in folders]
-        text = page(parts, args.run, model.AIM_1V2)
+        parts, missing = [], []
+        for folder in folders:
+            # a sample whose bench stopped leaves no sweep of its last aim; its seed is named on the page
+            if args.partial and not (folder / "sweep_also_0v6_up.txt").exists():
+                missing.append(int(folder.name.rsplit("_", 1)[1]))
+                continue
+            parts.append(read_part(folder))
+        text = page(parts, args.run, model.AIM_1V2, missing)
     except (SpreadError, measure.MeasureError, OSError) as error:
         print(f"trim_spread: {error}", file=sys.stderr)
         return 1
