@@ -41,12 +41,24 @@ FOLLOWERS = 20
 PRECISE = """\
 .include {header}
 .include {netlist}
+.options klu
 .options reltol=1e-6 vntol=1e-10 abstol=1e-16
 Vvdda VDDA 0 {{vdd}}
 """
 
-BLOCKS = "Baitrim model, blocks over temperature\n" + PRECISE + """
+# The block decks sweep temperature from -40 to 125 C. The followers start in a deck of their own:
+# from nothing their operating point takes about 2,000 Newton iterations of gmin stepping, which
+# cost 0.5 s on their own and 8 s on a matrix that also holds the ladder's wire network.
+SWEEP = """
+.control
+dc temp -40 125 5
+rusage time totiter
+wrdata {table} {vectors}
+.endc
+.end
+"""
 
+BLOCKS = "Baitrim model, blocks over temperature\n" + PRECISE + """
 * npn units at the Q2 and Q1 densities, collector 0.2 V above the base as in the core
 Iq2 0 cq2 {q2_unit}
 Bq2 bq2_drive 0 V=v(cq2)-0.2
@@ -79,7 +91,9 @@ Xbias_l VDDA 0 iptat_l vbp_l vbpc_l vbn_l vbnc_l bgr_bias
 Vin_l vin_l 0 0.6
 Xota_l VDDA 0 vin_l vref_l vref_l vbp_l vbpc_l vbn_l vbnc_l bgr_ota
 Rload_l vref_l 0 1meg
+""" + SWEEP
 
+RESISTORS = "Baitrim model, R, R_PTAT and the ladder over temperature\n" + PRECISE + """
 * R, R_PTAT and the ladder of the core itself (bgr_core_w: its rppd parts, ladder switches and any
 * extracted wires, nothing else), with the switches open (code 127) and closed (code 0). Q1's PTAT
 * current enters at Q1's emitters E1 and runs through R; the rest of the three branches' current
@@ -92,17 +106,17 @@ Xcore_o 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bgr_core_w
 Br_c 0 xcore_c.e1 I={branch}*(temper+273.15)/300.15
 Bp_c 0 xcore_c.x I={ptat_rest}*(temper+273.15)/300.15
 Xcore_c 0 0 0 0 0 0 0 0 0 VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA VDDA bgr_core_w
-
-.control
-dc temp -40 125 5
-wrdata blocks.txt {vectors}
-.endc
-.end
-"""
+""" + SWEEP
 
 CORE_NETS = ["e1", "x"] + [f"l{k}" for k in range(11)]
-BLOCK_COLUMNS = (["bq2", "i(vbq2)", "bq1", "i(vbq1)", "vbd_a", "vbd_b", "vin_r", "vref_h", "vref_l"]
-                 + [f"xcore_o.{net}" for net in CORE_NETS] + [f"xcore_c.{net}" for net in CORE_NETS])
+SMALL_COLUMNS = ["bq2", "i(vbq2)", "bq1", "i(vbq1)", "vbd_a", "vbd_b", "vin_r", "vref_h", "vref_l"]
+LADDER_COLUMNS = [f"xcore_o.{net}" for net in CORE_NETS] + [f"xcore_c.{net}" for net in CORE_NETS]
+BLOCK_COLUMNS = SMALL_COLUMNS + LADDER_COLUMNS
+
+# the 1.2 V follower's own nets, written beside its figures: their values at 27 C start the
+# follower copies of the block mismatch run
+FOLLOWER_NETS = ["iptat_h", "vbp_h", "vbpc_h", "vbn_h", "vbnc_h"] + [
+    f"xota_h.{net}" for net in ("tail", "f1", "f2", "d", "x", "net1", "net2", "sense", "copy", "boost")]
 
 MISMATCH = """\
 Baitrim model, block mismatch at 27 C: {what}
@@ -121,6 +135,7 @@ Vbg vbg 0 1.2
 .control
 set numdgt=12
 op
+rusage time totiter
 set filetype=ascii
 write {name}.raw
 .endc
@@ -135,6 +150,8 @@ Vbq{density}_{k} bq{density}d_{k} bq{density}_{k} 0
 Xq{density}_{k} cq{density}_{k} bq{density}_{k} 0 0 npn13G2 Nx=1 selft=0
 """
 
+# From nothing, 40 mirror copies together took about 550 iterations of gmin stepping at slow_cold,
+# where one alone takes 53; started about 0.9 V under VDDA, the whole run takes about 40.
 MISMATCH_COPY = """
 * copy {k}: cascoded mirror, MP1 as a diode through its cascode, MP2 into a drain held 1.15 V under VDDA
 Imirror_{k} pg_{k} 0 {branch}
@@ -144,6 +161,7 @@ XMP1C_{k} pg_{k} pc_{k} m1_{k} VDDA sg13_hv_pmos w=90u l=2u ng=9
 XMP2_{k} m2_{k} pg_{k} VDDA VDDA sg13_hv_pmos w=90u l=6u ng=9
 XMP2C_{k} n2_{k} pc_{k} m2_{k} VDDA sg13_hv_pmos w=90u l=2u ng=9
 Vn2_{k} n2_{k} 0 {{vdd-1.15}}
+.nodeset v(pg_{k})={{vdd-0.9}} v(m1_{k})={{vdd-0.3}} v(m2_{k})={{vdd-0.3}}
 * R, R_PTAT and the ladder at code 64: bgr_core's own resistors and switches (bgr_core_r), fed as
 * in the core, Q1's current into E1 and the rest of the three branches' into X
 Ir_{k} 0 xcore_{k}.e1 {branch}
@@ -154,16 +172,17 @@ Xdiv_{k} VDDA 0 0 vbg vbd_{k} VDDA VDDA bgr_follow
 Xrange_{k} VDDA 0 vbg vin_r_{k} VDDA 0 bgr_range
 """
 
-# the followers in a run of their own: with the other blocks, whose run takes 50 iterations, they
-# took 4700 iterations at 26 ms where alone they take 1900 at 6 ms
+# The followers run on their own: with the other blocks, whose run takes 50 iterations, they took
+# 4700 iterations at 26 ms where alone they take 1900 at 6 ms. Each starts at the nominal follower's
+# operating point, after which the run takes about 15 iterations; from nothing a follower alone
+# settled in another state in some samples.
 FOLLOWER_COPY = """
-* follower {k} and its bias at 1.2 V, 1 MOhm, started near its working state: from nothing an
-* operating point of the follower alone settled in another state in some samples
+* follower {k} and its bias at 1.2 V, 1 MOhm
 Iiptat_{k} iptat_{k} 0 {iptat}
 Xbias_{k} VDDA 0 iptat_{k} vbp_{k} vbpc_{k} vbn_{k} vbnc_{k} bgr_bias
 Xota_{k} VDDA 0 vbg vref_{k} vref_{k} vbp_{k} vbpc_{k} vbn_{k} vbnc_{k} bgr_ota
 Rload_{k} vref_{k} 0 1meg
-.nodeset v(vref_{k})=1.2
+{nodeset}
 """
 
 MISMATCH_NETS = ["i(vn2)", "xcore.e1", "xcore.x", "vbd", "vin_r"]
@@ -265,9 +284,10 @@ def design_from_netlist(netlist):
 def resistor_cell(netlist, name="bgr_core_r", wires=True):
     """bgr_core reduced to R, R_PTAT and the ladder: its rppd parts and the ladder switches (gates on
     G0..G10), under another name with the same ports. With wires, an extraction's wire resistors and
-    capacitors stay in; without, each wire resistor joins its two nets into one and the capacitors go,
-    which leaves the devices alone (the mismatch is theirs, and 40 copies of 3000 wire resistors
-    would only slow the run)."""
+    capacitors stay in; without, each wire resistor joins its two nets into one, the capacitors go and
+    the parallel fingers of each switch become one device (merge_fingers), which leaves the devices
+    alone (the mismatch is theirs, and 40 copies of 3000 wire resistors or 185 fingers would only slow
+    the run)."""
     ports, body = core_cell(netlist)
     root = whole.wire_classes(ports, body)
 
@@ -282,33 +302,44 @@ def resistor_cell(netlist, name="bgr_core_r", wires=True):
         kind, nodes = whole.element_nodes(tokens)
         wire = wires and kind in ("r", "c") and all(root(node) in touched for node in nodes)
         if device(tokens) or wire:
-            if not wires:
-                tokens = whole.join_wires(tokens, root)
-            kept.append(" ".join(tokens))
-    if not any(" rppd " in f" {line} " for line in kept):
+            kept.append(tokens if wires else whole.join_wires(tokens, root))
+    if not any(whole.element_nodes(tokens)[0] == "rppd" for tokens in kept):
         raise measure.MeasureError("bgr_core holds no rppd parts")
-    if not wires and (root("e1") != "e1" or root("x") != "x"):
-        raise measure.MeasureError("bgr_core's nets E1 and X do not keep their names once the wires are joined")
-    return "\n".join([f".subckt {name} " + " ".join(ports)] + kept + [f".ends {name}"]) + "\n"
+    if not wires:
+        kept = whole.merge_fingers(kept)
+        if root("e1") != "e1" or root("x") != "x":
+            raise measure.MeasureError("bgr_core's nets E1 and X do not keep their names once the wires are joined")
+    return "\n".join([f".subckt {name} " + " ".join(ports)] + [" ".join(tokens) for tokens in kept]
+                     + [f".ends {name}"]) + "\n"
 
 
-def mismatch_blocks(design):
+def mismatch_blocks(design, follower_start):
     """The npn units, COPIES copies of the mirror, resistors and dividers, and FOLLOWERS followers,
     each set for a run of its own: at slow_cold the npn units and the other blocks together took 94 s
-    where each alone takes 0.4 and 18 s."""
+    where each alone takes 0.4 and 18 s. follower_start holds the nominal follower's nets at 27 C
+    ({net: V}, FOLLOWER_NETS), which each follower copy takes as its .nodeset."""
     units = []
     q1_unit, q2_unit = unit_currents(design)
     for density, current in (("1", q1_unit), ("2", q2_unit)):
         units += [NPN_UNIT.format(density=density, k=k, current=current) for k in range(NPN_UNITS)]
     copies = [MISMATCH_COPY.format(k=k, branch=BRANCH, ptat_rest=LADDER - BRANCH, gates=GATES_64)
               for k in range(COPIES)]
-    followers = [FOLLOWER_COPY.format(k=k, iptat=IPTAT) for k in range(FOLLOWERS)]
+    followers = [FOLLOWER_COPY.format(k=k, iptat=IPTAT, nodeset=follower_nodeset(follower_start, k))
+                 for k in range(FOLLOWERS)]
     return "".join(units), "".join(copies), "".join(followers)
 
 
-# the header's functions live with the whole-circuit spread, which builds its own from them
-header_text = whole.header_text
-mismatch_header = whole.mismatch_header
+def follower_nodeset(start, k):
+    """.nodeset lines that put follower copy k at the nominal follower's operating point."""
+    missing = [net for net in FOLLOWER_NETS if net not in start]
+    if missing:
+        raise measure.MeasureError(f"the nominal follower has no {', '.join(missing)}")
+    lines = []
+    for net in FOLLOWER_NETS:
+        copy = net.replace("_h", f"_{k}") if "." not in net else net.replace("xota_h.", f"xota_{k}.")
+        lines.append(f".nodeset v({copy})={start[net]:.6g}")
+    lines.append(f".nodeset v(vref_{k})=1.2")
+    return "\n".join(lines)
 
 
 def run_deck(name, text):
@@ -321,15 +352,48 @@ def run_deck(name, text):
 
 
 def blocks(design):
+    """Both block decks over temperature; returns the temperatures, the table of BLOCK_COLUMNS and
+    the nominal follower's nets at the point nearest 27 C."""
     q1_unit, q2_unit = unit_currents(design)
     cell = pathlib.Path("bgr_core_w.spice")
     cell.write_text(resistor_cell(os.environ["SIGNOFF_NETLIST"], name="bgr_core_w"))
-    run_deck("blocks", BLOCKS.format(cell=cell.resolve(),
-        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], q2_unit=q2_unit,
-        q1_unit=q1_unit, divider_load=DIVIDER_LOAD, iptat=IPTAT, branch=BRANCH, ptat_rest=LADDER - BRANCH,
-        vectors=" ".join(c if c.startswith("i(") else f"v({c})" for c in BLOCK_COLUMNS)))
-    temps, table = measure.read_table("blocks.txt", BLOCK_COLUMNS)
-    return temps, table
+    common = dict(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"])
+    run_deck("blocks", BLOCKS.format(**common, q2_unit=q2_unit, q1_unit=q1_unit, divider_load=DIVIDER_LOAD,
+                                     iptat=IPTAT, table="blocks.txt",
+                                     vectors=vectors(SMALL_COLUMNS + FOLLOWER_NETS)))
+    run_deck("ladder", RESISTORS.format(**common, cell=cell.resolve(), branch=BRANCH, ptat_rest=LADDER - BRANCH,
+                                     table="ladder.txt", vectors=vectors(LADDER_COLUMNS)))
+    temps, table = read_blocks(".")
+    nearest = int(np.argmin(np.abs(temps - model.T_TRIM)))
+    return temps, table, {net: float(table[net][nearest]) for net in FOLLOWER_NETS}
+
+
+def vectors(columns):
+    return " ".join(column if column.startswith("i(") else f"v({column})" for column in columns)
+
+
+def read_blocks(folder):
+    """The block table over temperature from a run's folder: the small blocks and the ladder."""
+    folder = pathlib.Path(folder)
+    temps, table = measure.read_table(folder / "blocks.txt", SMALL_COLUMNS + FOLLOWER_NETS)
+    temps_ladder, ladder = measure.read_table(folder / "ladder.txt", LADDER_COLUMNS)
+    if not np.array_equal(temps, temps_ladder):
+        raise measure.MeasureError("the block decks swept other temperatures")
+    return temps, table | ladder
+
+
+def fitted(design):
+    """The model's parameters at this corner, with the fit's figures printed; also the nominal
+    follower's nets at 27 C."""
+    temps, table, follower = blocks(design)
+    params, residual = fit(temps, table, design)
+    print(f"vg0_v = {params.vg0:.5f}")
+    print(f"eta = {params.eta:.4f}")
+    print(f"vbe_fit_residual_mv = {residual * 1e3:.4f}")
+    print(f"r_kohm = {params.r.a0 * 1e-3:.5f}")
+    print(f"r_ptat_64_kohm = {float(model.core(model.T_TRIM, 64, params)['r_ptat']) * 1e-3:.5f}")
+    print(f"lsb_ohm = {params.segment_open[10].a0:.3f}")
+    return params, follower
 
 
 def fit(temps, table, design=model.Design()):
@@ -436,17 +500,17 @@ def model_sampling_error(terms, counts, label="1v2"):
     return 0.5 * math.sqrt(sum((variance / total) ** 2 * 2 / (n - 1) for variance, n in groups.values()))
 
 
-def mismatch(params):
+def mismatch(params, follower_start):
     """Each source's own spread from block mismatch draws at 27 C, in three runs."""
     values = {}
     cell = pathlib.Path("bgr_core_r.spice")
     cell.write_text(resistor_cell(os.environ["SIGNOFF_NETLIST"], wires=False))
     for name, what, blocks_text, seed in zip(("mismatch_npn", "mismatch", "mismatch_follower"),
                                              ("npn units", "mirror, resistors and dividers", "followers"),
-                                             mismatch_blocks(params.design),
+                                             mismatch_blocks(params.design, follower_start),
                                              (BLOCK_SEED, BLOCK_SEED + 1, BLOCK_SEED + 2)):
         header = pathlib.Path(f"{name}_header.inc")
-        header.write_text(mismatch_header(seed))
+        header.write_text(whole.mismatch_header(seed))
         text = run_deck(name, MISMATCH.format(what=what, header=header.resolve(), name=name,
                                               netlist=os.environ["SIGNOFF_NETLIST"], cell=cell.resolve(),
                                               blocks=blocks_text))
@@ -456,129 +520,15 @@ def mismatch(params):
     return source_spread(draws, float(params.ideality(model.T_TRIM)), params.design)
 
 
-def read_codes(low, high):
-    trim.run("codes", f"codes {low} to {high} at 27 C", f"dc vcode {low}.5 {high}.5 1 temp 27 27 1\n"
-             "wrdata codes.txt v(vref)\n")
-    codes, columns = measure.read_table("codes.txt", ["vref"])
-    if len(codes) != high - low + 1 or np.any(np.floor(codes) != np.arange(low, high + 1)):
-        raise measure.MeasureError(f"read {len(codes)} of the {high - low + 1} codes {low} to {high}")
-    return columns["vref"]
-
-
-def circuit(code_model):
-    """The transistors trimmed as the tester does: the code nearest 1.200 V at 27 C, then over temperature.
-
-    Nine codes around the model's choice are read first. Where 1.200 V lies outside them the window
-    moves, and where it does not settle in three moves every code is read.
-    """
-    target = model.TARGET["1v2"]
-    low = min(max(code_model - 4, 0), model.CODES - 9)
-    for _ in range(3):
-        readings = read_codes(low, low + 8)
-        if readings[0] > target and low > 0:
-            low = max(low - 8, 0)
-        elif readings[-1] < target and low + 8 < model.CODES - 1:
-            low = min(low + 8, model.CODES - 9)
-        else:
-            break
-    else:
-        low = 0
-        readings = read_codes(0, model.CODES - 1)
-    code = low + measure.choose_code(readings, target)
-    return code, trim.sweep(code)
-
-
-def spread_samples():
-    """The seeds of the whole circuit's spread at this corner: BAITRIM_SPREAD_SAMPLES of them (100 by
-    default), at the corners that BAITRIM_SPREAD_CORNERS lists (commas between them; every corner by
-    default), none elsewhere."""
-    corners = os.environ.get("BAITRIM_SPREAD_CORNERS", "").strip()
-    if corners and os.environ.get("SIGNOFF_CORNER", "") not in [corner.strip() for corner in corners.split(",")]:
-        return range(0)
-    count = int(os.environ.get("BAITRIM_SPREAD_SAMPLES", whole.SAMPLES))
-    if count and count < 3:
-        raise measure.MeasureError(f"BAITRIM_SPREAD_SAMPLES = {count}: a spread needs at least three, or 0 for none")
-    return range(whole.SEED_BASE, whole.SEED_BASE + count)
-
-
-def main():
-    os.chdir(os.environ.get("SIGNOFF_DIR", "."))
-    clock = {"start": time.monotonic()}
-
-    def lap(part):
-        now = time.monotonic()
-        print(f"time_{part}_s = {now - clock['start']:.1f}")
-        clock["start"] = now
-
-    design = design_from_netlist(os.environ["SIGNOFF_NETLIST"])
-    print(f"q1_units = {design.q1_units}")
-    print(f"q2_units = {design.q2_units}")
-    print(f"q3_units = {design.q3_units}")
-    temps, table = blocks(design)
-    params, residual = fit(temps, table, design)
-    print(f"vg0_v = {params.vg0:.5f}")
-    print(f"eta = {params.eta:.4f}")
-    print(f"vbe_fit_residual_mv = {residual * 1e3:.4f}")
-    print(f"r_kohm = {params.r.a0 * 1e-3:.5f}")
-    print(f"r_ptat_64_kohm = {float(model.core(model.T_TRIM, 64, params)['r_ptat']) * 1e-3:.5f}")
-    print(f"lsb_ohm = {params.segment_open[10].a0:.3f}")
-    lap("blocks")
-
-    # the model's own trim and its prediction over temperature
-    code_model, readings, predicted = model.trimmed(params)
-    print(f"code_model = {code_model}")
-    print(f"untrimmed_model_mv = {(readings[64] - model.TARGET['1v2']) * 1e3:.4f}")
-    print(f"step_max_mv = {model.step_max_mv(params, temps=[model.T_TRIM]):.4f}")
-    print(f"step_max_hot_mv = {model.step_max_mv(params, temps=[125.0]):.4f}")
-    ends_model = {label: [float(model.vref(model.T_TRIM, code, params)[label]) for code in (0, model.CODES - 1)]
-                  for label in whole.RANGES}
-    for label, (low, high) in ends_model.items():
-        print(f"model_vref_code0_{label} = {low:.6f}")
-        print(f"model_vref_code{model.CODES - 1}_{label} = {high:.6f}")
-
-    code, swept = circuit(code_model)
-    print(f"code_circuit = {code}")
-    worst = 0.0
-    for label in ("1v2", "0v6"):
-        _, temp, vref = swept[label]
-        if not np.allclose(temp, model.TEMPS):
-            raise measure.MeasureError(f"the {label} sweep ran at other temperatures")
-        agree = float(np.max(np.abs(predicted[label] - vref))) * 1e3
-        worst = max(worst, agree)
-        print(f"agree_{label}_mv = {agree:.4f}")
-        print(f"err_{label}_model_pct = {measure.worst_error_pct(predicted[label], model.TARGET[label]):.4f}")
-    print(f"agree_mv = {worst:.4f}")
-    lap("circuit")
-
-    # the whole circuit's untrimmed spread at code 64 and 27 C, and the reach of the trim
-    seeds = spread_samples()
-    ends, start = whole.nominal()
-    lap("reach")
-    measured = None
-    if len(seeds):
-        measured, reaches = whole.print_spread(whole.samples(start, seeds), ends)
-        lap("spread")
-
-    # each source's own spread, and the split of each into what the trim removes and what it leaves
-    spread, counts = mismatch(params)
+def print_model_spread(params, sources, counts, ends, measured):
+    """The model's untrimmed sigma from the block draws, each source's share before and after the
+    trim, the reach in the model's sigma and the model's sigma over the measured one."""
     print(f"block_npn_units = {NPN_UNITS}")
     print(f"block_copies = {COPIES}")
     print(f"block_followers = {FOLLOWERS}")
-    lap("mismatch")
-
-    # output noise from the source densities
-    frequency, mirror, follower = source_noise()
-    temp = float(os.environ.get("SIGNOFF_TEMP", model.T_TRIM))
-    noise, shares = model.noise_uv(frequency, model.noise_densities(params, temp, frequency, mirror, follower,
-                                                                    code_model))
-    print(f"noise_uv = {noise:.3f}")
-    for name, share in shares.items():
-        print(f"noise_share_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')} = {share:.4f}")
-    lap("noise")
-
-    for name, value in spread.items():
+    for name, value in sources.items():
         print(f"{name}_sigma = {value:.6g}")
-    terms = model.split(params, spread)
+    terms = model.split(params, sources)
     for term in terms:
         print(f"{term.source}_untrimmed_mv = {term.untrimmed_mv:.4f}")
         print(f"{term.source}_left_mv = {term.left_mv:.4f}")
@@ -591,6 +541,7 @@ def main():
     print(f"untrimmed_sigma_mv = {sigma_model['1v2']:.4f}")
     print(f"untrimmed_sigma_0v6_mv = {sigma_model['0v6']:.4f}")
     print(f"model_sigma_sampling_pct = {model_sampling_error(terms, counts) * 100:.2f}")
+    code_model, _, _ = model.trimmed(params)
     quantisation = model.quantisation_sigma_mv(params, code_model)
     print(f"left_sigma_mv = {np.sqrt(sum(term.left_mv ** 2 for term in random) + quantisation ** 2):.4f}")
 
@@ -607,14 +558,127 @@ def main():
         print(f"reach_above_{label}_model_sigma = {above / sigma_model[label]:.4f}")
         print(f"outside_model_{label}_pct = {fraction * 100:.4g}")
     print(f"outside_model_pct = {max(outside) * 100:.4g}")
-    # the reach in the model's sigma at every corner, whether or not this run measured the spread
     print(f"trim_reach_model = {min(min(below_above) for below_above in reach_model.values()):.4f}")
-    if measured:
-        for label in whole.RANGES:
-            print(f"sigma_ratio_{label} = {sigma_model[label] / (measured[label].sigma * 1e3):.4f}")
-        print(f"sigma_ratio = {sigma_model['1v2'] / (measured['1v2'].sigma * 1e3):.4f}")
+    for label in whole.RANGES:
+        print(f"sigma_ratio_{label} = {sigma_model[label] / (measured[label].sigma * 1e3):.4f}")
+    print(f"sigma_ratio = {sigma_model['1v2'] / (measured['1v2'].sigma * 1e3):.4f}")
+    return sigma_model
+
+
+def read_codes(low, high):
+    trim.run("codes", f"codes {low} to {high} at 27 C", f"dc vcode {low}.5 {high}.5 1 temp 27 27 1\n"
+             "wrdata codes.txt v(vref)\n")
+    codes, columns = measure.read_table("codes.txt", ["vref"])
+    if len(codes) != high - low + 1 or np.any(np.floor(codes) != np.arange(low, high + 1)):
+        raise measure.MeasureError(f"read {len(codes)} of the {high - low + 1} codes {low} to {high}")
+    return columns["vref"]
+
+
+def circuit(code_model):
+    """The transistors trimmed as the tester does: the code nearest the tester's aim at 27 C, then over
+    temperature.
+
+    Nine codes around the model's choice are read first. Where the aim lies outside them the window
+    moves, and where it does not settle in three moves every code is read.
+    """
+    target = model.AIM_1V2
+    low = min(max(code_model - 4, 0), model.CODES - 9)
+    for _ in range(3):
+        readings = read_codes(low, low + 8)
+        if readings[0] > target and low > 0:
+            low = max(low - 8, 0)
+        elif readings[-1] < target and low + 8 < model.CODES - 1:
+            low = min(low + 8, model.CODES - 9)
+        else:
+            break
+    else:
+        low = 0
+        readings = read_codes(0, model.CODES - 1)
+    code = low + measure.choose_code(readings, target)
+    return code, trim.sweep(code)
+
+
+class Laps:
+    """Wall time of each part of a bench, printed as time_PART_s."""
+
+    def __init__(self):
+        self.start = time.monotonic()
+
+    def __call__(self, part):
+        now = time.monotonic()
+        print(f"time_{part}_s = {now - self.start:.1f}")
+        self.start = now
+
+
+def print_design(design):
+    print(f"q1_units = {design.q1_units}")
+    print(f"q2_units = {design.q2_units}")
+    print(f"q3_units = {design.q3_units}")
+
+
+def print_steps(params):
+    print(f"step_max_mv = {model.step_max_mv(params, temps=[model.T_TRIM]):.4f}")
+    print(f"step_max_hot_mv = {model.step_max_mv(params, temps=[125.0]):.4f}")
+
+
+def ladder():
+    """The short bench: the block fit and the model's largest code step."""
+    os.chdir(os.environ.get("SIGNOFF_DIR", "."))
+    design = design_from_netlist(os.environ["SIGNOFF_NETLIST"])
+    print_design(design)
+    params, _ = fitted(design)
+    print_steps(params)
+    return 0
+
+
+def main():
+    os.chdir(os.environ.get("SIGNOFF_DIR", "."))
+    lap = Laps()
+    design = design_from_netlist(os.environ["SIGNOFF_NETLIST"])
+    print_design(design)
+    params, _ = fitted(design)
+    lap("blocks")
+
+    # the model's own trim and its prediction over temperature
+    code_model, readings, predicted = model.trimmed(params)
+    print(f"code_model = {code_model}")
+    print(f"untrimmed_model_mv = {(readings[64] - model.TARGET['1v2']) * 1e3:.4f}")
+    print_steps(params)
+    for label in whole.RANGES:
+        for code in (0, model.CODES - 1):
+            print(f"model_vref_code{code}_{label} = {float(model.vref(model.T_TRIM, code, params)[label]):.6f}")
+
+    code, swept = circuit(code_model)
+    print(f"code_circuit = {code}")
+    worst = 0.0
+    for label in whole.RANGES:
+        _, temp, vref = swept[label]
+        if not np.allclose(temp, model.TEMPS):
+            raise measure.MeasureError(f"the {label} sweep ran at other temperatures")
+        agree = float(np.max(np.abs(predicted[label] - vref))) * 1e3
+        worst = max(worst, agree)
+        print(f"agree_{label}_mv = {agree:.4f}")
+        print(f"err_{label}_model_pct = {measure.worst_error_pct(predicted[label], model.TARGET[label]):.4f}")
+    print(f"agree_mv = {worst:.4f}")
+    lap("circuit")
+
+    # output noise from the source densities
+    frequency, mirror, follower = source_noise()
+    temp = float(os.environ.get("SIGNOFF_TEMP", model.T_TRIM))
+    noise, shares = model.noise_uv(frequency, model.noise_densities(params, temp, frequency, mirror, follower,
+                                                                    code_model))
+    print(f"noise_uv = {noise:.3f}")
+    for name, share in shares.items():
+        print(f"noise_share_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')} = {share:.4f}")
+    lap("noise")
     return 0
 
 
 if __name__ == "__main__":
-    command.entry(main, "model")
+    if sys.argv[1:] == ["ladder"]:
+        command.entry(ladder, "ladder")
+    elif sys.argv[1:]:
+        print(f"model: unknown part {' '.join(sys.argv[1:])}", file=sys.stderr)
+        sys.exit(2)
+    else:
+        command.entry(main, "model")

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
-"""The untrimmed spread of the whole circuit at code 64 and 27 C, and the reach of its trim."""
+"""The untrimmed spread of the whole circuit at code 64 and 27 C, the reach of its trim, and the
+model's own spread beside them."""
 
+import importlib.util
 import os
 import pathlib
 import re
@@ -27,8 +29,17 @@ TARGET_MV = {label: model.TARGET[label] * 1e3 for label in RANGES}
 # after remcirc, so that one process for 100 samples took 3 s a sample at first and 8 s at the end
 BATCH = 10
 
-CIRCUIT = """\
-Baitrim spread, {what}
+# The nominal circuit at code 64 on the 1.2 V range is solved from nothing. Every other state starts
+# from a .nodeset: the analog nets at code 64 on the range nearest, and the trim logic, its shifters
+# and the switch gates at the state's own levels, which a run of bgr_ctrl alone gives cheaply. From
+# nothing, each state took about 2,800 iterations of gmin stepping; started so, about 20. A DC
+# sweep through the states, one switch line or the range a step, still needed gmin stepping at
+# about half of its steps, because each shifter flips by positive feedback.
+STATES = [(MID, 1), (0, 0), (TOP, 0), (0, 1), (TOP, 1)]
+LABELS = {0: "1v2", 1: "0v6"}
+
+STATE_CIRCUIT = """\
+Baitrim spread, nominal circuit {what}
 .include {header}
 .include {netlist}
 .include {root}/spice/baitrim.spice
@@ -36,80 +47,117 @@ Baitrim spread, {what}
 {nodeset}
 * the trim is set at 27 C, whatever the corner's temperature
 .temp 27
-* KLU takes a .nodeset only on nodes that already have a matrix element, see nodeset_lines
 .options klu
 * the trim bench's tolerance: at 1e-4 neighbouring codes separated by 0.1 mV
 .options reltol=1e-5
 
 Vvdda VDDA 0 {{vdd}}
 Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF baitrim
-"""
-
-DECK = CIRCUIT + """
-.control
-set numdgt=12
-{control}
-.endc
 .end
 """
 
-# the samples' runner: it loads one circuit file for each range and sample
-RUNNER = """\
-Baitrim spread, {what}
+# one ngspice process that loads each state's circuit in turn
+STATE_RUNNER = """\
+Baitrim spread, nominal states
 .control
-set numdgt=12
-{control}
-.endc
-.end
-"""
-
-# nominal circuit: the operating points that every sample starts from on each range, then the ends
-# of the code
-NOMINAL = """\
-op
 set filetype=ascii
-write spread_nominal_1v2.raw
-let nominal_mid_1v2 = v(vref)
-print nominal_mid_1v2 >> {values}
-alter vrange_sel dc = 1
-op
-write spread_nominal_0v6.raw
-let nominal_mid_0v6 = v(vref)
-print nominal_mid_0v6 >> {values}
-{ends}
+{states}
+.endc
+.end
 """
 
-END = """\
+STATE = """\
+source {circuit}
 alter vcode dc = {code}.5
 alter vrange_sel dc = {range_sel}
 op
-let nominal_{code}_{label} = v(vref)
-print nominal_{code}_{label} >> {values}
+rusage time totiter
+write {raw}
+destroy all
+remcirc
 """
 
-# One sample: the seed, then each range's circuit file loaded anew, which draws the same mismatch
-# for the same seed. Each circuit file starts from the nominal operating point of its range: an
-# operating point of the 0.6 V range from the 1.2 V range's .nodeset, or a DC sweep of the range
-# pin from it, took thousands of iterations in most samples at slow_cold and fast_hot.
+LOGIC = """\
+Baitrim spread, trim logic alone
+.include {header}
+.include {netlist}
+.include {root}/benches/pins_code.inc
+.temp 27
+.options klu
+.options reltol=1e-5
+Vpor_n {por_n} 0 {{vddd}}
+{ctrl}
+.control
+set filetype=ascii
+{states}
+.endc
+.end
+"""
+
+LOGIC_STATE = """\
+alter vcode dc = {code}.5
+alter vrange_sel dc = {range_sel}
+op
+rusage time totiter
+write {raw}
+"""
+
+# A sample's circuit: the samples run bgr_core with its wires joined (joined_netlist), from the
+# nominal operating point at code 64.
+CIRCUIT = """\
+Baitrim spread, sample
+.include {header}
+.include {netlist}
+.include {root}/spice/baitrim.spice
+.include {root}/benches/pins_code.inc
+{nodeset}
+.temp 27
+* KLU takes a .nodeset only on nodes that already have a matrix element, see nodeset_nets
+.options klu
+.options reltol=1e-5
+
+Vvdda VDDA 0 {{vdd}}
+Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF baitrim
+
+* One load reads both ranges. The circuit starts from the nominal operating point of the 0.6 V
+* range as a .nodeset; then each net that the range moves is pulled to its nominal level on the
+* 1.2 V range while vpull is up and the range pin is down, and let go. The points with vpull at 0
+* are the circuit alone. Each range takes about 20 iterations so. An operating point of one range
+* from the other's .nodeset, or a plain step of the range pin, flips the range latch and its
+* shifter and took about 2,000 iterations of gmin stepping in some samples, and the pulled step the
+* other way, from the 1.2 V range to the 0.6 V range, needed gmin stepping at slow_cold.
+Vpull pull 0 0
+{pulls}
+.end
+"""
+
+PULL = "Bpull{k} {net} 0 I = v(pull)*(1 - v(range_sel))*10m*(v({net}) - ({level:.9g}))"
+
+# the samples' runner: it loads one circuit a sample, each drawn anew from its seed
+RUNNER = """\
+Baitrim spread, mismatch samples {first} to {last} at code 64 and 27 C
+.control
+set numdgt=12
+{samples}
+.endc
+.end
+"""
+
 SAMPLE = """\
 setseed {seed}
-source {circuit_1v2}
-op
-let s{seed}_1v2 = v(vref)
-let s{seed}_sel_1v2 = v(xdut.xopen.sel)
-print s{seed}_1v2 s{seed}_sel_1v2 >> {values}
-destroy all
-remcirc
-setseed {seed}
-source {circuit_0v6}
-alter vrange_sel dc = 1
-op
-let s{seed}_0v6 = v(vref)
-let s{seed}_sel_0v6 = v(xdut.xopen.sel)
-print s{seed}_0v6 s{seed}_sel_0v6 >> {values}
+source {circuit}
+dc vpull 1 0 -1 vrange_sel 1 0 -1
+rusage time totiter
+{prints}
 destroy all
 remcirc
 """
+
+# the vectors that each sample prints on each range: the sweep's point 1 is the 0.6 V range alone,
+# its point 3 the 1.2 V range alone
+SAMPLE_VECTORS = {"vref": "v(vref)", "sel": "v(xdut.xopen.sel)"} | {
+    f"g{k}": f"v(xdut.xopen.g{k})" for k in range(11)}
+SAMPLE_POINTS = {"1v2": 3, "0v6": 1}
 
 
 def header_text():
@@ -246,12 +294,14 @@ def join_wires(tokens, root):
 
 
 def joined_netlist(netlist, out):
-    """The cells' netlist with bgr_core's wire resistors joined and its wire capacitors dropped, written
-    to out; returns out, or netlist itself when bgr_core has no wire resistors (a schematic).
+    """The cells' netlist with bgr_core's wire resistors joined, its wire capacitors dropped and the
+    parallel fingers of each device merged (merge_fingers), written to out; returns out, or netlist
+    itself when bgr_core has no wire resistors (a schematic).
 
     The samples' spread comes from the devices' mismatch, which the wires leave alone; an extraction
-    with its 3000 wire resistors took 9 s a sample where the joined devices take 3 s. The nominal
-    readings, and so the reach, keep the wires."""
+    with its 3000 wire resistors took 9 s a sample where the joined devices take 3 s, and each of
+    the 185 fingers of the ladder switches costs as much to load as any other MOS device. The
+    nominal readings, and so the reach, keep the wires."""
     text = pathlib.Path(netlist).read_text()
     found = subcircuits([text])
     if "bgr_core" not in found:
@@ -260,8 +310,10 @@ def joined_netlist(netlist, out):
     if not any(element_nodes(tokens)[0] == "r" for tokens in body):
         return pathlib.Path(netlist)
     root = wire_classes(ports, body)
-    lines = [" ".join(join_wires(tokens, root)) for tokens in body if element_nodes(tokens)[0] not in ("r", "c")]
-    core = "\n".join([".subckt bgr_core " + " ".join(ports)] + lines + [".ends bgr_core"]) + "\n"
+    devices = merge_fingers([join_wires(tokens, root) for tokens in body
+                             if element_nodes(tokens)[0] not in ("r", "c")])
+    core = "\n".join([".subckt bgr_core " + " ".join(ports)] + [" ".join(tokens) for tokens in devices]
+                     + [".ends bgr_core"]) + "\n"
     # the other subcircuits as they are, bgr_core in place of its extraction
     kept, inside = [], False
     for line in text.splitlines():
@@ -274,6 +326,64 @@ def joined_netlist(netlist, out):
             inside = False
     pathlib.Path(out).write_text("\n".join(kept) + "\n" + core)
     return pathlib.Path(out)
+
+
+SUMMED = ("w", "ng", "as", "ad", "ps", "pd")
+
+
+def merge_fingers(lines):
+    """Element lines (token lists) with the MOS devices that join the same gate, bulk and pair of
+    drain and source, in either order, with the same model and length, merged into the first of
+    them: its width, fingers and junctions are their sums. Other lines stay as they are.
+
+    The kit draws a MOS device's threshold with a sigma over sqrt(w l), so one device of the summed
+    width draws the spread of its fingers' mean.
+    """
+    groups = {}
+    order = []
+    for tokens in lines:
+        kind, nodes = element_nodes(tokens)
+        if not (kind.startswith("sg13_") and len(nodes) == 4):
+            order.append([tokens])
+            continue
+        params = parameters(tokens)
+        if params.get("m", "1") != "1":
+            raise measure.MeasureError(f"{tokens[0]} has m={params['m']}")
+        drain, gate, source, bulk = nodes
+        key = (kind, gate, bulk, frozenset((drain, source)), params.get("l"))
+        if key not in groups:
+            groups[key] = []
+            order.append(groups[key])
+        groups[key].append(tokens)
+    merged = []
+    for group in order:
+        if len(group) == 1:
+            merged.append(group[0])
+            continue
+        first = group[0]
+        kind, nodes = element_nodes(first)
+        params = parameters(first)
+        for name in SUMMED:
+            default = "1" if name == "ng" else "0"
+            total = sum(spice_number(parameters(tokens).get(name, default), f"{tokens[0]} {name}") for tokens in group)
+            params[name] = str(round(total)) if name == "ng" else f"{total:.6g}"
+        merged.append([first[0]] + nodes + [kind] + [f"{name}={value}" for name, value in params.items()])
+    return merged
+
+
+def parameters(tokens):
+    return dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
+
+
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(token, where):
+    """A SPICE value with an optional scale suffix (9u, 1.71p, 2meg)."""
+    match = re.fullmatch(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*", token.lower())
+    if not match:
+        raise measure.MeasureError(f"{where}: '{token}' is not a SPICE value")
+    return float(match.group(1)) * _SCALE.get(match.group(2), 1.0)
 
 
 TOP_LINE = "Xdut VDDA VDDD 0 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 RANGE LOAD RST_N VREF baitrim"
@@ -297,9 +407,7 @@ def nodeset_lines(values, nets):
     return "\n".join(lines)
 
 
-_NOMINAL = re.compile(r"^nominal_(\w+?)_(1v2|0v6) = (\S+)\s*$", re.M)
-_SAMPLE = re.compile(r"^s(\d+)_(sel_1v2|sel_0v6|1v2|0v6) = (\S+)\s*$", re.M)
-FIELDS = {"1v2", "0v6", "sel_1v2", "sel_0v6"}
+_SAMPLE = re.compile(r"^s(\d+)_(\w+?)_(1v2|0v6) = (\S+)\s*$", re.M)
 _TEMP = re.compile(r"^Doing analysis at TEMP = (\S+)", re.M)
 
 
@@ -309,41 +417,108 @@ def check_temperature(text, where):
         raise measure.MeasureError(f"{where} ran at {sorted(set(temps))} C, not at 27 C only")
 
 
-def read_nominal(log, text):
-    """VREF of the nominal circuit at code 64, 1.2 V range, and at both end codes on both ranges."""
+def gate_levels(code):
+    """Which switch gates G0..G10 sit at VDDA at a code: those whose segment is shorted."""
+    return {f"g{k}": not stays for k, stays in enumerate(model.segments_in(code))}
+
+
+def wrong_lines(levels, code, range_sel, vdda):
+    """The switch gates and the range select that are not at their rail for a code and range."""
+    expect = gate_levels(code) | {"sel": bool(range_sel)}
+    return measure.wrong_levels(levels, expect, vdda)
+
+
+def state_name(code, range_sel):
+    return f"spread_{code}_{LABELS[range_sel]}"
+
+
+def read_state(log, path, code, range_sel, vdda):
+    """One nominal state's operating point {vector: V}; its switch gates and range select must sit at
+    their rails."""
     check_temperature(log, "the nominal run")
-    found = {}
-    for code, label, value in _NOMINAL.findall(text):
-        key = (code, label)
-        if key in found:
-            raise measure.MeasureError(f"the nominal run prints code {code} on {label} twice")
-        found[key] = measure._number(value, f"nominal {code} {label}")
-    need = [("mid", label) for label in RANGES] + [(str(code), label) for code in (0, TOP) for label in RANGES]
-    missing = [f"{code} {label}" for code, label in need if (code, label) not in found]
+    values = read_raw(path)
+    names = ["sel"] + [f"g{k}" for k in range(11)]
+    missing = [name for name in ["vref"] + [f"xdut.xopen.{name}" for name in names] if f"v({name})" not in values]
     if missing:
-        raise measure.MeasureError(f"the nominal run prints no VREF for {', '.join(missing)}")
-    return {(code if code == "mid" else int(code), label): value for (code, label), value in found.items()}
+        raise measure.MeasureError(f"{path} has no {', '.join(missing)}")
+    wrong = wrong_lines({name: values[f"v(xdut.xopen.{name})"] for name in names}, code, range_sel, vdda)
+    if wrong:
+        raise measure.MeasureError(f"code {code} on {LABELS[range_sel]}: {', '.join(wrong)} off their rails")
+    return values
 
 
-def read_samples(log, text, seeds):
-    """VREF of each sample on the 1.2 V and the 0.6 V range, in the order of seeds."""
+def logic_cells(texts):
+    """bgr_ctrl in baitrim_open: its instance line (VSS as 0), the nets that it shares with the rest of
+    baitrim_open only (not the pins) and the net on its POR_N port; and the level shifters as
+    (instance, input, output, inverted output)."""
+    found = subcircuits(texts)
+    for name in ("baitrim_open", "bgr_ls", "bgr_ctrl"):
+        if name not in found:
+            raise measure.MeasureError(f"the netlists hold no {name}")
+    if found["bgr_ls"][1][3:6] != ["in", "out", "out_b"]:
+        raise measure.MeasureError(f"bgr_ls has ports {found['bgr_ls'][1]}, not IN, OUT, OUT_B fourth to sixth")
+    pins = set(found["baitrim_open"][1])
+    ctrl, shifters = None, []
+    for tokens in found["baitrim_open"][2]:
+        kind, nodes = element_nodes(tokens)
+        if kind == "bgr_ctrl":
+            ctrl = tokens, nodes
+        elif kind == "bgr_ls":
+            shifters.append((tokens[0], nodes[3], nodes[4], nodes[5]))
+    if ctrl is None or len(shifters) != 12:
+        raise measure.MeasureError(f"baitrim_open holds {'no' if ctrl is None else 'a'} bgr_ctrl and "
+                                   f"{len(shifters)} shifters, not one and 12")
+    tokens, nodes = ctrl
+    line = " ".join("0" if token == "vss" else token for token in tokens)
+    por_n = nodes[found["bgr_ctrl"][1].index("por_n")]
+    inner = sorted({node for node in nodes if node not in pins} - {por_n})
+    return (tokens[0], line, inner, por_n), shifters
+
+
+def logic_nodeset(base, logic, ctrl, shifters, vdda, vddd):
+    """The .nodeset values of a state: base (an operating point of the whole circuit, {vector: V}) with
+    bgr_ctrl's nets from a run of bgr_ctrl alone in that state (logic, its instance at the top) and each
+    shifter at the rails that its input sets."""
+    instance, _, inner, _ = ctrl
+    values = dict(base)
+    prefix = f"v({instance}."
+    for name, value in logic.items():
+        if name.startswith(prefix) or name[2:-1] in inner:
+            values["v(xdut.xopen." + name[2:]] = value
+    for name, net, out, out_b in shifters:
+        key = f"v(xdut.xopen.{net})"
+        if key not in values:
+            raise measure.MeasureError(f"no level for the input {net} of shifter {name}")
+        high = values[key] > vddd / 2
+        values[f"v(xdut.xopen.{name}.in_b)"] = 0.0 if high else vddd
+        values[f"v(xdut.xopen.{out})"] = vdda if high else 0.0
+        values[f"v(xdut.xopen.{out_b})"] = 0.0 if high else vdda
+    return values
+
+
+def read_samples(log, text, seeds, vdda):
+    """VREF of each sample on the 1.2 V and the 0.6 V range, in the order of seeds. Every sample must
+    hold the switch gates and the range select at their rails for code 64 on each range."""
     check_temperature(log, "the sample run")
     printed = {}
-    for seed, name, value in _SAMPLE.findall(text):
+    for seed, field, label, value in _SAMPLE.findall(text):
         fields = printed.setdefault(int(seed), {})
-        if name in fields:
-            raise measure.MeasureError(f"sample {seed} prints {name} twice")
-        fields[name] = measure._number(value, f"sample {seed}, {name}")
+        if (field, label) in fields:
+            raise measure.MeasureError(f"sample {seed} prints {field} on {label} twice")
+        fields[(field, label)] = measure._number(value, f"sample {seed}, {field} on {label}")
+    need = {(field, label) for field in SAMPLE_VECTORS for label in RANGES}
     rows = {}
     for seed, fields in printed.items():
         where = f"sample {seed}"
-        if set(fields) != FIELDS:
-            raise measure.MeasureError(f"{where} prints only {', '.join(sorted(fields))}")
-        # the range select after the level shifter: low on the 1.2 V range, at VDDA on the 0.6 V range
-        if not fields["sel_1v2"] < 0.5 < 2.0 < fields["sel_0v6"]:
-            raise measure.MeasureError(f"{where}: the range select reads {fields['sel_1v2']} and "
-                                       f"{fields['sel_0v6']} V, not both ranges")
-        rows[seed] = (fields["1v2"], fields["0v6"])
+        missing = sorted(need - set(fields))
+        if missing:
+            raise measure.MeasureError(f"{where} prints no {', '.join(f'{f} on {l}' for f, l in missing)}")
+        for range_sel, label in LABELS.items():
+            levels = {field: fields[(field, label)] for field in SAMPLE_VECTORS if field != "vref"}
+            wrong = wrong_lines(levels, MID, range_sel, vdda)
+            if wrong:
+                raise measure.MeasureError(f"{where} on {label}: {', '.join(wrong)} off their rails")
+        rows[seed] = tuple(fields[("vref", label)] for label in RANGES)
     missing = [seed for seed in seeds if seed not in rows]
     if missing:
         raise measure.MeasureError(f"{len(missing)} of {len(seeds)} samples print no VREF, "
@@ -366,89 +541,103 @@ def read_samples(log, text, seeds):
 TRANSIENT_OP = "Transient op started"
 
 
-def run(name, what, header, control, deck=None, netlist=None):
-    """Run a deck; returns its log and the values that it printed into NAME_values.txt.
-
-    The values go to a file of their own, because ngspice's notes on stderr can land in the middle
-    of a line that it prints on stdout.
-    """
-    values = pathlib.Path(name + "_values.txt")
-    values.unlink(missing_ok=True)
-    control = control.replace("{values}", str(values.resolve()))
-    if deck is None:
-        deck = DECK.format(what=what, header=header, netlist=netlist or os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                           nodeset="", control=control)
-    else:
-        deck = deck.format(what=what, control=control)
+def run(name, deck):
+    """Run a deck; returns its log. An operating point that only the transient fallback found is
+    a failure, because such a point can sit in a state that the circuit does not rest in."""
     path = pathlib.Path(name + ".sp")
     path.write_text(deck)
     ok, text = command.ngspice(path, name + ".log")
-    if not ok or TRANSIENT_OP in text:
-        # KLU lost the nominal operating point at slow_cold once, and a transient fallback can settle
-        # in a state that the circuit does not rest in: the run goes once more on SPARSE with 1 POhm
-        # node shunts, and the first try's log is kept
-        pathlib.Path(name + ".log").rename(name + "_try1.log")
-        path.write_text(deck.replace(".options klu\n", ".options sparse\n.options rshunt=1e15\n"))
-        values.unlink(missing_ok=True)
-        ok, text = command.ngspice(path, name + ".log")
-        if not ok or TRANSIENT_OP in text:
-            raise measure.MeasureError(f"ngspice failed in {path} on KLU and on SPARSE, see {name}.log")
-    try:
-        return text, values.read_text()
-    except OSError:
-        raise measure.MeasureError(f"{path} printed no values into {values}") from None
+    if not ok:
+        raise measure.MeasureError(f"ngspice failed in {path}, see {name}.log")
+    if TRANSIENT_OP in text:
+        raise measure.MeasureError(f"{path} found its operating point only by the transient fallback, "
+                                   f"see {name}.log")
+    return text
 
 
 def nominal():
-    """The nominal circuit at 27 C: VREF at code 64 and at both ends, and a .nodeset of its operating
-    point on each range for the samples' circuit (bgr_core with its wires joined, if it has any)."""
-    full = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    joined = joined_netlist(full, pathlib.Path("spread_cells_joined.spice").resolve())
-    ends = "".join(END.format(code=code, label=label, range_sel=k, values="{values}")
-                   for code in (0, TOP) for k, label in enumerate(RANGES))
-    log, text = run("spread_nominal", "nominal circuit at 27 C", os.environ["SIGNOFF_HEADER"],
-                    NOMINAL.format(ends=ends, values="{values}"))
-    readings = read_nominal(log, text)
-    if joined != full:
-        log, text = run("spread_nominal_joined", "nominal circuit at 27 C, bgr_core's wires joined",
-                        os.environ["SIGNOFF_HEADER"], NOMINAL.format(ends="", values="{values}"), netlist=joined)
-        check_temperature(log, "the nominal run of the joined circuit")
-        # what the wires move at code 64: the nominal with them less the nominal with them joined
-        for code, label, value in _NOMINAL.findall(text):
-            if code == "mid":
-                value = measure._number(value, f"nominal_mid_{label} of the joined circuit")
-                print(f"wires_mid_{label}_mv = {(readings[('mid', label)] - value) * 1e3:.4f}")
+    """The nominal circuit at 27 C: its operating point at code 64 on both ranges, and VREF at code 64
+    and at both end codes on both ranges ({(code, label): V})."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdda, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
+    texts = [pathlib.Path(netlist).read_text(), (ROOT / "spice/baitrim.spice").read_text()]
+    ctrl, shifters = logic_cells(texts)
+    nets = nodeset_nets(netlist)
+
+    # bgr_ctrl alone in every state but the first
+    _, line, _, por_n = ctrl
+    states = "".join(LOGIC_STATE.format(code=code, range_sel=range_sel, raw=f"logic_{code}_{LABELS[range_sel]}.raw")
+                     for code, range_sel in STATES)
+    run("spread_logic", LOGIC.format(header=header, netlist=netlist, root=ROOT, por_n=por_n, ctrl=line, states=states))
+    logic = {state: read_raw(f"logic_{state[0]}_{LABELS[state[1]]}.raw") for state in STATES}
+
+    def solve(states, nodesets):
+        control = []
+        for (code, range_sel), nodeset in zip(states, nodesets):
+            name = state_name(code, range_sel)
+            circuit = pathlib.Path(name + ".cir").resolve()
+            circuit.write_text(STATE_CIRCUIT.format(what=f"at code {code}, {LABELS[range_sel]} range",
+                                                    header=header, netlist=netlist, root=ROOT, nodeset=nodeset))
+            control.append(STATE.format(circuit=circuit, code=code, range_sel=range_sel, raw=name + ".raw"))
+        name = state_name(*states[0]) if len(states) == 1 else "spread_ends"
+        log = run(name, STATE_RUNNER.format(states="".join(control)))
+        return {state: read_state(log, state_name(*state) + ".raw", *state, vdda) for state in states}
+
+    def start(state, base):
+        return nodeset_lines(logic_nodeset(base, logic[state], ctrl, shifters, vdda, vddd), nets)
+
+    found = solve([(MID, 0)], [""])
+    found |= solve([(MID, 1)], [start((MID, 1), found[(MID, 0)])])
+    ends = STATES[1:]
+    found |= solve(ends, [start(state, found[(MID, state[1])]) for state in ends])
+    readings = {(code, LABELS[range_sel]): values["v(vref)"] for (code, range_sel), values in found.items()}
+    return readings, {LABELS[range_sel]: found[(MID, range_sel)] for range_sel in LABELS}
+
+
+def sample_circuit(states, joined, header):
+    """The samples' circuit file: the nominal operating point of the 0.6 V range at code 64 as a
+    .nodeset, and a pull to the nominal 1.2 V level on every net that the range moves by more than
+    1 mV."""
     nets = nodeset_nets(joined)
-    nodesets = {}
-    for label in RANGES:
-        values = read_raw(f"spread_nominal_{label}.raw")
-        nodesets[label] = nodeset_lines(values, nets)
-    print(f"spread_wires_joined = {int(joined != full)}")
-    return readings, (nodesets, joined)
+    moved = [net for net in nets if abs(states["0v6"][f"v({net})"] - states["1v2"][f"v({net})"]) > 1e-3]
+    if not any(net.endswith(".sel") for net in moved):
+        raise measure.MeasureError("the nominal range select does not move between the ranges")
+    pulls = "\n".join(PULL.format(k=k, net=net, level=states["1v2"][f"v({net})"]) for k, net in enumerate(moved))
+    path = pathlib.Path("spread_circuit.sp").resolve()
+    nodeset = nodeset_lines(states["0v6"], nets)
+    path.write_text(CIRCUIT.format(header=header, netlist=joined, root=ROOT, nodeset=nodeset, pulls=pulls))
+    return path
 
 
-def samples(start, seeds):
+def sample_lines(seed, circuit):
+    prints = []
+    for label, point in SAMPLE_POINTS.items():
+        for field, vector in SAMPLE_VECTORS.items():
+            name = f"s{seed}_{field}_{label}"
+            prints += [f"let {name} = {vector}[{point}]", f"print {name} >> {{values}}"]
+    return SAMPLE.format(seed=seed, circuit=circuit, prints="\n".join(prints))
+
+
+def samples(states, seeds):
     """VREF of every sample at code 64 and 27 C on both ranges, BATCH samples a process."""
-    nodesets, joined = start
-    header = pathlib.Path("spread_header.inc")
+    joined = joined_netlist(os.environ["SIGNOFF_NETLIST"], pathlib.Path("spread_cells_joined.spice").resolve())
+    header = pathlib.Path("spread_header.inc").resolve()
     header.write_text(loop_header())
-    circuits = {}
-    for label in RANGES:
-        circuits[label] = pathlib.Path(f"spread_circuit_{label}.sp").resolve()
-        circuits[label].write_text(CIRCUIT.format(what=f"sample on the {label} range", header=header.resolve(),
-                                                  netlist=joined, root=ROOT,
-                                                  nodeset=nodesets[label]) + ".end\n")
+    circuit = sample_circuit(states, joined, header)
     seeds = list(seeds)
     logs, texts = [], []
     for start in range(0, len(seeds), BATCH):
         batch = seeds[start:start + BATCH]
-        control = "".join(SAMPLE.format(seed=seed, values="{values}", circuit_1v2=circuits["1v2"],
-                                        circuit_0v6=circuits["0v6"]) for seed in batch)
-        log, text = run(f"spread_samples_{start // BATCH}", f"mismatch samples {batch[0]} to {batch[-1]} at code 64 "
-                        "and 27 C", None, control, deck=RUNNER)
-        logs.append(log)
-        texts.append(text)
-    return read_samples("".join(logs), "".join(texts), seeds)
+        name = f"spread_samples_{start // BATCH}"
+        values = pathlib.Path(name + "_values.txt").resolve()
+        values.unlink(missing_ok=True)
+        body = "".join(sample_lines(seed, circuit) for seed in batch).replace("{values}", str(values))
+        logs.append(run(name, RUNNER.format(first=batch[0], last=batch[-1], samples=body)))
+        try:
+            texts.append(values.read_text())
+        except OSError:
+            raise measure.MeasureError(f"{name}.sp printed no values into {values.name}") from None
+    return read_samples("".join(logs), "".join(texts), seeds, float(os.environ["SIGNOFF_VDD"]))
 
 
 def reaches(ends, spreads):
@@ -468,6 +657,7 @@ def print_spread(readings, ends):
         print(f"spread_sigma_{label}_low_mv = {result.low * 1e3:.4f}")
         print(f"spread_sigma_{label}_high_mv = {result.high * 1e3:.4f}")
         print(f"spread_mean_{label}_mv = {(result.mean - model.TARGET[label]) * 1e3:.4f}")
+        print(f"nominal_mid_{label} = {ends[(MID, label)]:.6f}")
         print(f"vref_code0_{label} = {ends[(0, label)]:.6f}")
         print(f"vref_code{TOP}_{label} = {ends[(TOP, label)]:.6f}")
         print(f"reach_below_{label}_mv = {found[label].below_mv:.4f}")
@@ -480,17 +670,41 @@ def print_spread(readings, ends):
 
 
 def seeds_from_env():
+    """SAMPLES seeds from SEED_BASE, or BAITRIM_SPREAD_SAMPLES of them while working on the bench."""
     count = int(os.environ.get("BAITRIM_SPREAD_SAMPLES", SAMPLES))
     if count < 3:
         raise measure.MeasureError(f"BAITRIM_SPREAD_SAMPLES = {count}: a spread needs at least three")
     return range(SEED_BASE, SEED_BASE + count)
 
 
+def model_bench():
+    """benches/model.py, loaded by path because the folder model/ shares its name."""
+    spec = importlib.util.spec_from_file_location("model_bench", HERE / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
 def main():
     os.chdir(os.environ.get("SIGNOFF_DIR", "."))
-    ends, start = nominal()
-    readings = samples(start, seeds_from_env())
-    print_spread(readings, ends)
+    bench = model_bench()
+    lap = bench.Laps()
+
+    # the model's fit and each source's own spread from the block draws
+    design = bench.design_from_netlist(os.environ["SIGNOFF_NETLIST"])
+    bench.print_design(design)
+    params, follower = bench.fitted(design)
+    lap("blocks")
+    sources, counts = bench.mismatch(params, follower)
+    lap("mismatch")
+
+    # the whole circuit: the nominal's end codes, then the samples at code 64
+    ends, states = nominal()
+    lap("nominal")
+    readings = samples(states, seeds_from_env())
+    lap("samples")
+    measured, _ = print_spread(readings, ends)
+    bench.print_model_spread(params, sources, counts, ends, measured)
     return 0
 
 

@@ -56,6 +56,11 @@ class DatasheetError(Exception):
     pass
 
 
+# what both the model and the spread bench print, from the same block fit
+SHARED = {"q1_units", "q2_units", "q3_units", "vg0_v", "eta", "vbe_fit_residual_mv", "r_kohm", "r_ptat_64_kohm",
+          "lsb_ohm", "time_blocks_s"}
+
+
 def rows_of_spec():
     rows = []
     for path in ("signoff/baitrim.limits.toml", "signoff/baitrim.toml"):
@@ -112,8 +117,10 @@ def limit_text(row):
 
 def source_text(row, netlists):
     bench_name = row["figure"].split(".")[0]
-    if bench_name == "model":
+    if bench_name in ("model", "ladder"):
         return "model against the extracted core" if row["name"] == "model_agreement" else "model"
+    if row["name"] == "model_sigma":
+        return "model against 100 samples of the transistors"
     if bench_name == "logic":
         return "RTL and gate netlist (Icarus)"
     if bench_name == "flow":
@@ -142,14 +149,19 @@ def spec_table(values):
 
 
 def model_runs(run):
-    """Per corner: the model bench's printed figures and its parameters, fitted again from its block table."""
+    """Per corner: the figures that the model and spread benches printed, and the model's parameters,
+    fitted again from the model bench's block tables."""
     result = {}
     for corner in CORNERS:
         folder = run / "spec/model" / corner
         printed = figures(folder / "command.log")
-        temps, table = measure.read_table(folder / "blocks.txt", bench.BLOCK_COLUMNS)
+        spread = figures(run / "spec/spread" / corner / "command.log")
+        both = sorted(set(printed) & set(spread) - SHARED)
+        if both:
+            raise DatasheetError(f"the model and spread benches both print {', '.join(both)} at {corner}")
+        temps, table = bench.read_blocks(folder)
         params, _ = bench.fit(temps, table)
-        result[corner] = (printed, params, folder)
+        result[corner] = (printed | spread, params, folder)
     return result
 
 
@@ -339,7 +351,7 @@ def write(run, out, run_revision):
         "",
         "The model traces each source through the Brokaw cell (Gupta and Rincón-Mora, \"Predicting the "
         "effects of error sources in bandgap reference circuits\", Sections 3 and 4). A random source "
-        "is taken at one sigma of its own spread, from block mismatch runs at 27 C inside the model bench "
+        "is taken at one sigma of its own spread, from block mismatch runs at 27 C inside the spread bench "
         "at typical (300 npn units at each density, 40 copies of the other blocks, on a seed far from "
         "the samples'); a systematic source is taken at its own size. The trim is modelled as a continuous "
         "change of R_PTAT at 27 C, so the quantisation of the ladder is left out here.",
@@ -375,7 +387,7 @@ def write(run, out, run_revision):
              "the three npn arrays, whose kit mismatch gives each npn13G2 instance about 10 % of saturation "
              "current whatever its size.", "",
              "## Spread and reach of the trim", "",
-             "The model bench also draws 100 samples of the whole circuit at code 64 and 27 C on seeds far "
+             "The spread bench draws 100 samples of the whole circuit at code 64 and 27 C on seeds far "
              "from 1, the same draws at every corner, and reads code 0 and code 127 on the nominal circuit. "
              "The reach is how far the end codes move VREF from its target, in mV and in sigma of that spread; "
              "the fraction outside is the model's normal tail beyond the reach on both sides.", "",
