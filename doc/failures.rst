@@ -611,9 +611,15 @@ The extraction with resistance held 106 wire resistors under 0.1 Ohm (down to
 two dummy nets that only capacitors and Magic's 1 POhm ties reached.
 tools/merge_extracted.py now joins the wires under 0.1 Ohm (the largest
 carries the ladder's 24 uA and drops 2.4 nV) and ties each such island into
-the node of its largest capacitance, which changes no DC solution. The drawn
-core still passes LVS and its loop bench (``signoff run
-signoff/bgr_core.toml``, 84.57 deg at fast_hot as before).
+the node of its largest capacitance. The drawn core still passes LVS and its
+loop bench (``signoff run signoff/bgr_core.toml``, 84.57 deg at fast_hot as
+before). Separate operating points at reltol 1e-6 at codes 79 to 83 and on both
+sides of every thermometer boundary (``tools/op_check.py`` on typical mismatch
+sample 1, with the extraction merged before and after) read VREF 15 to 18 uV
+lower after; every step between those codes moves by at most 1.3 uV, except
+the step from code 15 to 16, which grows from 1.1117 to 1.1247 mV. On the
+merged extraction the trim bench's walk (reltol 1e-5) reads the same 17 codes
+within 0.002 uV of those operating points.
 
 Steps of the trim walk that Newton cannot take (open)
 -----------------------------------------------------
