@@ -259,21 +259,11 @@ def node_kinds(found, top):
 
 def read_raw(path):
     """The one point of an ASCII raw file of an operating point: {vector name: value}."""
-    try:
-        lines = pathlib.Path(path).read_text().splitlines()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error.strerror}") from None
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        start = lines.index("Variables:")
-        names = [lines[start + 1 + k].split()[1] for k in range(count)]
-        tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
-    except (StopIteration, ValueError, IndexError):
-        raise measure.MeasureError(f"{path} is no ASCII raw file") from None
-    if points != 1 or len(tokens) != count + 1:
-        raise measure.MeasureError(f"{path} holds {points} points and {len(tokens)} numbers, not one point")
-    return {name: measure._number(token, f"{path}, {name}") for name, token in zip(names, tokens[1:])}
+    table = measure.read_raw_points(path)
+    points = next(iter(table.values())).size
+    if points != 1:
+        raise measure.MeasureError(f"{path} holds {points} points, not one point")
+    return {name: float(values[0]) for name, values in table.items()}
 
 
 def wire_classes(ports, body):
