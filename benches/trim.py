@@ -3,7 +3,6 @@
 
 import os
 import pathlib
-import re
 import sys
 
 import numpy as np
@@ -111,7 +110,7 @@ rusage totiter
 
 # The real power-up at code 0: every node at 0 V, VDDD up in 100 ns, VDDA in 3 us, and 20 us to
 # settle, for a walk whose first point gmin and source stepping could not solve (typical mismatch
-# sample 5). Only the last points are kept; their analog nets start the walk as a .nodeset.
+# sample 5). Only the last points are kept; they start the walk as a .nodeset of every net.
 POWER_UP_CONTROL = """\
 {saves}
 tran 0.5u 20u 19u uic
@@ -171,18 +170,6 @@ def nodeset_nets():
     return spread.nodeset_nets(os.environ["SIGNOFF_NETLIST"])
 
 
-# the logic, the shifters, the switch and range-select lines and the detector: a .nodeset of their
-# state at one code holds them there whenever ngspice solves a later step again from nothing, and
-# then nearly every step needs gmin stepping (33 of 60 in a resumed walk of typical sample 3)
-_LOGIC = re.compile(r"^xdut\.xopen\.(x(ctrl|ls\d+|det)\.|(th\d|bn\d|rng|g\d+|sel|sel_b|frc|por_n|\w+_a)$|"
-                    r"xcore\.g\d+(__|$)|xrange\.g[hl]$)")
-
-
-def analog_nets(nets):
-    """The nets that do not change state from one code or range to the next."""
-    return [net for net in nets if not _LOGIC.match(net)]
-
-
 def save_lines(nets, extra):
     vectors = list(dict.fromkeys(extra + [f"v({net})" for net in nets]))
     return "\n".join("save " + " ".join(vectors[k:k + 40]) for k in range(0, len(vectors), 40))
@@ -231,9 +218,13 @@ def check_walk(table, vddd, vdda):
     return codes
 
 
-# a walk that gmin and source stepping cannot take through a step is resumed from the last step it
-# solved, its analog nets held there by a .nodeset; at most this many times a sample
-RESUMES = 8
+# A walk that gmin stepping cannot take through a step is resumed from the last step it solved,
+# every net held there by a .nodeset, in chunks of CHUNK steps, each starting from the last step of
+# the one before: a resumed walk held only on its analog nets could not solve its own first point
+# (typical mismatch sample 8, step 45), and a nodeset of the logic's state goes stale as the codes
+# move on (33 gmin fallbacks in 60 steps of typical sample 3). At most RESUMES resumes a sample.
+CHUNK = 8
+RESUMES = 40
 
 
 def walk():
@@ -242,13 +233,13 @@ def walk():
     nets = nodeset_nets()
     saves = save_lines(nets, ["v(vref)", "v(xdut.xopen.vbg)"] + [f"v(trim{bit})" for bit in range(7)]
                        + [f"v(xdut.xopen.{line})" for line in LINES])
-    parts, first, held, powered = [], 0, start_nodesets(), False
+    parts, first, last, held, powered = [], 0, WALK - 1, start_nodesets(), False
     for resume in range(RESUMES + 1):
         name = "walk" if resume == 0 else f"walk_resume{resume}"
         header, netlist = deck_files()
-        deck = DECK.format(what=f"walk steps {first} to {WALK - 1} at 27 C", header=header, netlist=netlist,
+        deck = DECK.format(what=f"walk steps {first} to {last} at 27 C", header=header, netlist=netlist,
                            root=ROOT, pins="pins_walk.inc", nodesets=held,
-                           control=WALK_CONTROL.format(saves=saves, first=first, last=WALK - 1, raw=f"{name}.raw"))
+                           control=WALK_CONTROL.format(saves=saves, first=first, last=last, raw=f"{name}.raw"))
         pathlib.Path(name + ".sp").write_text(deck)
         ok, text = command.ngspice(name + ".sp", name + ".log")
         if spread.TRANSIENT_OP in text:
@@ -256,7 +247,7 @@ def walk():
         table = measure.read_raw_points(f"{name}.raw") if pathlib.Path(f"{name}.raw").exists() else {}
         solved = table.get("v(v-sweep)", np.array([]))
         if parts and solved.size:
-            # the resumed walk re-solves the step it starts from
+            # a resumed walk re-solves the step it starts from
             if abs(table["v(vref)"][0] - parts[-1]["v(vref)"][-1]) > 20e-6:
                 raise measure.MeasureError(f"{name}.sp reads step {first} {table['v(vref)'][0]} V, "
                                            f"{parts[-1]['v(vref)'][-1]} V before")
@@ -264,20 +255,23 @@ def walk():
         if table.get("v(v-sweep)", np.array([])).size:
             parts.append(table)
         done = sum(part["v(v-sweep)"].size for part in parts)
-        if ok and done == WALK:
+        if done == WALK:
             break
-        if ok:
+        if ok and done != last + 1:
             raise measure.MeasureError(f"the walk stopped at step {done} without an error, see {name}.log")
-        if done == 0 and not powered:
-            held, powered = power_up(saves, nets), True
+        if not ok and done == 0 and not powered:
+            held, powered, last = power_up(saves, nets), True, min(CHUNK, WALK - 1)
             print(f"trim: the walk's first point failed; started from a power-up transient, see {name}.log",
                   file=sys.stderr)
             continue
-        if done == 0 or solved.size <= 1:
+        if not ok and (done == 0 or solved.size <= 1):
             raise measure.MeasureError(f"the walk stopped at step {done} and cannot be resumed, see {name}.log")
         first = done - 1
-        held = nodesets(parts[-1], parts[-1]["v(v-sweep)"].size - 1, analog_nets(nets))
-        print(f"trim: the walk stopped at step {done}; resumed from step {first}, see {name}.log", file=sys.stderr)
+        last = min(first + CHUNK, WALK - 1)
+        held = nodesets(parts[-1], parts[-1]["v(v-sweep)"].size - 1, nets)
+        if not ok:
+            print(f"trim: the walk stopped at step {done}; resumed from step {first}, see {name}.log",
+                  file=sys.stderr)
     else:
         raise measure.MeasureError(f"the walk needed more than {RESUMES} resumes")
     table = {key: np.concatenate([part[key] for part in parts]) for key in parts[0]}
@@ -295,7 +289,7 @@ def power_up(saves, nets):
     table = measure.read_raw_points("power_up.raw")
     if table["time"].size < 2 or abs(table["time"][-1] - 20e-6) > 1e-9:
         raise measure.MeasureError("the power-up transient did not reach 20 us")
-    return nodesets(table, table["time"].size - 1, analog_nets(nets))
+    return nodesets(table, table["time"].size - 1, nets)
 
 
 def nodesets(table, step, nets, shift=None):
