@@ -335,8 +335,8 @@ stand in ``signoff/pending``.
      - serious
      - The spread is one operating point at code 64 and 27 C a sample, on
        100 seeds far from 1.
-     - Row ``trim_reach`` and ``model_sigma``; the model bench's timing in
-       its log.
+     - Row ``trim_reach`` and ``model_sigma`` (spread bench); the spread
+       bench's timing in its log.
    * - P-5
      - The reach must be measured against the target, the boost sized with
        care, and parts at the end codes judged.

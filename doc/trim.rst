@@ -122,9 +122,10 @@ schematic reads code 0 at 68.9 mV below and code 127 at 68.0 mV above
 1.200 V at typical (``signoff sim signoff/baitrim.toml trim --corner typical
 --schematic --samples 0``), with every step between 1.059 and 1.079 mV.
 
-The model bench draws 100 samples of the whole circuit at code 64 and 27 C on
+The spread bench draws 100 samples of the whole circuit at code 64 and 27 C on
 seeds from 1,000,001, the same draws at every corner, and reads code 0 and
-code 127 on the nominal circuit of its corner. In the ``.ci/run`` of revision
+code 127 on the nominal circuit of its corner (until revision 9e0f9aa the model
+bench did this). In the ``.ci/run`` of revision
 546824d (bgr_core extracted with resistance) the untrimmed sigma is 10.63 mV on
 the 1.2 V range (90 % interval 9.52 to 12.04 mV), against the model's 9.60 mV.
 The smallest of the four sides on both ranges reaches 6.33 sigma at typical,
@@ -132,7 +133,12 @@ The smallest of the four sides on both ranges reaches 6.33 sigma at typical,
 below 1.200 V and code 127 lies 63.4 mV above it, and the model puts fewer
 than 1e-8 % of parts outside the reach.
 The earlier core's 18.2 mV spread and 2.5 to 3.4 sigma reach are in R4-2 of
-doc/design_review.rst.
+doc/design_review.rst. The spread bench now merges the switch fingers of the
+samples' netlist into one device a switch, which draws their mismatch anew
+with the same statistics: the same 100 seeds then read 11.06 mV at typical
+(90 % interval 9.91 to 12.54 mV) and a reach of 6.10 sigma (``signoff sim
+signoff/baitrim.toml spread --corner typical`` on the tree after revision
+6ff4e02).
 
 Parts trimmed at the ends of the code range carry the closed switches' TC at
 code 0 and none at code 127, and the PTAT gain of the top code. Rows

@@ -347,6 +347,16 @@ def write(run, out, run_revision):
         "",
         spec_table(values),
         "",
+        "## Trim procedure",
+        "",
+        "The tester trims each part once, at 27 C, on the 1.2 V range (RANGE low). With LOAD high it "
+        "steps TRIM through all 128 codes and reads VREF at each, then takes the code whose reading is "
+        f"nearest {model.AIM_1V2 * 1e3:.2f} mV and leaves LOAD low to hold it. That aim, not 1.200 V, "
+        "centres the box of the nominal part's trimmed VREF over -40 to 125 C, because the trimmed curve "
+        "peaks near 27 C (doc/trim.rst); the 0.6 V range follows at half the offset. The latches hold "
+        "the code only while VDDD is up: after a loss of VDDD or a reset through RST_N the macro runs at "
+        "the reset pattern (code 64 on the 0.600 V range), and the code must be loaded again.",
+        "",
         "## Trimmed accuracy: what the trim removes and what it leaves",
         "",
         "The model traces each source through the Brokaw cell (Gupta and Rincón-Mora, \"Predicting the "

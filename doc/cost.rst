@@ -1,0 +1,162 @@
+Cost of the sign-off
+====================
+
+The sign-off must finish on a machine with two cores inside CI's 120 minutes, so
+we count ``.ci/run`` in core-seconds (user plus system time of every process it
+starts). The target is 7,200 core-seconds and 25 minutes on 8 cores, with no
+single simulation run over 5 minutes, while every locked row keeps its corners
+and sample counts and every project row and fault stays.
+
+Where the time went
+-------------------
+
+The ``.ci/run`` of revision 9e0f9aa took 65 minutes and about 22,100
+core-seconds on 8 cores. Its benches' runs, as wall seconds summed over each
+bench's runs on a loaded machine (so a little above their core-seconds):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds
+   * - trim
+     - 30
+     - 10,006
+   * - sequence
+     - 15
+     - 2,610
+   * - model
+     - 3
+     - 2,416
+   * - startup
+     - 24
+     - 2,020
+   * - trim_ends
+     - 3
+     - 755
+   * - range_step
+     - 9
+     - 632
+   * - supply
+     - 1
+     - 431
+   * - function
+     - 3
+     - 425
+   * - noise_ends
+     - 3
+     - 417
+   * - buffer, psrr, noise, core_loop
+     - 12
+     - 1,048
+   * - ls_stress, flow
+     - 2
+     - 174
+   * - planted faults
+     -
+     - 1,106
+
+An ngspice iteration of the whole circuit with the extracted core costs about
+6 ms, and about three quarters of it is device evaluation, so a run's cost
+follows its Newton iterations (``rusage totiter`` after each analysis). Every
+``dc`` or ``op`` command solves its first point from nothing, about 2,000
+iterations through gmin stepping. A temperature point costs about 0.3 s
+whatever its iterations, because every device's temperature parameters are
+computed again. The wire network of the extraction (3,009 resistors) adds
+nodes but little device time; the rppd model's warnings beyond its voltage
+bound cost nothing measurable in the transient benches.
+
+Cuts
+----
+
+Each cut was made at its cause, and the runs named below show what it moved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 22 22
+
+   * - Bench
+     - Cause and cut
+     - Before (typical)
+     - After, typical / slow_cold / fast_hot
+   * - function
+     - ngspice limited every step to the 50 ns print step (9006 points);
+       steps of up to 1 us, and a start from every node at 0 V with ``uic``
+     - 118 s
+     - 56 / 59 / 51 s
+   * - range_step (3 cases)
+     - as function
+     - 193 s
+     - 130 / 141 / 98 s
+   * - supply
+     - the only deck on SPARSE, at a 20 ns step; KLU and ``uic``
+     - 179 s
+     - 35 s (typical row only)
+   * - ls_stress
+     - as function
+     - 117 s
+     - 75 s (its own corner)
+   * - sequence (5 cases)
+     - 20 ns step cap and 1 TOhm node shunts; 1 us steps, ``uic`` for the
+       power-up cases, the resting states stated with ``.ic``
+     - 791 s
+     - 178 / 213 / 117 s
+   * - startup (8 cases)
+     - steps of a 5000th of the run; 1 us or tramp/200
+     - 606 s
+     - 223 / 254 / 177 s
+   * - model
+     - one serial process: block decks with two copies of the ladder's wire
+       network beside two followers solved from nothing, nine codes and a
+       sweep, the spread, block mismatch and noise; the spread moved out, the
+       block decks split and put on KLU
+     - 997 s
+     - 90 / 80 / 77 s
+   * - ladder (new)
+     - the block fit and the model's code steps alone, for the ladder fault
+     -
+     - 10 / 11 / 10 s
+   * - spread (new)
+     - 100 samples, two circuit loads each, and a nominal of eight
+       operating points from nothing; one load a sample, nodeset starts,
+       switch fingers merged in the samples' netlist
+     - (in model)
+     - 247 / 245 / 252 s
+   * - trim_ends
+     - four operating points from nothing a code; one start per code and
+       sweeps from its nodeset
+     - about 250 s
+     - 122 s at fast_hot
+   * - trim (a sample)
+     - see below
+     - 126 to 732 s
+     - see below
+
+Before-figures of the first six rows are user plus system seconds of
+``signoff sim signoff/baitrim.toml BENCH --corner typical`` on revision 4736150
+(the merged extraction); the model's is the same on revision 9e0f9aa's bench.
+After-figures are the same command on the final benches, one corner at a time,
+with the machine loaded at 3 to 14 on 8 cores, so they are upper bounds.
+
+The trim bench
+--------------
+
+A trim sample reads all 128 codes at 27 C in one DC walk and sweeps the chosen
+code from -40 to 125 C on both ranges. The sweeps now start from the walk's own
+operating point at that code (``.nodeset`` of every net) and run outward from
+25 C, which took 179 and 180 iterations for the two ranges against about
+10,000 before, plus 68 temperature points at about 0.3 s each. The walk is the
+cost: its first point takes about 2,000 iterations, each of its 128 steps about
+50, and the steps where ngspice falls back to gmin stepping about 2,000 each
+(1 to 23 of them a sample). doc/failures.rst ("Steps of the trim walk that
+Newton cannot take") gives what was found and tried; the bench's time per
+sample stays in signoff/pending.
+
+Faults
+------
+
+The ladder fault reran the whole model bench, its 100-sample spread included,
+at three corners. It now reruns the ladder bench: about 10 s a corner, and the
+figure still fails at 2.19 mV against the 1.5 mV limit (typical, a patched copy
+of the tree).

@@ -105,12 +105,13 @@ and the thermometer decoder one segment high (logic_bench).
 
 Block benches at twelve crossings of process, supply, temperature and passives that the
 three corners miss are in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, outside
-CI). [doc/trim_spread.rst](doc/trim_spread.rst) holds 30 trim samples of the earlier core
-(32:4:2 npn units, capacitance-only extraction) and was not rerun; the spread of the present
-core comes from the model bench's 100 samples and stands in the datasheet. What is not met
-stands in [signoff/pending](signoff/pending), which `make test` prints: the trim bench's time
-per sample, the 40 uV noise stretch goal (three attempts each in doc/failures.rst) and the
-noise at code 127 at two crossings.
+CI). The untrimmed spread over 100 samples and the reach of the trim come from the spread
+bench, the model's ladder from the ladder bench, and the model against the transistors from
+the model bench. `make trim-spread` trims 100 parts at typical as the trim bench does, with
+the tester's aim and with an aim at 1.200 V, and writes
+[doc/trim_spread.rst](doc/trim_spread.rst). What the sign-off costs, bench by bench, is in
+[doc/cost.rst](doc/cost.rst). What is not met stands in [signoff/pending](signoff/pending),
+which `make test` prints.
 
 ## Commands
 
@@ -121,6 +122,7 @@ noise at code 127 at two crossings.
     make layout     # build/gds/bgr_core.gds from layout/bgr_core.py
     make layout-png # doc/bgr_core.png
     make crossings  # block benches at the crossings, writes doc/crossings.rst (about 12 min on 3 cores)
+    make trim-spread  # 100 parts trimmed at typical, writes doc/trim_spread.rst (hours, outside CI)
 
 `make` builds every netlist from source into build/: the leaf cells from their xschem
 schematics (xschem/, drawn in xschem's file format and kept as the source) and bgr_ctrl
@@ -155,6 +157,9 @@ means that everything that failed stands in signoff/pending.
 - bgr_core is extracted with its wire resistance, and tools/merge_extracted.py keeps every wire
   resistor and capacitor while it merges fingers, drops dummies and lists the devices in the
   order that KLU needs.
+- The tester aims at 1.20055 V at 27 C, the reading that centres the nominal part's trimmed
+  box, because the trimmed curve peaks near 27 C (doc/trim.rst). Every row is still judged
+  against 1.200 V and 0.600 V.
 - The sequence, trim-monotonicity, trim-reach, model-spread, end-code and rppd-noise rows and
   the level-shifter stress row are the project's own, on top of the specification's.
 
@@ -170,7 +175,8 @@ means that everything that failed stands in signoff/pending.
 - [doc/trim.rst](doc/trim.rst): the ladder, the npn arrays, the reach and the drawn ladder's sweep.
 - [doc/error_budget.rst](doc/error_budget.rst): the error left after trim, term by term.
 - [doc/crossings.rst](doc/crossings.rst): block benches at the crossings (generated).
-- [doc/trim_spread.rst](doc/trim_spread.rst): the trim over 30 mismatch samples (generated).
+- [doc/trim_spread.rst](doc/trim_spread.rst): the trimmed accuracy over many parts (generated).
+- [doc/cost.rst](doc/cost.rst): what the sign-off costs, bench by bench, and the cuts made.
 
 The trim and its error budget follow the first-order error analysis of the Brokaw cell in
 Gupta and Rincón-Mora, "Predicting the effects of error sources in bandgap reference
