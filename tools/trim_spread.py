@@ -135,7 +135,7 @@ def page(parts, run, aim, missing=()):
              "schematic. The parts differ only by mismatch at the typical corner: process, supply and",
              "temperature corners are not in this figure.", ""]
     if missing:
-        lines += [f"{len(missing)} of the run's {n + len(missing)} samples gave no result and are left out "
+        lines += [f"{len(missing)} of the run's {n + len(missing)} samples gave no result and are left out (stopped or failed) "
                   f"(seeds {', '.join(str(seed) for seed in missing)}); their logs are in the run folder.", ""]
     lines += [
              "The figure is the one published single-trim references give: at each temperature the mean and",
