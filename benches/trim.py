@@ -108,11 +108,14 @@ wrdata {name}_0v6_down.txt v(vref) v(xdut.xopen.sel)
 rusage totiter
 """
 
-# The real power-up at code 0: every node at 0 V, VDDD up in 100 ns, VDDA in 3 us, and 20 us to
-# settle, for a walk whose first point gmin and source stepping could not solve (typical mismatch
-# sample 5). Only the last points are kept; they start the walk as a .nodeset of every net.
+# The real power-up at one walk step: every node at 0 V, VDDD up in 100 ns, VDDA in 3 us, and 20 us
+# to settle, for a walk whose first point gmin stepping could not solve (typical mismatch sample 5),
+# or a step that the walk could not reach from the step before even from a fresh start there
+# (typical samples 2 and 8, fast_hot sample 9). Only the last points are kept; they start the walk
+# at that step as a .nodeset of every net.
 POWER_UP_CONTROL = """\
 {saves}
+alter vwalk dc = {step}.5
 tran 0.5u 20u 19u uic
 rusage totiter
 set filetype=ascii
@@ -233,7 +236,7 @@ def walk():
     nets = nodeset_nets()
     saves = save_lines(nets, ["v(vref)", "v(xdut.xopen.vbg)"] + [f"v(trim{bit})" for bit in range(7)]
                        + [f"v(xdut.xopen.{line})" for line in LINES])
-    parts, first, last, held, powered = [], 0, WALK - 1, start_nodesets(), False
+    parts, first, last, held, overlap, powered = [], 0, WALK - 1, start_nodesets(), False, set()
     for resume in range(RESUMES + 1):
         name = "walk" if resume == 0 else f"walk_resume{resume}"
         header, netlist = deck_files()
@@ -246,7 +249,7 @@ def walk():
             raise measure.MeasureError(f"{name}.sp fell back to a transient operating point, see {name}.log")
         table = measure.read_raw_points(f"{name}.raw") if pathlib.Path(f"{name}.raw").exists() else {}
         solved = table.get("v(v-sweep)", np.array([]))
-        if parts and solved.size:
+        if overlap and solved.size:
             # a resumed walk re-solves the step it starts from
             if abs(table["v(vref)"][0] - parts[-1]["v(vref)"][-1]) > 20e-6:
                 raise measure.MeasureError(f"{name}.sp reads step {first} {table['v(vref)'][0]} V, "
@@ -259,16 +262,19 @@ def walk():
             break
         if ok and done != last + 1:
             raise measure.MeasureError(f"the walk stopped at step {done} without an error, see {name}.log")
-        if not ok and done == 0 and not powered:
-            held, powered, last = power_up(saves, nets), True, min(CHUNK, WALK - 1)
-            print(f"trim: the walk's first point failed; started from a power-up transient, see {name}.log",
-                  file=sys.stderr)
+        if not ok and solved.size <= int(overlap):
+            # no step gained: start at the step not reached from its own power-up, once a step
+            if done in powered:
+                raise measure.MeasureError(f"the walk cannot reach step {done} even from a power-up, see {name}.log")
+            powered.add(done)
+            held = power_up(saves, nets, done, name=f"power_up_{done}")
+            first, last, overlap = done, min(done + CHUNK, WALK - 1), False
+            print(f"trim: the walk could not reach step {done}; started there from a power-up transient, "
+                  f"see {name}.log", file=sys.stderr)
             continue
-        if not ok and (done == 0 or solved.size <= 1):
-            raise measure.MeasureError(f"the walk stopped at step {done} and cannot be resumed, see {name}.log")
         first = done - 1
         last = min(first + CHUNK, WALK - 1)
-        held = nodesets(parts[-1], parts[-1]["v(v-sweep)"].size - 1, nets)
+        held, overlap = nodesets(parts[-1], parts[-1]["v(v-sweep)"].size - 1, nets), True
         if not ok:
             print(f"trim: the walk stopped at step {done}; resumed from step {first}, see {name}.log",
                   file=sys.stderr)
@@ -282,13 +288,13 @@ def walk():
     return v_by_code, codes, table, nets
 
 
-def power_up(saves, nets):
-    """.nodeset lines for every net from the end of a power-up transient at walk step 0."""
-    run("power_up", "power-up at walk step 0", POWER_UP_CONTROL.format(saves=saves, raw="power_up.raw"),
+def power_up(saves, nets, step=0, name="power_up"):
+    """.nodeset lines for every net from the end of a power-up transient at one walk step."""
+    run(name, f"power-up at walk step {step}", POWER_UP_CONTROL.format(saves=saves, step=step, raw=f"{name}.raw"),
         pins="pins_walk.inc")
-    table = measure.read_raw_points("power_up.raw")
+    table = measure.read_raw_points(f"{name}.raw")
     if table["time"].size < 2 or abs(table["time"][-1] - 20e-6) > 1e-9:
-        raise measure.MeasureError("the power-up transient did not reach 20 us")
+        raise measure.MeasureError(f"the power-up transient {name}.sp did not reach 20 us")
     return nodesets(table, table["time"].size - 1, nets)
 
 
