@@ -382,9 +382,11 @@ stand in ``signoff/pending``.
        (tools/merge_extracted.py). Power-up benches start from every node at
        0 V with ``uic``; the sequence bench's resting states are stated with
        ``.ic`` and its node shunts are gone. The trim bench turns the transient
-       fallback off, starts its walk from a designer's nodeset, and resumes a
-       walk that gmin and source stepping cannot take through a step
-       (doc/failures.rst, "Steps of the trim walk that Newton cannot take").
+       fallback off, starts its walk from a designer's nodeset, resumes a walk
+       that gmin stepping cannot take through a step in chunks held at the last
+       step solved, and starts a step that it cannot reach from a power-up
+       transient (doc/failures.rst, "Steps of the trim walk that Newton cannot
+       take").
      - Every bench fails a run whose log shows the fallback; trim prints
        ``walk_resumes``; the resumed walks stay in ``signoff/pending``
        (``trim_sample_time``).

@@ -663,15 +663,24 @@ walks of the failing samples (hand runs of the bench's own decks):
    ionization turned off (diagnosis only): the step still failed.
 
 The bench now keeps ngspice's gmin stepping at such steps and turns its
-transient fallback off (``optran 1 1 1 0 0 0``), so a step that gmin and
-source stepping cannot solve stops the walk instead of leaving a state that
-was never proven. The bench then resumes the walk from the last step it
-solved, held there by a ``.nodeset`` of every net, and starts from a power-up
-transient when the very first point fails. It prints ``walk_resumes``. The
-first point is held near the working state by a designer's nodeset of the
-core, follower, bias and buffer nodes; without it, gmin and source stepping
-failed on typical samples 2 and 8. The trim bench's time per sample and its
-resumed walks stay in signoff/pending.
+transient fallback and its source stepping off (``optran 1 1 0 0 0 0``), so a
+step that gmin stepping cannot solve stops the walk instead of leaving a state
+that was never proven. The bench then resumes the walk from the last step it
+solved, every net held there by a ``.nodeset``, in chunks of eight steps, each
+held at the last step of the one before: a resumed walk held only on its analog
+nets could not solve its own first point (typical sample 8, step 45), and a
+nodeset of the logic's state went stale as the codes moved on (33 fallbacks in
+60 steps of typical sample 3). A step that even a chunk started at the step
+before cannot reach (typical samples 2, 3 and 8, and fast_hot sample 9 at the
+range step) is started from a power-up transient at that step, and so is a
+walk whose first point fails. The first point is held near the working state
+by a designer's nodeset of the core, follower, bias and buffer nodes; without
+it, gmin and source stepping failed on typical samples 2 and 8. The bench
+prints ``walk_resumes``. In the ``.ci/run`` of revision 975ef95 the samples at
+slow_cold and fast_hot needed no resume but one, while typical samples needed
+up to 17 (stopped when three samples could not be resumed, before the power-up
+start). The trim bench's time per sample and its resumed walks stay in
+signoff/pending.
 
 A second operating point with VBG near 1.67 V
 ---------------------------------------------
