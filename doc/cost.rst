@@ -139,6 +139,76 @@ Before-figures of the first six rows are user plus system seconds of
 After-figures are the same command on the final benches, one corner at a time,
 with the machine loaded at 3 to 14 on 8 cores, so they are upper bounds.
 
+The whole run after the cuts
+----------------------------
+
+The ``.ci/run`` of a clean clone of revision cf0e4ca (``time`` around ``bash
+.ci/run`` with an empty HOME) took 11,366 core-seconds (11,279 user and 87
+system) and 26.9 minutes on 8 cores, and ended in SIGNOFF PASS on both
+configurations. Its benches' runs, as wall seconds summed over each bench's
+runs (``python3 tools/bench_times.py build/signoff/baitrim/spec``; at most one
+run a core, so close to their core-seconds):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds
+     - Longest run
+   * - trim
+     - 30
+     - 7,416
+     - 1,168
+   * - spread
+     - 3
+     - 702
+     - 243
+   * - startup
+     - 24
+     - 683
+     - 37
+   * - sequence
+     - 15
+     - 517
+     - 50
+   * - trim_ends
+     - 3
+     - 360
+     - 128
+   * - range_step
+     - 9
+     - 355
+     - 46
+   * - model
+     - 3
+     - 257
+     - 94
+   * - function
+     - 3
+     - 162
+     - 60
+   * - noise_ends, psrr, buffer, noise, core_loop
+     - 15
+     - 523
+     - 65
+   * - ls_stress, flow, supply, ladder, logic
+     - 7
+     - 155
+     - 61
+   * - planted faults (signoff's own timing)
+     - 3
+     - 54
+     -
+
+Everything but the trim bench, the faults included, now takes about 3,800 seconds,
+against about 12,000 before. The trim bench took 76 to 139 s a sample at slow_cold, 76 to
+199 s at fast_hot and 103 to 1,168 s at typical, where eight of ten samples
+resumed their walk (up to 19 resumes) and four started a step from a power-up
+transient. The target of 7,200 core-seconds and 25 minutes is missed by the
+typical trim samples alone, and the longest run (a typical trim sample, 19.5
+minutes) is far over 5 minutes; both stand in signoff/pending.
+
 The trim bench
 --------------
 
@@ -149,7 +219,8 @@ operating point at that code (``.nodeset`` of every net) and run outward from
 10,000 before, plus 68 temperature points at about 0.3 s each. The walk is the
 cost: its first point takes about 2,000 iterations, each of its 128 steps about
 50, and the steps where ngspice falls back to gmin stepping about 2,000 each
-(1 to 23 of them a sample). doc/failures.rst ("Steps of the trim walk that
+(1 to 23 of them a sample at typical, few at the other corners), and each
+resumed chunk of eight steps loads the circuit again. doc/failures.rst ("Steps of the trim walk that
 Newton cannot take") gives what was found and tried; the bench's time per
 sample stays in signoff/pending.
 

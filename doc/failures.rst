@@ -676,11 +676,10 @@ range step) is started from a power-up transient at that step, and so is a
 walk whose first point fails. The first point is held near the working state
 by a designer's nodeset of the core, follower, bias and buffer nodes; without
 it, gmin and source stepping failed on typical samples 2 and 8. The bench
-prints ``walk_resumes``. In the ``.ci/run`` of revision 975ef95 the samples at
-slow_cold and fast_hot needed no resume but one, while typical samples needed
-up to 17 (stopped when three samples could not be resumed, before the power-up
-start). The trim bench's time per sample and its resumed walks stay in
-signoff/pending.
+prints ``walk_resumes``. In the ``.ci/run`` of revision cf0e4ca every sample at
+slow_cold needed no resume and one at fast_hot needed two (a power-up start
+at the range step), while eight of ten typical samples resumed, up to 19 times,
+and took up to 1,168 s. The trim bench's time per sample and its resumed walks stay insignoff/pending.
 
 A second operating point with VBG near 1.67 V
 ---------------------------------------------

@@ -216,7 +216,11 @@ model/baitrim_model.py). The model, fitted from the model bench's block runs
 at typical, puts the centre of its own trimmed curve 0.633 mV below the 27 C
 reading, 0.08 mV from the transistors (``model.trimmed`` on the blocks of
 ``signoff sim signoff/baitrim.toml model --corner typical`` at revision
-9e0f9aa). The aim is used wherever a code is chosen: the trim and
+9e0f9aa). The trim moves VREF in proportion to absolute temperature, not by a
+constant, and with that move the same curve gives an aim of 1.20062 V
+(``aim_ptat_v`` of tools/aim.py), 0.06 mV higher, a twentieth of a code step;
+the constant was set before this was computed and stays until the next nominal
+runs. The aim is used wherever a code is chosen: the trim and
 trim_ends benches, the model and the model bench. Every row and figure is
 still the error against 1.200 V or 0.600 V.
 

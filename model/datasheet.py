@@ -165,17 +165,27 @@ def model_runs(run):
     return result
 
 
+def trim_sweep(folder, label):
+    """VREF from -40 to 125 C of one range at the chosen code: the trim bench sweeps it in two halves
+    from 25 C."""
+    halves = [measure.read_table(folder / f"sweep_{label}_{half}.txt", ["vref", "sel"]) for half in ("down", "up")]
+    (down_temp, down), (up_temp, up) = halves
+    temps = np.concatenate((down_temp[::-1], up_temp[1:]))
+    return temps, {"vref": np.concatenate((down["vref"][::-1], up["vref"][1:]))}
+
+
 def trim_samples(run):
-    """Every trim sample of the run: its corner, printed figures, 27 C code readings and swept VREF."""
+    """Every trim sample of the run: its corner, printed figures, VREF at code 64 at 27 C (the untrimmed
+    reading, the only code the datasheet shows) and swept VREF."""
     samples = []
     for folder in sorted((run / "spec/trim").glob("*_sample_*")):
         printed = figures(folder / "command.log")
-        # the trim bench reads the codes along its walk, VREF and the seven TRIM pins a step
-        _, columns = measure.read_table(folder / "codes.txt", ["vref"] + [f"trim{bit}" for bit in range(7)])
-        codes = {"vref": np.empty(columns["vref"].size)}
-        codes["vref"][measure.walk_codes(columns["vref"].size)] = columns["vref"]
-        sweeps = {label: measure.read_table(folder / f"sweep_{label}.txt", ["vref"]) for label in ("1v2", "0v6")}
-        samples.append((corner_of(folder.name), printed, codes["vref"], sweeps))
+        if "untrimmed_mv" not in printed:
+            raise DatasheetError(f"{folder / 'command.log'} prints no untrimmed_mv")
+        codes = np.full(model.CODES, np.nan)
+        codes[64] = model.TARGET["1v2"] + printed["untrimmed_mv"] * 1e-3
+        sweeps = {label: trim_sweep(folder, label) for label in ("1v2", "0v6")}
+        samples.append((corner_of(folder.name), printed, codes, sweeps))
     if not samples:
         raise DatasheetError(f"no trim samples under {run / 'spec/trim'}")
     return samples

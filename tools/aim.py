@@ -35,9 +35,23 @@ def box_centre(at_27, vref):
 
 
 def aim_for(folder):
-    """The 27 C reading on the 1.2 V range that puts the nominal curve's box centre on 1.200 V."""
+    """The 27 C reading on the 1.2 V range that puts the nominal curve's box centre on 1.200 V, with the
+    trim's move taken as a constant."""
     at_27, _, vref = curve(folder, "1v2")
     return model.TARGET["1v2"] - box_centre(at_27, vref)
+
+
+def aim_for_ptat(folder):
+    """The same with the trim's move taken in proportion to absolute temperature, as a change of R_PTAT
+    moves VREF."""
+    at_27, temp, vref = curve(folder, "1v2")
+    shape = model.kelvin(temp) / model.kelvin(model.T_TRIM)
+    low, high = -0.01, 0.01
+    for _ in range(60):
+        shift = (low + high) / 2
+        moved = vref + shift * shape
+        low, high = (shift, high) if (np.max(moved) + np.min(moved)) / 2 < model.TARGET["1v2"] else (low, shift)
+    return at_27 + (low + high) / 2
 
 
 def main():
@@ -48,6 +62,7 @@ def main():
     try:
         aim = aim_for(args.folders[0])
         print(f"aim_v = {aim:.6f}")
+        print(f"aim_ptat_v = {aim_for_ptat(args.folders[0]):.6f}")
         for folder in args.folders:
             at_27, _, vref_1v2 = curve(folder, "1v2")
             shift = aim - at_27

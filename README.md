@@ -60,35 +60,37 @@ simulates bgr_core from its extracted layout with its wire resistance (layout/bg
 [doc/bgr_core.png](doc/bgr_core.png)) and every other cell from its schematic with estimated
 wire loads. [doc/datasheet.md](doc/datasheet.md) gives every row with its limit, typical and
 worst figure and its source (model, schematic or extracted). The main figures below come from
-the `signoff run signoff/baitrim.toml` inside `.ci/run` on a clean clone of revision 546824d,
-which ended in SIGNOFF PASS (the whole of `.ci/run` took 66 min on 8 cores):
+the `signoff run signoff/baitrim.toml` inside `.ci/run` on a clean clone of revision cf0e4ca,
+which ended in SIGNOFF PASS. The whole of `.ci/run` took 11,366 core-seconds and 26.9 minutes
+on 8 cores (doc/cost.rst), against 22,100 and 65 minutes at revision 9e0f9aa. The tester aims
+at 1.20055 V, so the trimmed errors now lie on both sides of the target:
 
 | Figure | Typical | Worst of the three corners | Limit |
 |---|---|---|---|
-| untrimmed error at code 64 | 0.011 % | 0.582 % (fast_hot) | 2 % |
-| trimmed error, 1.2 V range | -0.182 % | -0.197 % (fast_hot sample) | ±0.5 % |
-| trimmed error, 0.6 V range | -0.208 % | -0.266 % (fast_hot sample) | ±0.5 % |
-| drift after trim (stretch 25 ppm/C met) | 8.9 ppm/C | 11.6 ppm/C (slow_cold sample) | 50 ppm/C |
+| untrimmed error at code 64 | 0.012 % | 0.583 % (fast_hot) | 2 % |
+| trimmed error, 1.2 V range | -0.127 to +0.097 % | +0.146 % (slow_cold sample) | ±0.5 % |
+| trimmed error, 0.6 V range | -0.144 to +0.132 % | -0.151 % (fast_hot sample) | ±0.5 % |
+| drift after trim (stretch 25 ppm/C met) | 6.0 to 10.9 ppm/C | 14.6 ppm/C (slow_cold sample) | 50 ppm/C |
 | largest trim step, steps that do not rise | 1.18 mV, 0 | 1.19 mV (fast_hot sample), 0 | 1.5 mV, 0 |
-| reach of the trim, smaller side of both ranges | 6.33 sigma | 5.82 sigma (slow_cold) | at least 4.5 sigma |
-| untrimmed sigma, 100 samples at code 64, 1.2 V range | 10.63 mV (90 % interval 9.52 to 12.04) | - | - |
-| model's sigma over the measured one | 0.90 | 0.90 (fast_hot) | 0.8 to 1.25 |
-| part trimmed to code 0 or 127: error, drift | -0.102 %, 6.2 ppm/C | -0.129 %, 7.8 ppm/C (fast_hot) | ±0.5 %, 50 ppm/C |
+| reach of the trim, smaller side of both ranges | 6.10 sigma | 5.61 sigma (slow_cold) | at least 4.5 sigma |
+| untrimmed sigma, 100 samples at code 64, 1.2 V range | 11.06 mV (90 % interval 9.91 to 12.54) | - | - |
+| model's sigma over the measured one | 0.867 | 0.867 (slow_cold) | 0.8 to 1.25 |
+| part trimmed to code 0 or 127: error, drift | -0.066 %, 7.0 ppm/C | -0.075 %, 7.7 ppm/C (slow_cold) | ±0.5 %, 50 ppm/C |
 | noise, 10 Hz to 100 kHz, code 64 (stretch 40 uV missed) | 44.3 uV | 49.6 uV (fast_hot) | 60 uV |
 | noise at code 0 and code 127 | 38.4 and 50.1 uV | 43.1 and 56.1 uV (fast_hot) | 60 uV |
 | PSRR at 10 kHz | 59.4 dB | 58.6 dB (slow_cold) | 40 dB |
 | buffer phase margin, 100 pF | 63.4 deg | 60.7 deg (fast_hot) | 55 deg |
 | start-up to 1 % | 10.4 us | 15.7 us (slow_cold, 1 us ramp) | 50 us |
 | supply current | 90.7 uA | - | 120 uA |
-| model against transistors, trimmed VREF(T) | 0.52 mV | 0.52 mV (typical) | 1.5 mV |
+| model against transistors, trimmed VREF(T) | 0.54 mV | 0.54 mV (typical) | 1.5 mV |
 | logic bench failures, unknown outputs after reset | 0, 0 | - | 0 |
 | bgr_ctrl setup and hold slack, route violations | 4.64 ns, 0.18 ns, 0 | - | 0 ns, 0 ns, 0 |
 
-The trim reaches at least 5.8 sigma of the untrimmed spread on either side at every
+The trim reaches at least 5.6 sigma of the untrimmed spread on either side at every
 corner, because the 162 npn units halve the spread and the linear ladder widens the span to about
 137 mV (doc/trim.rst). The error model (model/baitrim_model.py) is fitted at each corner from
-block runs, agrees with the transistors' trimmed VREF(T) within 0.52 mV, and predicts
-the untrimmed spread within 10 % of the 100 measured samples. It splits the spread
+block runs, agrees with the transistors' trimmed VREF(T) within 0.54 mV, and predicts
+the untrimmed spread within 14 % of the 100 measured samples. It splits the spread
 source by source: the three npn arrays give nearly all of it, and the trim removes them to a few
 microvolts. What the trim leaves is set by the closed ladder switches' TC, the rppd TC through
 VBE2 and the curvature of VBE, which the datasheet lists.
@@ -96,11 +98,11 @@ VBE2 and the curvature of VBE, which the datasheet lists.
 signoff/bgr_core.toml judges the drawn core alone (306 x 192 um): DRC, LVS (66 devices after
 netgen's parallel merging, 20 ports), its extraction with resistance, core_pm on the extracted
 cell (84.6 deg at fast_hot, the worst) and the planted layout fault, and ended in SIGNOFF PASS in
-`signoff run signoff/bgr_core.toml` on revision 546824d. Our own measure of the
+`signoff run signoff/bgr_core.toml` on revision cf0e4ca. Our own measure of the
 kit's LU.b and wide-line spacing rules (`python3 layout/rules.py build/gds/bgr_core.gds
 bgr_core`, run by `make test`) finds no violation. Four planted faults are caught: the base
 divider ten units short (function_typical), the 2-LSB ladder segment typed and drawn with eight
-units in place of twelve (model_trim_step), an npn unit of Q2 wired as Q1 in the layout (LVS),
+units in place of twelve (model_trim_step, now from the short ladder bench), an npn unit of Q2 wired as Q1 in the layout (LVS),
 and the thermometer decoder one segment high (logic_bench).
 
 Block benches at twelve crossings of process, supply, temperature and passives that the
