@@ -686,7 +686,11 @@ A second operating point with VBG near 1.67 V
 
 A DC solution taken from the end of a 300 ns transient at walk step 6 of
 typical mismatch sample 4 converged with VBG at 1.668 V, N2 at 2.85 V, PG at
-2.13 V and VREF at 1.649 V, against 1.152 V for VBG in the walk. It is a
-solution of the DC equations; whether the circuit can rest there was not
-simulated. The start-up and sequence benches, which start from 0 V and from
-VBG at 2.1 V, reach the normal point at every corner.
+2.13 V and VREF at 1.649 V, against 1.152 V for VBG in the walk. The circuit
+does not rest there: a transient started from that solution (``.ic`` on every
+net, no ``uic``) left it within 10 ns and settled at the normal point, VBG
+1.1499 V, within 5 us. It is an unstable equilibrium of the DC equations that
+a Newton iteration can still converge to, which is one more reason the trim
+bench checks each reading against its neighbours and the pins. The start-up
+and sequence benches, which start from 0 V and from VBG at 2.1 V, reach the
+normal point at every corner.
