@@ -63,9 +63,15 @@ follows its Newton iterations (``rusage totiter`` after each analysis). Every
 ``dc`` or ``op`` command solves its first point from nothing, about 2,000
 iterations through gmin stepping. A temperature point costs about 0.3 s
 whatever its iterations, because every device's temperature parameters are
-computed again. The wire network of the extraction (3,009 resistors) adds
-nodes but little device time; the rppd model's warnings beyond its voltage
-bound cost nothing measurable in the transient benches.
+computed again. The wire network of the extraction (3,009 resistors) makes
+an operating point of the whole circuit about three times as slow as the same
+circuit with its wires joined (9 s against 3 s a spread sample, the spread
+bench's own note), but the trim bench must keep it, because the ladder's steps
+depend on it. Of the 1,034 nodes that its wires reach, 180 touch no device and
+no port, and only 3 of those join exactly two wires (the merged extraction of
+revision cf0e4ca), so a series reduction would save little. The rppd model's warnings beyond its
+voltage bound cost nothing measurable in the transient benches (none in their
+logs before the cuts).
 
 Cuts
 ----
