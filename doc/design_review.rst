@@ -406,7 +406,7 @@ stand in ``signoff/pending``.
      - The tester aims at 1.20055 V at 27 C, the reading that centres the
        nominal part's trimmed box (``AIM_1V2`` in model/baitrim_model.py,
        from tools/aim.py on the nominal trim runs).
-     - Rows ``accuracy_*`` and ``drift_*``; doc/trim_spread.rst holds 100 parts
+     - Rows ``accuracy_*`` and ``drift_*``; doc/trim_spread.rst holds the parts
        with each aim.
    * - R6-4
      - The power-up benches ramp the supplies from 0 V but solve an operating

@@ -249,4 +249,7 @@ At slow_cold and fast_hot the curve is wider by about 0.2 mV and not quite
 centred, so the aim of typical leaves up to 0.1 mV of offset there. The
 tester trims to the nearest code, which adds up to half a step (0.6 mV) of
 quantisation at 27 C to each part. doc/trim_spread.rst gives the trimmed
-error of 100 parts with this aim and with an aim at 1.200 V.
+error of the parts of ``make trim-spread`` with this aim and with an aim at
+1.200 V: over the 36 that finished before the run was stopped, \|mean\| + 3
+sigma reads 0.146 % on the 1.2 V range and 0.193 % on the 0.6 V range with
+this aim, against 0.210 % and 0.269 % with the aim at 1.200 V.
