@@ -81,32 +81,18 @@ write {raw}
 # match the walk's, which RANGE moves by picovolts. A DC sweep of a source from a .nodeset start
 # lost it (singular matrix in the base divider, then gmin stepping), where a sweep of temperature
 # from the same start took 16 iterations.
-SWEEP_CONTROL = """\
-optran 1 1 1 0 0 0
-source {circuit_1v2}
-alter vcode dc = {code}.5
-save v(vref) v(xdut.xopen.sel)
-dc temp 27 27 1
-wrdata {name}_1v2_27.txt v(vref) v(xdut.xopen.sel)
-dc temp 25 125 5
-wrdata {name}_1v2_up.txt v(vref) v(xdut.xopen.sel)
-dc temp 25 -40 -5
-wrdata {name}_1v2_down.txt v(vref) v(xdut.xopen.sel)
-rusage totiter
-destroy all
-remcirc
-source {circuit_0v6}
-alter vcode dc = {code}.5
-alter vrange_sel dc = 1
-save v(vref) v(xdut.xopen.sel) v(xdut.xopen.vbg)
-dc temp 27 27 1
-wrdata {name}_0v6_27.txt v(vref) v(xdut.xopen.sel) v(xdut.xopen.vbg)
-dc temp 25 125 5
-wrdata {name}_0v6_up.txt v(vref) v(xdut.xopen.sel)
-dc temp 25 -40 -5
-wrdata {name}_0v6_down.txt v(vref) v(xdut.xopen.sel)
-rusage totiter
-"""
+def sweep_control(label, extra=(), alters=()):
+    """One range's circuit loaded, read at 27 C and swept outward from 25 C."""
+    vectors = " ".join(["v(vref)", "v(xdut.xopen.sel)", *extra])
+    lines = [f"source {{circuit_{label}}}", "alter vcode dc = {code}.5", *alters, f"save {vectors}",
+             "dc temp 27 27 1", f"wrdata {{name}}_{label}_27.txt {vectors}"]
+    for half, sweep in (("up", "25 125 5"), ("down", "25 -40 -5")):
+        lines += [f"dc temp {sweep}", f"wrdata {{name}}_{label}_{half}.txt v(vref) v(xdut.xopen.sel)"]
+    return "\n".join(lines + ["rusage totiter"]) + "\n"
+
+
+SWEEP_CONTROL = ("optran 1 1 1 0 0 0\n" + sweep_control("1v2") + "destroy all\nremcirc\n"
+                 + sweep_control("0v6", extra=["v(xdut.xopen.vbg)"], alters=["alter vrange_sel dc = 1"]))
 
 # The real power-up at one walk step: every node at 0 V, VDDD up in 100 ns, VDDA in 3 us, and 20 us
 # to settle, for a walk whose first point gmin stepping could not solve (typical mismatch sample 5),

@@ -87,3 +87,13 @@ def test_check_same_catches_another_draw():
         trim.check_same(result, 1.200005, 1.2101, 64)
     with pytest.raises(measure.MeasureError, match="VREF"):
         trim.check_same(result, 1.2001, 1.21, 64)
+
+
+def test_sweep_control_writes_each_range_three_files():
+    text = trim.SWEEP_CONTROL.format(circuit_1v2="a.sp", circuit_0v6="b.sp", code=66, name="sweep")
+    for label in ("1v2", "0v6"):
+        for part in ("27", "up", "down"):
+            assert f"wrdata sweep_{label}_{part}.txt" in text
+    # the 0.6 V circuit reads its VBG at 27 C, which must match the walk's
+    assert "wrdata sweep_0v6_27.txt v(vref) v(xdut.xopen.sel) v(xdut.xopen.vbg)" in text
+    assert text.index("alter vrange_sel dc = 1") > text.index("source b.sp")
