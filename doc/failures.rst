@@ -694,3 +694,31 @@ a Newton iteration can still converge to, which is one more reason the trim
 bench checks each reading against its neighbours and the pins. The start-up
 and sequence benches, which start from 0 V and from VBG at 2.1 V, reach the
 normal point at every corner.
+
+Spread and model benches solved from nothing
+--------------------------------------------
+
+Each of the spread's eight nominal operating points took about 2,800
+iterations of gmin stepping from nothing, and at slow_cold and fast_hot it fell
+back to a transient and was rerun on SPARSE with node shunts. The trim logic,
+the twelve shifters and the follower's folding nodes have no defined start; a
+DC walk through the states still needed gmin stepping at half its steps. The
+spread bench now solves one state from nothing and starts every other from a
+nodeset whose logic comes from a run of bgr_ctrl alone, at 17 to 42
+iterations. Its samples are read on the 0.6 V range first and pulled to the
+1.2 V levels and let go (33 to 40 iterations; the other direction needed gmin
+stepping at slow_cold). In the block decks the two followers took 2,200
+iterations of gmin stepping beside the ladder's wire network; they now run in
+a deck of their own, and the 40 mirror copies of the block mismatch start from
+a nodeset 0.9 V under VDDA (43 iterations against 548 at slow_cold). Runs:
+``signoff sim signoff/baitrim.toml spread --corner CORNER`` and ``ladder``
+on the tree after revision 6ff4e02.
+
+Model and transistors on different aims
+---------------------------------------
+
+Once the model chose its code by the tester's aim, the model bench still chose
+the transistors' code by 1.200 V: at fast_hot the model took code 69 and the
+transistors code 68, and agree_mv read 1.148 mV. Both now use the aim and read
+0.506 mV at fast_hot (``signoff sim signoff/baitrim.toml model --corner
+fast_hot``); 0.54 mV is the worst in the ``.ci/run`` of revision cf0e4ca.
