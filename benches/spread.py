@@ -17,6 +17,7 @@ import baitrim_model as model  # noqa: E402
 import command  # noqa: E402
 import measure  # noqa: E402
 from wires import Nets, port_first  # noqa: E402
+import start_point  # noqa: E402
 
 # seeds far from 1 (small neighbouring seeds correlate), the same at every corner
 SEED_BASE = 1_000_001
@@ -29,10 +30,12 @@ TARGET_MV = {label: model.TARGET[label] * 1e3 for label in RANGES}
 # after remcirc, so that one process for 100 samples took 3 s a sample at first and 8 s at the end
 BATCH = 10
 
-# The nominal circuit at code 64 on the 1.2 V range is solved from nothing. Every other state starts
-# from a .nodeset: the analog nets at code 64 on the range nearest, and the trim logic, its shifters
-# and the switch gates at the state's own levels, which a run of bgr_ctrl alone gives cheaply. From
-# nothing, each state took about 2,800 iterations of gmin stepping; started so, about 20. A DC
+# Every nominal state starts from a .nodeset: the trim logic, its shifters and the switch gates at
+# the state's own levels, which a run of bgr_ctrl alone gives cheaply, and the analog nets at code 64
+# on the range nearest, or for code 64 on the 1.2 V range the designer's start (start_point.py). From
+# nothing, each state took about 2,800 iterations of gmin stepping; started so, about 20 to 50, and
+# code 64 on the 1.2 V range from the designer's analog start alone still took 1,740 iterations of
+# gmin stepping at slow_cold, and fell back to a transient on another machine. A DC
 # sweep through the states, one switch line or the range a step, still needed gmin stepping at
 # about half of its steps, because each shifter flips by positive feedback.
 STATES = [(MID, 1), (0, 0), (TOP, 0), (0, 1), (TOP, 1)]
@@ -554,12 +557,13 @@ def nominal():
     ctrl, shifters = logic_cells(texts)
     nets = nodeset_nets(netlist)
 
-    # bgr_ctrl alone in every state but the first
+    # bgr_ctrl alone in every state
     _, line, _, por_n = ctrl
+    every = [(MID, 0)] + STATES
     states = "".join(LOGIC_STATE.format(code=code, range_sel=range_sel, raw=f"logic_{code}_{LABELS[range_sel]}.raw")
-                     for code, range_sel in STATES)
+                     for code, range_sel in every)
     run("spread_logic", LOGIC.format(header=header, netlist=netlist, root=ROOT, por_n=por_n, ctrl=line, states=states))
-    logic = {state: read_raw(f"logic_{state[0]}_{LABELS[state[1]]}.raw") for state in STATES}
+    logic = {state: read_raw(f"logic_{state[0]}_{LABELS[state[1]]}.raw") for state in every}
 
     def solve(states, nodesets):
         control = []
@@ -576,7 +580,12 @@ def nominal():
     def start(state, base):
         return nodeset_lines(logic_nodeset(base, logic[state], ctrl, shifters, vdda, vddd), nets)
 
-    found = solve([(MID, 0)], [""])
+    def first(state):
+        """The designer's analog start (start_point.py) with the logic and shifters of the state."""
+        values = logic_nodeset({}, logic[state], ctrl, shifters, vdda, vddd)
+        return start_point.nodeset_lines() + "\n" + nodeset_lines(values, [net for net in nets if f"v({net})" in values])
+
+    found = solve([(MID, 0)], [first((MID, 0))])
     found |= solve([(MID, 1)], [start((MID, 1), found[(MID, 0)])])
     ends = STATES[1:]
     found |= solve(ends, [start(state, found[(MID, state[1])]) for state in ends])

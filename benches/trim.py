@@ -13,6 +13,7 @@ import baitrim_model as model  # noqa: E402
 import command  # noqa: E402
 import measure  # noqa: E402
 import spread  # noqa: E402
+import start_point  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 TARGET = model.TARGET
@@ -122,32 +123,13 @@ write {raw}
 """
 
 
-# The walk's first point is solved from nothing, held near the working state by a designer's
-# nodeset of the core, follower, bias and buffer nodes. Without it, gmin and source stepping both
-# failed on typical mismatch samples 2 and 8, and with the top-level nodes alone on sample 8;
-# the circuit has another operating point with VBG near 1.67 V (doc/failures.rst).
-# The switch lines get none: the same nodeset also serves every step that ngspice solves again
-# from nothing, and a nodeset of code 0's lines made that fail at walk step 6 of the same sample.
-START = {
-    "xdut.xopen.vbg": "1.15", "xdut.vb": "1.0", "xdut.xopen.vin": "1.15", "vref": "1.15",
-    "xdut.xopen.n2": "2.09", "xdut.xopen.vcasn": "2.2", "xdut.xopen.pg": "{vdd-0.86}",
-    "xdut.xopen.pc": "{vdd-1.16}", "xdut.xopen.iptat": "{vdd-1.02}", "xdut.xopen.vbp": "{vdd-1.2}",
-    "xdut.xopen.vbpc": "{vdd-1.52}", "xdut.xopen.vbn": "1.0", "xdut.xopen.vbnc": "1.31",
-    # core: collectors, Q1's emitters, the R_PTAT top and the mirror's source nodes
-    "xdut.xopen.xcore.c1": "1.15", "xdut.xopen.xcore.c2": "1.15", "xdut.xopen.xcore.c3": "1.15",
-    "xdut.xopen.xcore.e1": "0.4", "xdut.xopen.xcore.x": "0.33", "xdut.xopen.xcore.net1": "{vdd-0.29}",
-    "xdut.xopen.xcore.net2": "{vdd-0.29}", "xdut.xopen.xcore.net3": "{vdd-0.29}",
-    "xdut.xopen.xfol.net1": "2.09", "xdut.xopen.xsu.su": "0.04",
-    # buffer: output gate, mirror, tail, folding nodes and the sink boost's sense chain
-    "xdut.xopen.xota.x": "1.98", "xdut.xopen.xota.d": "{vdd-1.3}", "xdut.xopen.xota.net1": "{vdd-0.57}",
-    "xdut.xopen.xota.net2": "{vdd-0.57}", "xdut.xopen.xota.tail": "1.82", "xdut.xopen.xota.f1": "0.56",
-    "xdut.xopen.xota.f2": "0.56", "xdut.xopen.xota.sense": "{vdd-0.78}", "xdut.xopen.xota.copy": "0.64",
-    "xdut.xopen.xota.boost": "0.04",
-}
-
-
+# The walk's first point is solved from nothing, held near the working state by the designer's
+# nodeset of the analog nodes (start_point.py). Without it, gmin and source stepping both failed on
+# typical mismatch samples 2 and 8, and with the top-level nodes alone on sample 8. The switch
+# lines get none here: a nodeset of code 0's lines made the walk fail at step 6 of the same sample,
+# when it still served every step that ngspice solved again from nothing.
 def start_nodesets():
-    return "\n".join(f".nodeset v({net})={value}" for net, value in START.items())
+    return start_point.nodeset_lines()
 
 
 def deck_files():

@@ -97,3 +97,12 @@ def test_sweep_control_writes_each_range_three_files():
     # the 0.6 V circuit reads its VBG at 27 C, which must match the walk's
     assert "wrdata sweep_0v6_27.txt v(vref) v(xdut.xopen.sel) v(xdut.xopen.vbg)" in text
     assert text.index("alter vrange_sel dc = 1") > text.index("source b.sp")
+
+
+def test_start_point_values_follow_the_supply():
+    import start_point
+    low, high = start_point.values(3.0), start_point.values(3.6)
+    assert low["v(xdut.xopen.vbg)"] == high["v(xdut.xopen.vbg)"] == 1.15
+    assert abs(low["v(xdut.xopen.pg)"] - 2.14) < 1e-12
+    assert abs(high["v(xdut.xopen.pg)"] - 2.74) < 1e-12
+    assert len(low) == len(start_point.START) == len(trim.start_nodesets().splitlines())
