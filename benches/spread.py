@@ -489,6 +489,23 @@ def logic_nodeset(base, logic, ctrl, shifters, vdda, vddd):
     return values
 
 
+def logic_states(name, states, header, netlist, ctrl):
+    """bgr_ctrl alone at each (code, range select): {state: {vector: V}}."""
+    _, line, _, por_n = ctrl
+    raws = {state: f"{name}_{state[0]}_{LABELS[state[1]]}.raw" for state in states}
+    control = "".join(LOGIC_STATE.format(code=code, range_sel=range_sel, raw=raws[(code, range_sel)])
+                      for code, range_sel in states)
+    run(name, LOGIC.format(header=header, netlist=netlist, root=ROOT, por_n=por_n, ctrl=line, states=control))
+    return {state: read_raw(raw) for state, raw in raws.items()}
+
+
+def designer_start(logic, ctrl, shifters, nets, vdda, vddd):
+    """.nodeset lines of a state solved with no operating point before it: the designer's analog start
+    (start_point.py) with the logic, its outputs and the shifters at the state's levels."""
+    values = logic_nodeset({}, logic, ctrl, shifters, vdda, vddd)
+    return start_point.nodeset_lines() + "\n" + nodeset_lines(values, [net for net in nets if f"v({net})" in values])
+
+
 def read_samples(log, text, seeds, vdda):
     """VREF of each sample on the 1.2 V and the 0.6 V range, in the order of seeds. Every sample must
     hold the switch gates and the range select at their rails for code 64 on each range."""
@@ -558,12 +575,7 @@ def nominal():
     nets = nodeset_nets(netlist)
 
     # bgr_ctrl alone in every state
-    _, line, _, por_n = ctrl
-    every = [(MID, 0)] + STATES
-    states = "".join(LOGIC_STATE.format(code=code, range_sel=range_sel, raw=f"logic_{code}_{LABELS[range_sel]}.raw")
-                     for code, range_sel in every)
-    run("spread_logic", LOGIC.format(header=header, netlist=netlist, root=ROOT, por_n=por_n, ctrl=line, states=states))
-    logic = {state: read_raw(f"logic_{state[0]}_{LABELS[state[1]]}.raw") for state in every}
+    logic = logic_states("spread_logic", [(MID, 0)] + STATES, header, netlist, ctrl)
 
     def solve(states, nodesets):
         control = []
@@ -580,12 +592,7 @@ def nominal():
     def start(state, base):
         return nodeset_lines(logic_nodeset(base, logic[state], ctrl, shifters, vdda, vddd), nets)
 
-    def first(state):
-        """The designer's analog start (start_point.py) with the logic and shifters of the state."""
-        values = logic_nodeset({}, logic[state], ctrl, shifters, vdda, vddd)
-        return start_point.nodeset_lines() + "\n" + nodeset_lines(values, [net for net in nets if f"v({net})" in values])
-
-    found = solve([(MID, 0)], [first((MID, 0))])
+    found = solve([(MID, 0)], [designer_start(logic[(MID, 0)], ctrl, shifters, nets, vdda, vddd)])
     found |= solve([(MID, 1)], [start((MID, 1), found[(MID, 0)])])
     ends = STATES[1:]
     found |= solve(ends, [start(state, found[(MID, state[1])]) for state in ends])

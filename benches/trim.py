@@ -59,20 +59,43 @@ Baitrim trim, {what}
 """
 
 # Every code at 27 C on the 1.2 V range in one DC sweep of the walk source, which changes one
-# switch line a step; in code order a carry flips up to eleven lines at once. Only the first point
-# is solved from nothing. The nets that a .nodeset can hold are saved at every step, so that the
-# temperature sweeps start from the chosen code's own operating point. ngspice's transient
-# fallback is switched off (optran with no time), and so is source stepping, which never solved a
-# step that gmin stepping could not and took about 10,000 iterations to fail: such a step ends the
-# sweep there instead of leaving a state that was never proven.
+# switch line a step; in code order a carry flips up to eleven lines at once. The nets that a
+# .nodeset can hold are saved at every step, so that the temperature sweeps start from the chosen
+# code's own operating point. ngspice's gmin stepping, source stepping and transient fallback are
+# all off (optran 1 0 0): a step that Newton cannot take from the step before ends the sweep there,
+# and the walk is started again at that step from a .nodeset of its own state (see walk()).
 WALK_CONTROL = """\
-optran 1 1 0 0 0 0
+optran 1 0 0 0 0 0
 {saves}
 dc vwalk {first}.5 {last}.5 1
 rusage totiter
 set filetype=ascii
 set numdgt=12
 write {raw}
+"""
+
+# bgr_ctrl alone along the whole walk: its latches, decoder and the nets that it drives, at every
+# step, for the .nodeset of a walk started at any step. It takes a few iterations a step.
+LOGIC_WALK = """\
+Baitrim trim, the trim logic alone along the walk
+.include {header}
+.include {netlist}
+.include {root}/benches/pins_walk.inc
+.temp 27
+.options klu
+.options reltol=1e-5
+Vpor_n {por_n} 0 {{vddd}}
+{ctrl}
+.control
+optran 1 1 0 0 0 0
+save all
+dc vwalk 0.5 {last}.5 1
+rusage totiter
+set filetype=ascii
+set numdgt=12
+write {raw}
+.endc
+.end
 """
 
 # Each range's circuit is loaded with its nodesets and swept from 25 C outward, so each DC command
@@ -110,7 +133,8 @@ set numdgt=12
 write {raw}
 """
 
-# a code without a walk: its operating point from nothing, then RANGE set at 27 C
+# a code without a walk: its operating point from the designer's start with the logic at the code
+# (spread.designer_start), then RANGE set at 27 C
 START_CONTROL = """\
 optran 1 1 1 0 0 0
 {saves}
@@ -189,13 +213,58 @@ def check_walk(table, vddd, vdda):
     return codes
 
 
-# A walk that gmin stepping cannot take through a step is resumed from the last step it solved,
-# every net held there by a .nodeset, in chunks of CHUNK steps, each starting from the last step of
-# the one before: a resumed walk held only on its analog nets could not solve its own first point
-# (typical mismatch sample 8, step 45), and a nodeset of the logic's state goes stale as the codes
-# move on (33 gmin fallbacks in 60 steps of typical sample 3). At most RESUMES resumes a sample.
-CHUNK = 8
-RESUMES = 40
+# A step that Newton cannot take from the step before is the flip of a latch, its level shifter and
+# a switch line at once (doc/failures.rst). The walk then starts again at that step, held by a
+# .nodeset of every net: the analog nets at the step before, and bgr_ctrl, the nets it drives and
+# each shifter at their levels at the new step, from the logic's own walk. So held, a state took
+# 17 to 53 iterations in the spread bench, against about 2,000 of gmin stepping for such a step.
+# A step that even so cannot be solved is started from a power-up transient at that step, once.
+# At most RESUMES starts a sample, one for each step of the walk.
+RESUMES = WALK
+# A walk started again must land beside the step before: a code moves VBG by about 1.2 mV and a
+# walk step by up to 16 codes, while the circuit's other operating point sits near 1.67 V.
+RESUME_VBG_PER_CODE_V = 2e-3
+RESUME_VBG_V = 5e-3
+
+
+def resume_window(step):
+    """How far VBG may move from walk step - 1 to step, in volts."""
+    codes = np.append(measure.walk_codes(CODES), measure.walk_codes(CODES)[-1])
+    return RESUME_VBG_V + RESUME_VBG_PER_CODE_V * abs(int(codes[step]) - int(codes[step - 1]))
+
+
+def logic_walk():
+    """bgr_ctrl alone at every step of the walk ({vector: array over the steps}), with its instance
+    and the level shifters (spread.logic_cells)."""
+    header, netlist = deck_files()
+    texts = [pathlib.Path(netlist).read_text(), (ROOT / "spice/baitrim.spice").read_text()]
+    ctrl, shifters = spread.logic_cells(texts)
+    _, line, _, por_n = ctrl
+    run("walk_logic", "the trim logic alone", None, deck=LOGIC_WALK.format(
+        header=header, netlist=netlist, root=ROOT, por_n=por_n, ctrl=line, last=WALK - 1, raw="walk_logic.raw"))
+    table = measure.read_raw_points("walk_logic.raw")
+    steps = table.get("v(v-sweep)", np.array([]))
+    if steps.size != WALK or np.any(np.floor(steps) != np.arange(WALK)):
+        raise measure.MeasureError(f"the trim logic's walk read {steps.size} of its {WALK} steps, see walk_logic.log")
+    return table, ctrl, shifters
+
+
+def step_nodesets(logic, step, base, nets):
+    """.nodeset lines for a walk started at a step: base ({v(net): V}) with the logic's levels there.
+    With an empty base, only the logic's nets are held."""
+    table, ctrl, shifters = logic
+    at_step = {name: float(values[step]) for name, values in table.items()}
+    values = spread.logic_nodeset(base, at_step, ctrl, shifters, float(os.environ["SIGNOFF_VDD"]),
+                                  float(os.environ["SIGNOFF_VDDD"]))
+    return spread.nodeset_lines(values, [net for net in nets if f"v({net})" in values])
+
+
+def point(table, step, nets):
+    """{v(net): V} for every net at one step of a raw table."""
+    missing = [net for net in nets if f"v({net})" not in table]
+    if missing:
+        raise measure.MeasureError(f"the walk saved no v({missing[0]})")
+    return {f"v({net})": float(table[f"v({net})"][step]) for net in nets}
 
 
 def walk():
@@ -204,50 +273,49 @@ def walk():
     nets = nodeset_nets()
     saves = save_lines(nets, ["v(vref)", "v(xdut.xopen.vbg)"] + [f"v(trim{bit})" for bit in range(7)]
                        + [f"v(xdut.xopen.{line})" for line in LINES])
-    parts, first, last, held, overlap, powered = [], 0, WALK - 1, start_nodesets(), False, set()
+    logic = logic_walk()
+    # the first point: the designer's analog start and the logic at step 0
+    parts, first, powered = [], 0, set()
+    held = start_nodesets() + "\n" + step_nodesets(logic, 0, {}, nets)
     for resume in range(RESUMES + 1):
         name = "walk" if resume == 0 else f"walk_resume{resume}"
         header, netlist = deck_files()
-        deck = DECK.format(what=f"walk steps {first} to {last} at 27 C", header=header, netlist=netlist,
+        deck = DECK.format(what=f"walk steps {first} to {WALK - 1} at 27 C", header=header, netlist=netlist,
                            root=ROOT, pins="pins_walk.inc", nodesets=held,
-                           control=WALK_CONTROL.format(saves=saves, first=first, last=last, raw=f"{name}.raw"))
+                           control=WALK_CONTROL.format(saves=saves, first=first, last=WALK - 1, raw=f"{name}.raw"))
         pathlib.Path(name + ".sp").write_text(deck)
         ok, text = command.ngspice(name + ".sp", name + ".log")
         if spread.TRANSIENT_OP in text:
             raise measure.MeasureError(f"{name}.sp fell back to a transient operating point, see {name}.log")
         table = measure.read_raw_points(f"{name}.raw") if pathlib.Path(f"{name}.raw").exists() else {}
         solved = table.get("v(v-sweep)", np.array([]))
-        if overlap and solved.size:
-            # a resumed walk re-solves the step it starts from
-            if abs(table["v(vref)"][0] - parts[-1]["v(vref)"][-1]) > 20e-6:
-                raise measure.MeasureError(f"{name}.sp reads step {first} {table['v(vref)'][0]} V, "
-                                           f"{parts[-1]['v(vref)'][-1]} V before")
-            table = {key: values[1:] for key, values in table.items()}
-        if table.get("v(v-sweep)", np.array([])).size:
+        if solved.size and parts:
+            before = parts[-1]["v(xdut.xopen.vbg)"][-1]
+            if abs(table["v(xdut.xopen.vbg)"][0] - before) > resume_window(first):
+                raise measure.MeasureError(f"{name}.sp starts step {first} at VBG {table['v(xdut.xopen.vbg)'][0]} V, "
+                                           f"{before} V at the step before")
+        if solved.size:
             parts.append(table)
         done = sum(part["v(v-sweep)"].size for part in parts)
         if done == WALK:
             break
-        if ok and done != last + 1:
+        if ok:
             raise measure.MeasureError(f"the walk stopped at step {done} without an error, see {name}.log")
-        if not ok and solved.size <= int(overlap):
-            # no step gained: start at the step not reached from its own power-up, once a step
+        if solved.size == 0:
+            # not even the start at this step: start there from a power-up, once a step
             if done in powered:
-                raise measure.MeasureError(f"the walk cannot reach step {done} even from a power-up, see {name}.log")
+                raise measure.MeasureError(f"the walk cannot start at step {done} even from a power-up, "
+                                           f"see {name}.log")
             powered.add(done)
             held = power_up(saves, nets, done, name=f"power_up_{done}")
-            first, last, overlap = done, min(done + CHUNK, WALK - 1), False
-            print(f"trim: the walk could not reach step {done}; started there from a power-up transient, "
+            print(f"trim: the walk could not start at step {done}; started there from a power-up transient, "
                   f"see {name}.log", file=sys.stderr)
-            continue
-        first = done - 1
-        last = min(first + CHUNK, WALK - 1)
-        held, overlap = nodesets(parts[-1], parts[-1]["v(v-sweep)"].size - 1, nets), True
-        if not ok:
-            print(f"trim: the walk stopped at step {done}; resumed from step {first}, see {name}.log",
-                  file=sys.stderr)
+        else:
+            held = step_nodesets(logic, done, point(parts[-1], -1, nets), nets)
+            print(f"trim: the walk stopped at step {done}; started again there, see {name}.log", file=sys.stderr)
+        first = done
     else:
-        raise measure.MeasureError(f"the walk needed more than {RESUMES} resumes")
+        raise measure.MeasureError(f"the walk needed more than {RESUMES} starts")
     table = {key: np.concatenate([part[key] for part in parts]) for key in parts[0]}
     print(f"walk_resumes = {resume}")
     codes = check_walk(table, float(os.environ["SIGNOFF_VDDD"]), float(os.environ["SIGNOFF_VDD"]))
@@ -331,8 +399,13 @@ def sweep(code, name="sweep"):
         raise measure.MeasureError(f"not a trim code: {code!r}")
     nets = nodeset_nets()
     saves = save_lines(nets, ["v(vref)", "v(xdut.xopen.sel)", "v(xdut.xopen.vbg)"])
+    header, netlist = deck_files()
+    ctrl, shifters = spread.logic_cells([pathlib.Path(netlist).read_text(), (ROOT / "spice/baitrim.spice").read_text()])
+    logic = spread.logic_states(f"{name}_logic", [(code, 0)], header, netlist, ctrl)[(code, 0)]
+    held = spread.designer_start(logic, ctrl, shifters, nets, float(os.environ["SIGNOFF_VDD"]),
+                                 float(os.environ["SIGNOFF_VDDD"]))
     run(f"{name}_start", f"code {code} at 27 C on both ranges",
-        START_CONTROL.format(saves=saves, code=code, raw=f"{name}_start.raw"), nodesets=start_nodesets())
+        START_CONTROL.format(saves=saves, code=code, raw=f"{name}_start.raw"), nodesets=held)
     table = measure.read_raw_points(f"{name}_start.raw")
     if table["v(v-sweep)"].size != 2:
         raise measure.MeasureError(f"{name}_start.raw holds {table['v(v-sweep)'].size} points, not 2")

@@ -106,3 +106,33 @@ def test_start_point_values_follow_the_supply():
     assert abs(low["v(xdut.xopen.pg)"] - 2.14) < 1e-12
     assert abs(high["v(xdut.xopen.pg)"] - 2.74) < 1e-12
     assert len(low) == len(start_point.START) == len(trim.start_nodesets().splitlines())
+
+
+def test_resume_window_follows_the_codes_a_step_moves():
+    # walk step 24 goes from code 28 to 20, step 16 from 8 to 24, step 1 from 0 to 1
+    assert trim.resume_window(24) == pytest.approx(5e-3 + 8 * 2e-3)
+    assert trim.resume_window(16) == pytest.approx(5e-3 + 16 * 2e-3)
+    assert trim.resume_window(1) == pytest.approx(5e-3 + 2e-3)
+    # the range step keeps its code; the other operating point, 0.47 V away, is far outside every window
+    assert trim.resume_window(trim.CODES) == pytest.approx(5e-3)
+    assert max(trim.resume_window(step) for step in range(1, trim.WALK)) < 0.47
+
+
+def test_step_nodesets_take_the_logic_at_their_step(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDDA))
+    monkeypatch.setenv("SIGNOFF_VDDD", str(VDDD))
+    table = {"v(xctrl.q0)": np.array([0.0, VDDD, 0.0]), "v(th0)": np.array([VDDD, 0.0, VDDD])}
+    ctrl = ("xctrl", "xctrl ...", ["th0"], "por_n")
+    shifters = [("xls0", "th0", "th0_a", "g0")]
+    nets = ["xdut.xopen.xctrl.q0", "xdut.xopen.th0", "xdut.xopen.th0_a", "xdut.xopen.g0", "xdut.xopen.xls0.in_b",
+            "xdut.xopen.vbg"]
+    lines = trim.step_nodesets((table, ctrl, shifters), 1, {"v(xdut.xopen.vbg)": 1.2}, nets).splitlines()
+    assert ".nodeset v(xdut.xopen.xctrl.q0)=1.2" in lines
+    assert ".nodeset v(xdut.xopen.th0)=0" in lines
+    # the shifter's input low: its output low and its inverted output, the switch gate, at VDDA
+    assert ".nodeset v(xdut.xopen.th0_a)=0" in lines
+    assert ".nodeset v(xdut.xopen.g0)=3.3" in lines
+    assert ".nodeset v(xdut.xopen.vbg)=1.2" in lines
+    # an empty base holds the logic's nets alone
+    alone = trim.step_nodesets((table, ctrl, shifters), 0, {}, nets)
+    assert "vbg" not in alone and ".nodeset v(xdut.xopen.g0)=0" in alone.splitlines()
