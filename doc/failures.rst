@@ -621,8 +621,8 @@ the step from code 15 to 16, which grows from 1.1117 to 1.1247 mV. On the
 merged extraction the trim bench's walk (reltol 1e-5) reads the same 17 codes
 within 0.002 uV of those operating points.
 
-Steps of the trim walk that Newton cannot take (open)
------------------------------------------------------
+Steps of the trim walk that Newton cannot take
+----------------------------------------------
 
 Each step of the trim bench's walk flips one latch and one level shifter, and
 ngspice often cannot take that step from the previous point: in ten typical
@@ -662,24 +662,54 @@ walks of the failing samples (hand runs of the bench's own decks):
 5. ``gmin=1e-10``, a copy of the kit with the MOS gate current or the impact
    ionization turned off (diagnosis only): the step still failed.
 
-The bench now keeps ngspice's gmin stepping at such steps and turns its
-transient fallback and its source stepping off (``optran 1 1 0 0 0 0``), so a
-step that gmin stepping cannot solve stops the walk instead of leaving a state
-that was never proven. The bench then resumes the walk from the last step it
-solved, every net held there by a ``.nodeset``, in chunks of eight steps, each
-held at the last step of the one before: a resumed walk held only on its analog
-nets could not solve its own first point (typical sample 8, step 45), and a
-nodeset of the logic's state went stale as the codes moved on (33 fallbacks in
-60 steps of typical sample 3). A step that even a chunk started at the step
-before cannot reach (typical samples 2, 3 and 8, and fast_hot sample 9 at the
-range step) is started from a power-up transient at that step, and so is a
-walk whose first point fails. The first point is held near the working state
-by a designer's nodeset of the core, follower, bias and buffer nodes; without
-it, gmin and source stepping failed on typical samples 2 and 8. The bench
-prints ``walk_resumes``. In the ``.ci/run`` of revision cf0e4ca every sample at
-slow_cold needed no resume and one at fast_hot needed two (a power-up start
-at the range step), while eight of ten typical samples resumed, up to 19 times,
-and took up to 1,168 s. The trim bench's time per sample and its resumed walks stay insignoff/pending.
+Revision cf0e4ca kept ngspice's gmin stepping at such steps with the
+transient fallback and source stepping off (``optran 1 1 0 0 0 0``), resumed a
+walk that gmin stepping could not take from the last step it solved, every net
+held there by a ``.nodeset``, in chunks of eight steps, and started a step that
+even such a chunk could not reach from a power-up transient at that step. In
+its ``.ci/run`` eight of ten typical samples resumed, up to 19 times, four
+started a step from a power-up, and a sample took up to 1,168 s.
+
+The steps that fail are nearly all the steps where a switch line rises. Over
+the first 13 parts of ``make trim-spread`` on revision 4bc5ad0, 294 of the 310
+steps that Newton could not take from the step before raised a switch line to
+VDDA (a code bit cleared, so the walk's code went down), 8 lowered one and 8
+were the range step; in typical sample 7 of ``signoff sim
+signoff/baitrim.toml trim --corner typical -j 8`` all 34 did. A rising line is
+pulled up only by its shifter's cross-coupled 0.5/2 um PMOS once the 4/0.45 um
+pull-down has let go, so on its way the line passes through a state where
+neither conducts and only gmin holds it, and nothing bounds a Newton step
+there; a falling line is pulled down by the strong NMOS directly. That is our
+reading of the shifter's netlist and of the logs, which show the rppd bound
+warnings and singular matrices before each failure; the Newton iterates
+themselves were not printed. The shifters stay as they are, so the bench works
+with this:
+
+* Gmin stepping is off in the walk too (``optran 1 0 0 0 0 0``): a step that
+  Newton cannot take from the step before ends the sweep after about 200
+  iterations instead of 2,000.
+* The walk then starts again at that step, held by a ``.nodeset`` of every
+  net: the analog nets at the step before, and bgr_ctrl, the nets that it
+  drives and each shifter at their levels at the new step, from a walk of
+  bgr_ctrl alone over all 129 steps (``walk_logic.sp``, a few seconds). So held,
+  the step converges in about 40 iterations, and the walk goes on from it.
+  Its first reading must sit within 5 mV plus 2 mV a code of the step before,
+  which keeps out the other operating point near 1.67 V.
+* The first point is the designer's analog nodeset (``benches/start_point.py``)
+  with the logic at step 0, 39 to 53 iterations.
+
+With these, no walk used gmin stepping, a power-up start or the transient
+fallback (``signoff sim signoff/baitrim.toml trim --corner CORNER -j 8`` on
+revision 4bc5ad0, eight samples in parallel): typical samples started again
+1 to 43 times and took 75 to 365 s (2,264 user seconds for ten), slow_cold 0 to
+6 times (883 s for ten) and fast_hot once or twice, at the range step (790 s
+for ten), against 103 to 1,168 s a typical sample before. A walk's step that
+flips no line takes 2 iterations; a step that flips one takes about 50, the
+logic's own flip about 29 of them, at about 5 ms an iteration. A start costs a
+circuit load (1.4 s) and about 40 iterations, and a failed step about 200
+iterations (ngspice runs at least 100 iterations before it gives a DC step up,
+and as many again from the nodeset). The readings are the same operating
+points as before: the walk's Newton tolerance and its solver are unchanged.
 
 A second operating point with VBG near 1.67 V
 ---------------------------------------------
@@ -713,6 +743,28 @@ a deck of their own, and the 40 mirror copies of the block mismatch start from
 a nodeset 0.9 V under VDDA (43 iterations against 548 at slow_cold). Runs:
 ``signoff sim signoff/baitrim.toml spread --corner CORNER`` and ``ladder``
 on the tree after revision 6ff4e02.
+
+The one state still solved from nothing failed on another machine
+-----------------------------------------------------------------
+
+The ``.ci/run`` of revision cc645f1, on the machine that runs CI, ended in
+SIGNOFF FAIL after 1,395 s: at slow_cold the spread bench's nominal state at
+code 64 on the 1.2 V range (``spread_64_1v2.sp``), the one state it still
+solved from nothing, found its operating point only by the transient fallback,
+and the bench stopped, as it must. On this machine the same deck converged by
+gmin stepping in 2,204 iterations, and from the designer's analog nodeset
+alone (the trim bench's start) still needed gmin stepping, in 1,740; a point
+that needs gmin stepping here can fall through to the fallback where the
+arithmetic differs slightly. The cause is the same as for the other states: the
+latches, the decoder and the shifters have no start. That state now starts from
+the designer's analog nodeset (``benches/start_point.py``, shared with the trim
+bench) and the logic's own levels from the run of bgr_ctrl alone, and converges
+in 53 iterations with no gmin stepping at slow_cold and 41 at typical (hand
+runs of the bench's deck, then ``signoff sim signoff/baitrim.toml spread
+--corner slow_cold``, which reads the same spread, 11.07 mV, and reach, 5.61
+sigma). The trim bench's code sweeps (``trim.sweep``, used by trim_ends and
+the model bench) start the same way; their first point now takes 49 iterations,
+and only their step to the 0.6 V range still uses gmin stepping.
 
 Model and transistors on different aims
 ---------------------------------------
