@@ -15,6 +15,11 @@ all: netlists
 
 netlists: $(CELLS:%=build/xschem/%.spice) build/bgr_ctrl.spice
 
+# the .nodeset includes of the deck benches at code 64: the whole circuit solved at two corners
+build/start_code64.inc build/start_code64_open.inc &: $(CELLS:%=build/xschem/%.spice) build/bgr_ctrl.spice \
+		build/pex/bgr_core.spice spice/baitrim.spice benches/start_point.py benches/spread.py tools/start_nodeset.py
+	python3 tools/start_nodeset.py build/start_code64.inc build/start_code64_open.inc
+
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -27,7 +32,7 @@ build/bgr_ctrl.spice: rtl/bgr_ctrl.sv rtl/bgr_ctrl.ys tools/ctrl_netlist.py
 	python3 tools/ctrl_netlist.py build/bgr_ctrl_yosys.spice $@
 
 # the function bench at typical on the extracted core, then VREF on both ranges in one line
-sim: netlists build/pex/bgr_core.spice
+sim: netlists build/pex/bgr_core.spice build/start_code64.inc
 	signoff sim signoff/baitrim.toml function --corner typical --out build/signoff/sim
 	@python3 tools/vref_summary.py build/signoff/sim/spec/function/typical/run.log
 
@@ -54,7 +59,7 @@ build/pex/bgr_core.spice: build/gds/bgr_core.gds build/xschem/bgr_core.spice too
 doc/bgr_core.png: build/gds/bgr_core.gds
 	python3 layout/bgr_core.py --png $@
 
-test: netlists layout build/pex/bgr_core.spice
+test: netlists layout build/pex/bgr_core.spice build/start_code64.inc
 	python3 -m pytest -q tests
 	python3 layout/rules.py build/gds/bgr_core.gds bgr_core
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

@@ -28,6 +28,22 @@ START = {
 }
 
 
+# the nets that the range moves, at their levels on the 0.6 V range (VBG stays)
+ON_0V6 = {"xdut.xopen.vin": 0.575, "vref": 0.575, "xdut.xopen.xota.x": 1.28, "xdut.xopen.xota.tail": 1.24}
+
+
+def deck_lines():
+    """.nodeset lines for a deck that defines the parameters vdd and range_sel: the nets that the range
+    moves take their 0.6 V range level where range_sel is 1."""
+    lines = []
+    for net, (volts, rail) in START.items():
+        value = f"{volts:g}" if rail == "vss" else f"vdd-{volts:g}"
+        if net in ON_0V6:
+            value = f"range_sel == 1 ? {ON_0V6[net]:g} : {value}"
+        lines.append(f".nodeset v({net})={{{value}}}")
+    return "\n".join(lines)
+
+
 def nodeset_lines():
     """.nodeset lines for a deck that defines the parameter vdd."""
     return "\n".join(f".nodeset v({net})={volts:g}" if rail == "vss" else f".nodeset v({net})={{vdd-{volts:g}}}"
