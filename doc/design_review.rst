@@ -381,14 +381,17 @@ stand in ``signoff/pending``.
      - Extraction: wires under 0.1 Ohm joined, capacitor-only islands tied
        (tools/merge_extracted.py). Power-up benches start from every node at
        0 V with ``uic``; the sequence bench's resting states are stated with
-       ``.ic`` and its node shunts are gone. The trim bench turns the transient
-       fallback off, starts its walk from a designer's nodeset, resumes a walk
-       that gmin stepping cannot take through a step in chunks held at the last
-       step solved, and starts a step that it cannot reach from a power-up
-       transient (doc/failures.rst, "Steps of the trim walk that Newton cannot
-       take").
+       ``.ic`` and its node shunts are gone. Every state that the spread and
+       trim benches solve with no point before it starts from the designer's
+       analog nodeset (benches/start_point.py) with the logic's own levels.
+       The trim walk runs with gmin stepping, source stepping and the
+       transient fallback off; a step that Newton cannot take (nearly always
+       a rising switch line) starts the walk again there from the step before
+       with the logic's levels at that step, and a step that even so cannot
+       be solved from a power-up transient (doc/failures.rst, "Steps of the
+       trim walk that Newton cannot take").
      - Every bench fails a run whose log shows the fallback; trim prints
-       ``walk_resumes``; the resumed walks stay in ``signoff/pending``
+       ``walk_resumes``; the trim samples' time stays in ``signoff/pending``
        (``trim_sample_time``).
    * - R6-2
      - ``.ci/run`` took 65 minutes and about 22,100 core-seconds on 8 cores,

@@ -766,6 +766,32 @@ sigma). The trim bench's code sweeps (``trim.sweep``, used by trim_ends and
 the model bench) start the same way; their first point now takes 49 iterations,
 and only their step to the 0.6 V range still uses gmin stepping.
 
+The deck benches' operating points by gmin stepping
+---------------------------------------------------
+
+The noise, psrr, buffer and core_loop decks each solved their operating point
+at code 64 from nothing, by gmin stepping: the noise deck at typical took 2,440
+iterations, 26 of its 29 s, and psrr and buffer solve a second one on the 0.6
+V range. Held by the designer's analog nodeset alone it still needed gmin
+stepping (2,776 iterations), as the spread's first state did; held by every
+net's level it took 59. ``tools/start_nodeset.py`` (run by ``make``) now solves
+the whole circuit at code 64 on both ranges at slow_cold and typical, from the
+designer's start with the logic's own levels at 27 C and then by a DC sweep
+to the corner's temperature (solved at -40 C directly, slow_cold needed gmin
+stepping), and writes every net's level against the rails into
+``build/start_code64.inc`` and, with baitrim_open's names, ``_open.inc``. With
+them, none of the four decks used gmin stepping at typical or slow_cold, and
+each run took 11 to 19 s (``signoff sim signoff/baitrim.toml BENCH --corner
+CORNER`` on revision 3f65b29), with the same figures (noise 44.296 uV at
+typical, psrr 58.56 dB at slow_cold). At fast_hot (3.6 V, 125 C) the noise
+deck still needed gmin stepping from its own corner's levels, with KLU as with
+SPARSE, from the analog levels alone and from the logic's alone, while the
+generator's run reached the same point from 27 C by the temperature sweep;
+and with the levels held, each gmin iteration took about six times as long (the
+noise bench 299 s against 63 s). The decks therefore include the file below
+3.45 V only, and at fast_hot solve as before. Why the direct operating point at
+125 C fails from its own solution was not found.
+
 Model and transistors on different aims
 ---------------------------------------
 
