@@ -2,8 +2,8 @@ Baitrim output noise, 10 Hz to 100 kHz, 1.2 V range
 .include spice/baitrim.spice
 .include benches/pins_logic.inc
 * The operating point starts from every net's level at this corner (tools/start_nodeset.py, made by
-* make netlists), except at 3.6 V: at fast_hot it needed gmin stepping even from there, and each of
-* its iterations then took six times as long as with no .nodeset (doc/failures.rst).
+* make test), except at 3.6 V: at fast_hot it needed gmin stepping even from there, and that gmin
+* stepping took 7 to 15 times as long as with no .nodeset (doc/failures.rst).
 .if (vdd < 3.45)
 .include build/start_code64.inc
 .endif

@@ -787,8 +787,10 @@ typical, psrr 58.56 dB at slow_cold). At fast_hot (3.6 V, 125 C) the noise
 deck still needed gmin stepping from its own corner's levels, with KLU as with
 SPARSE, from the analog levels alone and from the logic's alone, while the
 generator's run reached the same point from 27 C by the temperature sweep;
-and with the levels held, each gmin iteration took about six times as long (the
-noise bench 299 s against 63 s). The decks therefore include the file below
+and with the levels held, gmin stepping itself slowed down: the operating point
+alone, run by hand from the fast_hot noise deck, took 293 s for 1,977
+iterations on SPARSE (136 s on KLU) against 20 s for 1,952 with no
+``.nodeset``. The decks therefore include the file below
 3.45 V only, and at fast_hot solve as before. Why the direct operating point at
 125 C fails from its own solution was not found.
 
