@@ -133,8 +133,9 @@ set numdgt=12
 write {raw}
 """
 
-# a code without a walk: its operating point from the designer's start with the logic at the code
-# (spread.designer_start), then RANGE set at 27 C
+# A code without a walk: its operating point from the designer's analog start, by gmin stepping,
+# then RANGE set at 27 C. With the logic's own levels held as well (spread.designer_start), code 65
+# of the model bench at typical failed gmin and source stepping (doc/failures.rst).
 START_CONTROL = """\
 optran 1 1 1 0 0 0
 {saves}
@@ -399,13 +400,8 @@ def sweep(code, name="sweep"):
         raise measure.MeasureError(f"not a trim code: {code!r}")
     nets = nodeset_nets()
     saves = save_lines(nets, ["v(vref)", "v(xdut.xopen.sel)", "v(xdut.xopen.vbg)"])
-    header, netlist = deck_files()
-    ctrl, shifters = spread.logic_cells([pathlib.Path(netlist).read_text(), (ROOT / "spice/baitrim.spice").read_text()])
-    logic = spread.logic_states(f"{name}_logic", [(code, 0)], header, netlist, ctrl)[(code, 0)]
-    held = spread.designer_start(logic, ctrl, shifters, nets, float(os.environ["SIGNOFF_VDD"]),
-                                 float(os.environ["SIGNOFF_VDDD"]))
     run(f"{name}_start", f"code {code} at 27 C on both ranges",
-        START_CONTROL.format(saves=saves, code=code, raw=f"{name}_start.raw"), nodesets=held)
+        START_CONTROL.format(saves=saves, code=code, raw=f"{name}_start.raw"), nodesets=start_nodesets())
     table = measure.read_raw_points(f"{name}_start.raw")
     if table["v(v-sweep)"].size != 2:
         raise measure.MeasureError(f"{name}_start.raw holds {table['v(v-sweep)'].size} points, not 2")

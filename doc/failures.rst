@@ -763,8 +763,14 @@ in 53 iterations with no gmin stepping at slow_cold and 41 at typical (hand
 runs of the bench's deck, then ``signoff sim signoff/baitrim.toml spread
 --corner slow_cold``, which reads the same spread, 11.07 mV, and reach, 5.61
 sigma). The trim bench's code sweeps (``trim.sweep``, used by trim_ends and
-the model bench) start the same way; their first point now takes 49 iterations,
-and only their step to the 0.6 V range still uses gmin stepping.
+the model bench) were started the same way, and codes 0 and 127 of trim_ends
+took 49 iterations; but in the ``.ci/run`` of revision 6945bac code 65 of the
+model bench at typical then failed every way ngspice has (a singular matrix
+in the follower's divider at the first iteration, then gmin stepping, true
+gmin stepping and source stepping, 10,296 iterations), where the designer's
+analog nodeset alone converges by gmin stepping. Those sweeps start from the
+analog nodeset alone again; why holding the logic's levels as well breaks
+that point was not found.
 
 The deck benches' operating points by gmin stepping
 ---------------------------------------------------
