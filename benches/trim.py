@@ -119,10 +119,8 @@ SWEEP_CONTROL = ("optran 1 1 1 0 0 0\n" + sweep_control("1v2") + "destroy all\nr
                  + sweep_control("0v6", extra=["v(xdut.xopen.vbg)"], alters=["alter vrange_sel dc = 1"]))
 
 # The real power-up at one walk step: every node at 0 V, VDDD up in 100 ns, VDDA in 3 us, and 20 us
-# to settle, for a walk whose first point gmin stepping could not solve (typical mismatch sample 5),
-# or a step that the walk could not reach from the step before even from a fresh start there
-# (typical samples 2 and 8, fast_hot sample 9). Only the last points are kept; they start the walk
-# at that step as a .nodeset of every net.
+# to settle, for a step that the walk cannot start at even from the logic's own levels. Only the last
+# points are kept; they start the walk at that step as a .nodeset of every net.
 POWER_UP_CONTROL = """\
 {saves}
 alter vwalk dc = {step}.5
@@ -133,9 +131,10 @@ set numdgt=12
 write {raw}
 """
 
-# A code without a walk: its operating point from the designer's analog start, by gmin stepping,
-# then RANGE set at 27 C. With the logic's own levels held as well (spread.designer_start), code 65
-# of the model bench at typical failed gmin and source stepping (doc/failures.rst).
+# the same at a code without a walk (pins_code.inc, VDDD up at once), the last of start_choices
+POWER_UP_CODE = POWER_UP_CONTROL.replace("alter vwalk dc = {step}.5", "alter vcode dc = {code}.5")
+
+# A code without a walk: its operating point from a start (start_choices), then RANGE set at 27 C
 START_CONTROL = """\
 optran 1 1 1 0 0 0
 {saves}
@@ -400,15 +399,54 @@ def sweep(code, name="sweep"):
         raise measure.MeasureError(f"not a trim code: {code!r}")
     nets = nodeset_nets()
     saves = save_lines(nets, ["v(vref)", "v(xdut.xopen.sel)", "v(xdut.xopen.vbg)"])
-    run(f"{name}_start", f"code {code} at 27 C on both ranges",
-        START_CONTROL.format(saves=saves, code=code, raw=f"{name}_start.raw"), nodesets=start_nodesets())
-    table = measure.read_raw_points(f"{name}_start.raw")
+    table = None
+    for attempt, held in enumerate(start_choices(code, nets, saves, name)):
+        deck = f"{name}_start" if attempt == 0 else f"{name}_start{attempt + 1}"
+        header, netlist = deck_files()
+        text = DECK.format(what=f"code {code} at 27 C on both ranges", header=header, netlist=netlist, root=ROOT,
+                           pins="pins_code.inc", nodesets=held(),
+                           control=START_CONTROL.format(saves=saves, code=code, raw=f"{deck}.raw"))
+        pathlib.Path(deck + ".sp").write_text(text)
+        ok, log = command.ngspice(deck + ".sp", deck + ".log")
+        if spread.TRANSIENT_OP in log:
+            raise measure.MeasureError(f"{deck}.sp fell back to a transient operating point, see {deck}.log")
+        if ok:
+            table = measure.read_raw_points(f"{deck}.raw")
+            break
+        print(f"trim: {deck}.sp found no operating point at code {code}, see {deck}.log", file=sys.stderr)
+    if table is None:
+        raise measure.MeasureError(f"no start solved code {code}, see {name}_start*.log")
     if table["v(v-sweep)"].size != 2:
-        raise measure.MeasureError(f"{name}_start.raw holds {table['v(v-sweep)'].size} points, not 2")
+        raise measure.MeasureError(f"the start of code {code} holds {table['v(v-sweep)'].size} points, not 2")
     start = {label: nodesets(table, k, nets) for k, label in enumerate(TARGET)}
     result = sweep_from(code, start, name)
     check_same(result, float(table["v(vref)"][0]), float(table["v(xdut.xopen.vbg)"][0]), code)
     return result
+
+
+def start_choices(code, nets, saves, name):
+    """The .nodeset starts of a code with no walk before it, each a function, in the order tried: the
+    designer's analog start with the logic's levels at the code, the analog start alone, and the end of
+    a power-up transient at the code. Each converged where another failed: in the .ci/run of revision
+    6945bac the first failed at code 65 of the model bench at typical, and in that of 4d96252 the
+    second at code 127 of trim_ends at fast_hot."""
+    def designer():
+        header, netlist = deck_files()
+        texts = [pathlib.Path(netlist).read_text(), (ROOT / "spice/baitrim.spice").read_text()]
+        ctrl, shifters = spread.logic_cells(texts)
+        logic = spread.logic_states(f"{name}_logic", [(code, 0)], header, netlist, ctrl)[(code, 0)]
+        return spread.designer_start(logic, ctrl, shifters, nets, float(os.environ["SIGNOFF_VDD"]),
+                                     float(os.environ["SIGNOFF_VDDD"]))
+
+    def powered():
+        power = f"{name}_power_up"
+        run(power, f"power-up at code {code}", POWER_UP_CODE.format(saves=saves, code=code, raw=f"{power}.raw"))
+        table = measure.read_raw_points(f"{power}.raw")
+        if table["time"].size < 2 or abs(table["time"][-1] - 20e-6) > 1e-9:
+            raise measure.MeasureError(f"the power-up transient {power}.sp did not reach 20 us")
+        return nodesets(table, table["time"].size - 1, nets)
+
+    return [designer, start_nodesets, powered]
 
 
 def check_same(result, walk_1v2, walk_vbg, code):

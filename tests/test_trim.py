@@ -136,3 +136,9 @@ def test_step_nodesets_take_the_logic_at_their_step(monkeypatch):
     # an empty base holds the logic's nets alone
     alone = trim.step_nodesets((table, ctrl, shifters), 0, {}, nets)
     assert "vbg" not in alone and ".nodeset v(xdut.xopen.g0)=0" in alone.splitlines()
+
+
+def test_a_code_without_a_walk_tries_its_starts_in_order():
+    choices = trim.start_choices(65, [], "", "sweep")
+    assert [choice.__name__ for choice in choices] == ["designer", "start_nodesets", "powered"]
+    assert "alter vcode dc = {code}.5" in trim.POWER_UP_CODE and "vwalk" not in trim.POWER_UP_CODE
