@@ -215,20 +215,130 @@ transient. The target of 7,200 core-seconds and 25 minutes is missed by the
 typical trim samples alone, and the longest run (a typical trim sample, 19.5
 minutes) is far over 5 minutes; both stand in signoff/pending.
 
+The second round
+----------------
+
+The ``.ci/run`` of revision cc645f1 failed on the machine that runs CI (the
+spread's one state solved from nothing, doc/failures.rst), and the trim walk
+was still most of the cost. Three more cuts, each at its cause:
+
+* The trim walk runs with gmin stepping off and starts again at a step that
+  Newton cannot take, from the step before with the logic's own levels at the
+  new step (doc/failures.rst, "Steps of the trim walk that Newton cannot
+  take"): a typical sample took 80 to 383 s against 103 to 1,168 s, and the
+  walks no longer resume in chunks or start from power-up transients.
+* The spread's first state and the trim bench's codes without a walk start
+  from the designer's analog levels with the logic's own (``spread.designer_start``);
+  a code without a walk falls back to the analog levels alone and then to a
+  power-up transient, since each start failed at one code in one run.
+* The noise, psrr, buffer and core_loop decks start their operating points from
+  every net's level at code 64 (``tools/start_nodeset.py``, about 40 s in the
+  build) at typical and slow_cold: 11 to 19 s a run against 25 to 40 s. At
+  fast_hot they solve from nothing as before.
+
+The ``.ci/run`` of a clean clone of revision 7976424 (``/usr/bin/time`` around
+``bash .ci/run``, an empty HOME, ``../shared`` beside the clone) took 6,917
+core-seconds (6,837 user and 80 system) and 17.1 minutes on 8 cores, ended in
+SIGNOFF PASS on both configurations, and no log holds a transient fallback.
+Its benches' runs, as wall seconds summed over each bench's runs
+(``python3 tools/bench_times.py build/signoff/baitrim/spec``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds (revision cf0e4ca)
+     - Seconds (revision 7976424)
+     - Longest run
+   * - trim
+     - 30
+     - 7,416
+     - 3,759
+     - 383
+   * - spread
+     - 3
+     - 702
+     - 583
+     - 200
+   * - startup
+     - 24
+     - 683
+     - 565
+     - 30
+   * - sequence
+     - 15
+     - 517
+     - 424
+     - 42
+   * - range_step
+     - 9
+     - 355
+     - 306
+     - 42
+   * - trim_ends
+     - 3
+     - 360
+     - 286
+     - 99
+   * - model
+     - 3
+     - 257
+     - 271
+     - 143
+   * - noise_ends
+     - 3
+     - 139
+     - 116
+     - 58
+   * - function
+     - 3
+     - 162
+     - 111
+     - 42
+   * - buffer, psrr, noise, core_loop
+     - 12
+     - 384
+     - 162
+     - 27
+   * - ls_stress, flow, supply, ladder, logic
+     - 7
+     - 155
+     - 133
+     - 51
+   * - all benches
+     - 112
+     - 11,130
+     - 6,717
+     -
+
+The trim samples took 68 to 81 s at fast_hot (one walk start each, at the
+range step, and two in one sample), 70 to 131 s at slow_cold (0 to 7 starts)
+and 80 to 383 s at typical (1 to 45 starts), 3,759 s in all. Benches with no
+change of their own moved by up to a third between the two runs (function
+162 and 111 s, startup 683 and 565 s): both runs had up to eight simulations
+at once on 8 cores, and an ngspice iteration then takes longer, by how much
+depends on what else runs beside it. The target of
+7,200 core-seconds and 25 minutes is met; the longest run, a typical trim
+sample at 383 s, is over 5 minutes and stands in signoff/pending with the
+trim sample time.
+
 The trim bench
 --------------
 
-A trim sample reads all 128 codes at 27 C in one DC walk and sweeps the chosen
-code from -40 to 125 C on both ranges. The sweeps now start from the walk's own
-operating point at that code (``.nodeset`` of every net) and run outward from
-25 C, which took 179 and 180 iterations for the two ranges against about
-10,000 before, plus 68 temperature points at about 0.3 s each. The walk is the
-cost: its first point takes about 2,000 iterations, each of its 128 steps about
-50, and the steps where ngspice falls back to gmin stepping about 2,000 each
-(1 to 23 of them a sample at typical, few at the other corners), and each
-resumed chunk of eight steps loads the circuit again. doc/failures.rst ("Steps of the trim walk that
-Newton cannot take") gives what was found and tried; the bench's time per
-sample stays in signoff/pending.
+A trim sample reads all 128 codes at 27 C in one DC walk, after a walk of
+bgr_ctrl alone (7 to 9 s a sample), and sweeps the chosen code from -40 to
+125 C on both ranges. The sweeps start from the walk's own operating point at
+that code (``.nodeset`` of every net) and run outward from 25 C: 68
+temperature points and two 27 C points at about 0.33 s each, because ngspice
+sets up every PSP instance's model again at each temperature (about 28 % of
+the time in ``setup_model`` and ``setup_instance`` of psp103.osdi, ``perf``
+on one sweep), whatever the Newton iterations. A walk step that flips no line
+takes 2 iterations, one that flips a line about 50; a step where a switch line
+rises failed in a third to a half of the cases over the 100 typical parts of
+``make trim-spread``, and each failure costs a start again:
+about 200 iterations of the failed step, a circuit load (1.4 s) and about 40
+iterations.
 
 Faults
 ------

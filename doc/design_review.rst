@@ -399,9 +399,12 @@ stand in ``signoff/pending``.
      - serious
      - Cuts at the causes after a profile (doc/cost.rst): the step cap of the
        transient benches, the supply bench on KLU, the spread in a bench of its
-       own, the ladder fault on a short bench.
-     - The ``.ci/run`` figures in doc/cost.rst; what is over the target stands
-       in ``signoff/pending``.
+       own, the ladder fault on a short bench; then the trim walk started again
+       at the steps it cannot take, and operating points started from known
+       levels in the spread, trim and AC benches.
+     - The ``.ci/run`` of revision 7976424: 6,917 core-seconds and 17.1
+       minutes on 8 cores (doc/cost.rst); its longest run, a typical trim
+       sample at 383 s, stands in ``signoff/pending`` (``ci_longest_run``).
    * - R6-3
      - After its trim, typical sample 1 reads -1.10 mV at -40 C, +0.11 mV at
        35 C and -0.81 mV at 125 C: the trimmed box lies below 1.200 V.

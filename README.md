@@ -60,9 +60,10 @@ simulates bgr_core from its extracted layout with its wire resistance (layout/bg
 [doc/bgr_core.png](doc/bgr_core.png)) and every other cell from its schematic with estimated
 wire loads. [doc/datasheet.md](doc/datasheet.md) gives every row with its limit, typical and
 worst figure and its source (model, schematic or extracted). The main figures below come from
-the `signoff run signoff/baitrim.toml` inside `.ci/run` on a clean clone of revision cf0e4ca,
-which ended in SIGNOFF PASS. The whole of `.ci/run` took 11,366 core-seconds and 26.9 minutes
-on 8 cores (doc/cost.rst), against 22,100 and 65 minutes at revision 9e0f9aa. The tester aims
+the `signoff run signoff/baitrim.toml` inside `.ci/run` on a clean clone of revision 7976424,
+which ended in SIGNOFF PASS. The whole of `.ci/run` took 6,917 core-seconds and 17.1 minutes
+on 8 cores (doc/cost.rst), against 22,100 and 65 minutes at revision 9e0f9aa; its longest
+single run, a typical trim sample, took 383 s (signoff/pending). The tester aims
 at 1.20055 V, so the trimmed errors now lie on both sides of the target:
 
 | Figure | Typical | Worst of the three corners | Limit |
@@ -98,7 +99,7 @@ VBE2 and the curvature of VBE, which the datasheet lists.
 signoff/bgr_core.toml judges the drawn core alone (306 x 192 um): DRC, LVS (66 devices after
 netgen's parallel merging, 20 ports), its extraction with resistance, core_pm on the extracted
 cell (84.6 deg at fast_hot, the worst) and the planted layout fault, and ended in SIGNOFF PASS in
-`signoff run signoff/bgr_core.toml` on revision cf0e4ca. Our own measure of the
+`signoff run signoff/bgr_core.toml` on revision 7976424. Our own measure of the
 kit's LU.b and wide-line spacing rules (`python3 layout/rules.py build/gds/bgr_core.gds
 bgr_core`, run by `make test`) finds no violation. Four planted faults are caught: the base
 divider ten units short (function_typical), the 2-LSB ladder segment typed and drawn with eight

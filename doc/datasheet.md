@@ -1,4 +1,4 @@
-*Written by `make datasheet` (model/datasheet.py) from the values of the last `signoff run signoff/baitrim.toml` (build/signoff/baitrim/spec/values.csv), its run folders and the error model; the run was made on revision cf0e4ca. Edit the writer, not this file.*
+*Written by `make datasheet` (model/datasheet.py) from the values of the last `signoff run signoff/baitrim.toml` (build/signoff/baitrim/spec/values.csv), its run folders and the error model; the run was made on revision 7976424. Edit the writer, not this file.*
 
 # Baitrim
 
@@ -47,10 +47,10 @@ Every row of the sign-off configuration, with its typical and worst figure over 
 | flow_setup | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 4.638 ns | 4.638 ns (typical) | routed bgr_ctrl (OpenROAD) |
 | flow_hold | Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.1787 ns | 0.1787 ns (typical) | routed bgr_ctrl (OpenROAD) |
 | flow_violations | Detailed-route violations | at most 0 count | 0 count | 0 count (typical) | routed bgr_ctrl (OpenROAD) |
-| sequence_settle | VREF within 1% after a supply event: VDDD 100 us late, VDDD first, a 20 us VDDD dropout, the core started from zero current, the core started off with VBG high | at most 50 us | 9.37 us | 15.24 us (slow_cold seq_case=4) | transistors, bgr_core extracted, other cells schematic |
+| sequence_settle | VREF within 1% after a supply event: VDDD 100 us late, VDDD first, a 20 us VDDD dropout, the core started from zero current, the core started off with VBG high | at most 50 us | 9.368 us | 15.24 us (slow_cold seq_case=4) | transistors, bgr_core extracted, other cells schematic |
 | sequence_error | VREF error after a supply event against the reset pattern (0.600 V) or the loaded range; a latch that wakes in another state reads as an error | at most 2 % | 0.0122 % | 0.5834 % (fast_hot seq_case=3) | transistors, bgr_core extracted, other cells schematic |
 | sequence_lines | Switch gates G0 to G10 and the range select not at their expected level at the end of a supply event | at most 0 count | 0 count | 0 count (typical seq_case=0) | transistors, bgr_core extracted, other cells schematic |
-| sequence_peak | VREF overshoot above its final value after a supply event; not in seq_case 4, which starts with VREF high | at most 10 % | 3.853 % | 5.443 % (fast_hot seq_case=1) | transistors, bgr_core extracted, other cells schematic |
+| sequence_peak | VREF overshoot above its final value after a supply event; not in seq_case 4, which starts with VREF high | at most 10 % | 3.862 % | 5.443 % (fast_hot seq_case=1) | transistors, bgr_core extracted, other cells schematic |
 | startup_error | Settled VREF against the range's target after a start from every node at 0 V, the function row's limit | at most 2 % | 0.0122 % | 0.5834 % (fast_hot range_sel=0 tramp=1e-06) | transistors, bgr_core extracted, other cells schematic |
 | range_excursion | VREF beyond its new value after a range change at code 64: RANGE 1.2 V to 0.6 V, 0.6 V to 1.2 V, RST_N asserted on the 1.2 V range | at most 2 % | 0.1847 % | 0.3587 % (fast_hot step_case=1) | transistors, bgr_core extracted, other cells schematic |
 | range_settle | Time from the pin edge until VREF stays within 1% of its new value after the same range changes | at most 20 us | 5.566 us | 6.453 us (slow_cold step_case=0) | transistors, bgr_core extracted, other cells schematic |
