@@ -671,11 +671,14 @@ its ``.ci/run`` eight of ten typical samples resumed, up to 19 times, four
 started a step from a power-up, and a sample took up to 1,168 s.
 
 The steps that fail are nearly all the steps where a switch line rises. Over
-the first 13 parts of ``make trim-spread`` on revision 4bc5ad0, 294 of the 310
-steps that Newton could not take from the step before raised a switch line to
-VDDA (a code bit cleared, so the walk's code went down), 8 lowered one and 8
-were the range step; in typical sample 7 of ``signoff sim
-signoff/baitrim.toml trim --corner typical -j 8`` all 34 did. A rising line is
+the 100 parts of ``make trim-spread`` (typical, the trim bench of revision
+4bc5ad0), 2,416 of the 2,517 steps that Newton could not take from the step
+before raised a switch line to VDDA (a code bit cleared, so the walk's code
+went down), 42 lowered one and 59 were the range step; in typical sample 7 of
+``signoff sim signoff/baitrim.toml trim --corner typical -j 8`` all 34 did.
+In this walk only the four binary lines rise (the thermometer lines only
+fall), and a rising step failed in 37 % (G9, G10) to 61 % (G7) of the cases:
+more often the larger the segment that the switch shorts. A rising line is
 pulled up only by its shifter's cross-coupled 0.5/2 um PMOS once the 4/0.45 um
 pull-down has let go, so on its way the line passes through a state where
 neither conducts and only gmin holds it, and nothing bounds a Newton step
@@ -703,7 +706,11 @@ fallback (``signoff sim signoff/baitrim.toml trim --corner CORNER -j 8`` on
 revision 4bc5ad0, eight samples in parallel): typical samples started again
 1 to 43 times and took 75 to 365 s (2,264 user seconds for ten), slow_cold 0 to
 6 times (883 s for ten) and fast_hot once or twice, at the range step (790 s
-for ten), against 103 to 1,168 s a typical sample before. A walk's step that
+for ten), against 103 to 1,168 s a typical sample before. In the ``.ci/run``
+of revision 7976424 a typical sample took 80 to 383 s with 1 to 45 starts, a
+slow_cold one 70 to 131 s and a fast_hot one 68 to 81 s; the 100 parts of
+``make trim-spread`` started again 2 to 53 times each. The time per sample
+stays in signoff/pending (``trim_sample_time``). A walk's step that
 flips no line takes 2 iterations; a step that flips one takes about 50, the
 logic's own flip about 29 of them, at about 5 ms an iteration. A start costs a
 circuit load (1.4 s) and about 40 iterations, and a failed step about 200
