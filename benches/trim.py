@@ -75,7 +75,8 @@ write {raw}
 """
 
 # bgr_ctrl alone along the whole walk: its latches, decoder and the nets that it drives, at every
-# step, for the .nodeset of a walk started at any step. It takes a few iterations a step.
+# step, for the .nodeset of a walk started at any step: its first point by gmin stepping (about 800
+# iterations of this small circuit), then about 35 a step, 7 to 9 s a sample in all.
 LOGIC_WALK = """\
 Baitrim trim, the trim logic alone along the walk
 .include {header}

@@ -701,8 +701,9 @@ with this:
 * The first point is the designer's analog nodeset (``benches/start_point.py``)
   with the logic at step 0, 39 to 53 iterations.
 
-With these, no walk used gmin stepping, a power-up start or the transient
-fallback (``signoff sim signoff/baitrim.toml trim --corner CORNER -j 8`` on
+With these, no walk of the whole circuit used gmin stepping, a power-up
+start or the transient fallback (the walk of bgr_ctrl alone still solves its
+first point by gmin stepping, 810 iterations of a small circuit) (``signoff sim signoff/baitrim.toml trim --corner CORNER -j 8`` on
 revision 4bc5ad0, eight samples in parallel): typical samples started again
 1 to 43 times and took 75 to 365 s (2,264 user seconds for ten), slow_cold 0 to
 6 times (883 s for ten) and fast_hot once or twice, at the range step (790 s
