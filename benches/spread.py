@@ -80,11 +80,12 @@ destroy all
 remcirc
 """
 
+# bgr_ctrl alone, its trim pins from pins_code.inc (a code at a time) or pins_walk.inc (the trim walk)
 LOGIC = """\
-Baitrim spread, trim logic alone
+Baitrim, trim logic alone
 .include {header}
 .include {netlist}
-.include {root}/benches/pins_code.inc
+.include {root}/benches/{pins}
 .temp 27
 .options klu
 .options reltol=1e-5
@@ -92,7 +93,7 @@ Vpor_n {por_n} 0 {{vddd}}
 {ctrl}
 .control
 set filetype=ascii
-{states}
+{control}
 .endc
 .end
 """
@@ -425,19 +426,29 @@ def state_name(code, range_sel):
     return f"spread_{code}_{LABELS[range_sel]}"
 
 
-def read_state(log, path, code, range_sel, vdda):
-    """One nominal state's operating point {vector: V}; its switch gates and range select must sit at
-    their rails."""
-    check_temperature(log, "the nominal run")
-    values = read_raw(path)
+def check_state(values, where, code, range_sel, vdda):
+    """An operating point of the whole circuit ({vector: V}) must hold VREF, and its switch gates and
+    range select at their rails for its code and range."""
     names = ["sel"] + [f"g{k}" for k in range(11)]
     missing = [name for name in ["vref"] + [f"xdut.xopen.{name}" for name in names] if f"v({name})" not in values]
     if missing:
-        raise measure.MeasureError(f"{path} has no {', '.join(missing)}")
+        raise measure.MeasureError(f"{where} has no {', '.join(missing)}")
     wrong = wrong_lines({name: values[f"v(xdut.xopen.{name})"] for name in names}, code, range_sel, vdda)
     if wrong:
-        raise measure.MeasureError(f"code {code} on {LABELS[range_sel]}: {', '.join(wrong)} off their rails")
+        raise measure.MeasureError(f"{where}, code {code} on {LABELS[range_sel]}: {', '.join(wrong)} off their rails")
+
+
+def read_state(log, path, code, range_sel, vdda):
+    """One nominal state's operating point {vector: V}, checked by check_state."""
+    check_temperature(log, "the nominal run")
+    values = read_raw(path)
+    check_state(values, path, code, range_sel, vdda)
     return values
+
+
+def circuit_logic(netlist):
+    """bgr_ctrl and the level shifters (logic_cells) of the whole circuit over a cells netlist."""
+    return logic_cells([pathlib.Path(netlist).read_text(), (ROOT / "spice/baitrim.spice").read_text()])
 
 
 def logic_cells(texts):
@@ -495,15 +506,20 @@ def logic_states(name, states, header, netlist, ctrl):
     raws = {state: f"{name}_{state[0]}_{LABELS[state[1]]}.raw" for state in states}
     control = "".join(LOGIC_STATE.format(code=code, range_sel=range_sel, raw=raws[(code, range_sel)])
                       for code, range_sel in states)
-    run(name, LOGIC.format(header=header, netlist=netlist, root=ROOT, por_n=por_n, ctrl=line, states=control))
+    run(name, LOGIC.format(header=header, netlist=netlist, root=ROOT, pins="pins_code.inc", por_n=por_n, ctrl=line,
+                           control=control))
     return {state: read_raw(raw) for state, raw in raws.items()}
+
+
+def held_lines(values, nets):
+    """.nodeset lines for those of nets that values ({v(net): V}) gives."""
+    return nodeset_lines(values, [net for net in nets if f"v({net})" in values])
 
 
 def designer_start(logic, ctrl, shifters, nets, vdda, vddd):
     """.nodeset lines of a state solved with no operating point before it: the designer's analog start
     (start_point.py) with the logic, its outputs and the shifters at the state's levels."""
-    values = logic_nodeset({}, logic, ctrl, shifters, vdda, vddd)
-    return start_point.nodeset_lines() + "\n" + nodeset_lines(values, [net for net in nets if f"v({net})" in values])
+    return start_point.nodeset_lines() + "\n" + held_lines(logic_nodeset({}, logic, ctrl, shifters, vdda, vddd), nets)
 
 
 def read_samples(log, text, seeds, vdda):
@@ -570,8 +586,7 @@ def nominal():
     and at both end codes on both ranges ({(code, label): V})."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdda, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
-    texts = [pathlib.Path(netlist).read_text(), (ROOT / "spice/baitrim.spice").read_text()]
-    ctrl, shifters = logic_cells(texts)
+    ctrl, shifters = circuit_logic(netlist)
     nets = nodeset_nets(netlist)
 
     # bgr_ctrl alone in every state

@@ -74,29 +74,16 @@ set numdgt=12
 write {raw}
 """
 
-# bgr_ctrl alone along the whole walk: its latches, decoder and the nets that it drives, at every
-# step, for the .nodeset of a walk started at any step: its first point by gmin stepping (about 800
-# iterations of this small circuit), then about 35 a step, 7 to 9 s a sample in all.
-LOGIC_WALK = """\
-Baitrim trim, the trim logic alone along the walk
-.include {header}
-.include {netlist}
-.include {root}/benches/pins_walk.inc
-.temp 27
-.options klu
-.options reltol=1e-5
-Vpor_n {por_n} 0 {{vddd}}
-{ctrl}
-.control
+# bgr_ctrl alone along the whole walk (spread.LOGIC): its latches, decoder and the nets that it
+# drives, at every step, for the .nodeset of a walk started at any step. Its first point takes about
+# 800 iterations of gmin stepping of this small circuit, then about 35 a step, 7 to 9 s a sample.
+LOGIC_WALK_CONTROL = """\
 optran 1 1 0 0 0 0
 save all
 dc vwalk 0.5 {last}.5 1
 rusage totiter
-set filetype=ascii
 set numdgt=12
 write {raw}
-.endc
-.end
 """
 
 # Each range's circuit is loaded with its nodesets and swept from 25 C outward, so each DC command
@@ -238,11 +225,11 @@ def logic_walk():
     """bgr_ctrl alone at every step of the walk ({vector: array over the steps}), with its instance
     and the level shifters (spread.logic_cells)."""
     header, netlist = deck_files()
-    texts = [pathlib.Path(netlist).read_text(), (ROOT / "spice/baitrim.spice").read_text()]
-    ctrl, shifters = spread.logic_cells(texts)
+    ctrl, shifters = spread.circuit_logic(netlist)
     _, line, _, por_n = ctrl
-    run("walk_logic", "the trim logic alone", None, deck=LOGIC_WALK.format(
-        header=header, netlist=netlist, root=ROOT, por_n=por_n, ctrl=line, last=WALK - 1, raw="walk_logic.raw"))
+    run("walk_logic", "the trim logic alone", None, deck=spread.LOGIC.format(
+        header=header, netlist=netlist, root=ROOT, pins="pins_walk.inc", por_n=por_n, ctrl=line,
+        control=LOGIC_WALK_CONTROL.format(last=WALK - 1, raw="walk_logic.raw")))
     table = measure.read_raw_points("walk_logic.raw")
     steps = table.get("v(v-sweep)", np.array([]))
     if steps.size != WALK or np.any(np.floor(steps) != np.arange(WALK)):
@@ -255,9 +242,8 @@ def step_nodesets(logic, step, base, nets):
     With an empty base, only the logic's nets are held."""
     table, ctrl, shifters = logic
     at_step = {name: float(values[step]) for name, values in table.items()}
-    values = spread.logic_nodeset(base, at_step, ctrl, shifters, float(os.environ["SIGNOFF_VDD"]),
-                                  float(os.environ["SIGNOFF_VDDD"]))
-    return spread.nodeset_lines(values, [net for net in nets if f"v({net})" in values])
+    return spread.held_lines(spread.logic_nodeset(base, at_step, ctrl, shifters, float(os.environ["SIGNOFF_VDD"]),
+                                                  float(os.environ["SIGNOFF_VDDD"])), nets)
 
 
 def point(table, step, nets):
@@ -327,8 +313,13 @@ def walk():
 
 def power_up(saves, nets, step=0, name="power_up"):
     """.nodeset lines for every net from the end of a power-up transient at one walk step."""
-    run(name, f"power-up at walk step {step}", POWER_UP_CONTROL.format(saves=saves, step=step, raw=f"{name}.raw"),
-        pins="pins_walk.inc")
+    return powered_nodesets(name, f"power-up at walk step {step}", nets, pins="pins_walk.inc",
+                            control=POWER_UP_CONTROL.format(saves=saves, step=step, raw=f"{name}.raw"))
+
+
+def powered_nodesets(name, what, nets, pins, control):
+    """.nodeset lines for every net from the last point of a 20 us power-up transient."""
+    run(name, what, control, pins=pins)
     table = measure.read_raw_points(f"{name}.raw")
     if table["time"].size < 2 or abs(table["time"][-1] - 20e-6) > 1e-9:
         raise measure.MeasureError(f"the power-up transient {name}.sp did not reach 20 us")
@@ -433,19 +424,15 @@ def start_choices(code, nets, saves, name):
     second at code 127 of trim_ends at fast_hot."""
     def designer():
         header, netlist = deck_files()
-        texts = [pathlib.Path(netlist).read_text(), (ROOT / "spice/baitrim.spice").read_text()]
-        ctrl, shifters = spread.logic_cells(texts)
+        ctrl, shifters = spread.circuit_logic(netlist)
         logic = spread.logic_states(f"{name}_logic", [(code, 0)], header, netlist, ctrl)[(code, 0)]
         return spread.designer_start(logic, ctrl, shifters, nets, float(os.environ["SIGNOFF_VDD"]),
                                      float(os.environ["SIGNOFF_VDDD"]))
 
     def powered():
         power = f"{name}_power_up"
-        run(power, f"power-up at code {code}", POWER_UP_CODE.format(saves=saves, code=code, raw=f"{power}.raw"))
-        table = measure.read_raw_points(f"{power}.raw")
-        if table["time"].size < 2 or abs(table["time"][-1] - 20e-6) > 1e-9:
-            raise measure.MeasureError(f"the power-up transient {power}.sp did not reach 20 us")
-        return nodesets(table, table["time"].size - 1, nets)
+        return powered_nodesets(power, f"power-up at code {code}", nets, pins="pins_code.inc",
+                                control=POWER_UP_CODE.format(saves=saves, code=code, raw=f"{power}.raw"))
 
     return [designer, start_nodesets, powered]
 

@@ -533,3 +533,11 @@ def test_circuit_trims_to_the_testers_aim(monkeypatch):
     read.clear()
     assert bench.circuit(34) == (63, 63)
     assert read == [(30, 38), (38, 46), (46, 54), (0, 127)]
+
+
+def test_check_state_names_where_and_held_lines_keep_known_nets():
+    with pytest.raises(measure.MeasureError, match="start.raw at 125 C"):
+        spread.check_state(state_values(0, 0, 1.13), "start.raw at 125 C", 64, 0, VDDA)
+    spread.check_state(state_values(64, 0, 1.2), "start.raw at 27 C", 64, 0, VDDA)
+    lines = spread.held_lines({"v(xdut.xopen.vbg)": 1.2}, ["xdut.xopen.vbg", "xdut.xopen.n2"]).splitlines()
+    assert lines == [".nodeset v(xdut.xopen.vbg)=1.2"]

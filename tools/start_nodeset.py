@@ -160,14 +160,8 @@ def read_state(raw, code, range_sel, vdda, temp):
     if sweep is None or abs(sweep[0] - 27) > 1e-6 or abs(sweep[-1] - temp) > 1e-6:
         raise measure.MeasureError(f"{raw} does not run from 27 C to {temp} C")
     points = [{name: float(values[k]) for name, values in table.items()} for k in (0, -1)]
-    names = ["sel"] + [f"g{k}" for k in range(11)]
-    for values in points:
-        missing = [name for name in names if f"v(xdut.xopen.{name})" not in values]
-        if missing:
-            raise measure.MeasureError(f"{raw} has no {', '.join(missing)}")
-        wrong = spread.wrong_lines({name: values[f"v(xdut.xopen.{name})"] for name in names}, code, range_sel, vdda)
-        if wrong:
-            raise measure.MeasureError(f"{raw}: {', '.join(wrong)} off their rails")
+    for values, at in zip(points, (27, temp)):
+        spread.check_state(values, f"{raw} at {at} C", code, range_sel, vdda)
     return points[0], points[-1]
 
 
@@ -179,8 +173,7 @@ def solve(folder, corner):
     header = (folder / "header.spice").resolve()
     header.write_text(blocksim.header(corner, 0))
     cells = cells_file(folder).resolve()
-    texts = [cells.read_text(), (ROOT / "spice/baitrim.spice").read_text()]
-    ctrl, shifters = spread.logic_cells(texts)
+    ctrl, shifters = spread.circuit_logic(cells)
     nets = spread.nodeset_nets(cells)
     _, _, vdda, vddd, temp = blocksim.CORNERS[corner]
     here = pathlib.Path.cwd()
