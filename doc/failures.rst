@@ -701,7 +701,8 @@ with this:
 * The first point is the designer's analog nodeset (``benches/start_point.py``)
   with the logic at step 0, 39 to 53 iterations.
 
-With these, no walk of the whole circuit used gmin stepping, a power-up
+With these (extracted core with wire resistance, other cells schematic), no
+walk of the whole circuit used gmin stepping, a power-up
 start or the transient fallback (the walk of bgr_ctrl alone still solves its
 first point by gmin stepping, 810 iterations of a small circuit) (``signoff sim signoff/baitrim.toml trim --corner CORNER -j 8`` on
 revision 4bc5ad0, eight samples in parallel): typical samples started again
@@ -769,23 +770,33 @@ the designer's analog nodeset (``benches/start_point.py``, shared with the trim
 bench) and the logic's own levels from the run of bgr_ctrl alone, and converges
 in 53 iterations with no gmin stepping at slow_cold and 41 at typical (hand
 runs of the bench's deck, then ``signoff sim signoff/baitrim.toml spread
---corner slow_cold``, which reads the same spread, 11.07 mV, and reach, 5.61
-sigma). The trim bench's code sweeps (``trim.sweep``, used by trim_ends and
+--corner slow_cold`` on revision df71d56, extracted core with wire resistance
+and other cells schematic, which reads the same spread, 11.07 mV, and reach,
+5.61 sigma). The trim bench's code sweeps (``trim.sweep``, used by trim_ends and
 the model bench) were started the same way, and codes 0 and 127 of trim_ends
 took 49 iterations; but in the ``.ci/run`` of revision 6945bac code 65 of the
 model bench at typical then failed every way ngspice has (a singular matrix
 in the follower's divider at the first iteration, then gmin stepping, true
 gmin stepping and source stepping, 10,296 iterations), where the designer's
-analog nodeset alone converges by gmin stepping. Those sweeps start from the
-analog nodeset alone again; why holding the logic's levels as well breaks
-that point was not found.
+analog nodeset alone converges by gmin stepping. Started from the analog
+nodeset alone again, the ``.ci/run`` of revision 4d96252 failed at code 127 of
+trim_ends at fast_hot (gmin and source stepping both failed), and at typical
+the same code read 40 uV apart between its start and its own sweep, over the
+bench's 20 uV check. A code without a walk now tries three starts in turn:
+the analog nodeset with the logic's levels, the analog nodeset alone, and the
+end of a 20 us power-up transient at the code (``trim.start_choices``). In
+the ``.ci/run`` of revision 7976424 code 65 of the model bench at typical took
+the second and every other code the first. Why holding the logic's levels
+breaks code 65, and why the analog start alone breaks code 127 at fast_hot,
+was not found.
 
 The deck benches' operating points by gmin stepping
 ---------------------------------------------------
 
 The noise, psrr, buffer and core_loop decks each solved their operating point
 at code 64 from nothing, by gmin stepping: the noise deck at typical took 2,440
-iterations, 26 of its 29 s, and psrr and buffer solve a second one on the 0.6
+iterations, 26 of its 29 s (a hand run of the deck of the ``.ci/run`` of
+revision cc645f1), and psrr and buffer solve a second one on the 0.6
 V range. Held by the designer's analog nodeset alone it still needed gmin
 stepping (2,776 iterations), as the spread's first state did; held by every
 net's level it took 59. ``tools/start_nodeset.py`` (run by ``make``) now solves
@@ -796,8 +807,9 @@ stepping), and writes every net's level against the rails into
 ``build/start_code64.inc`` and, with baitrim_open's names, ``_open.inc``. With
 them, none of the four decks used gmin stepping at typical or slow_cold, and
 each run took 11 to 19 s (``signoff sim signoff/baitrim.toml BENCH --corner
-CORNER`` on revision 3f65b29), with the same figures (noise 44.296 uV at
-typical, psrr 58.56 dB at slow_cold). At fast_hot (3.6 V, 125 C) the noise
+CORNER`` on revision 3f65b29, extracted core with wire resistance and other
+cells schematic), with the same figures (noise 44.296 uV at typical, psrr
+58.56 dB at slow_cold). At fast_hot (3.6 V, 125 C) the noise
 deck still needed gmin stepping from its own corner's levels, with KLU as with
 SPARSE, from the analog levels alone and from the logic's alone, while the
 generator's run reached the same point from 27 C by the temperature sweep;
