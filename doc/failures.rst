@@ -820,6 +820,28 @@ iterations on SPARSE (136 s on KLU) against 20 s for 1,952 with no
 3.45 V only, and at fast_hot solve as before. Why the direct operating point at
 125 C fails from its own solution was not found.
 
+Trimmed accuracy over 100 parts above its goal (open)
+-----------------------------------------------------
+
+``make trim-spread`` (100 parts at typical, mismatch only, trim bench of
+revision 4bc5ad0, extracted core with wire resistance and other cells
+schematic) reads \|mean\| + 3 sigma of 0.167 % on the 1.2 V range and 0.192 %
+on the 0.6 V range with the centred aim, against the goal of 0.15 %. The
+worst point is 125 C: the mean there is only -0.30 mV, but the parts' 3 sigma
+grows from 0.89 mV at 10 C to 1.70 mV, so what sets the figure is the spread
+of the trimmed curve's slope between parts, which one trim at 27 C cannot
+remove. Attempts, each on the same 100 parts:
+
+1. The aim at 1.200 V: 0.210 % and 0.245 % (the box sits below the target).
+2. The centred aim of 1.20055 V (doc/trim.rst): 0.167 % and 0.192 %.
+3. The aim of 1.20062 V that the trim's proportional move gives (tools/aim.py,
+   worked out, not run over the parts): 0.06 mV, a twentieth of a step, cannot
+   move a 3 sigma of 1.70 mV at 125 C.
+
+The remaining lever is in the design, a smaller spread of the untrimmable
+slope (the rppd TC through VBE2 and the closed switches' TC, doc/trim.rst), and
+none has been tried. The goal stands in signoff/pending (``trim_spread_goal``).
+
 Model and transistors on different aims
 ---------------------------------------
 
