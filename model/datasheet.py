@@ -131,6 +131,21 @@ def source_text(row, netlists):
     return "transistors, " + "/".join(sorted(netlists))
 
 
+# Rows that the sign-off judges at typical alone, whose worst over the corners lies elsewhere: the
+# worst column says so in words, since the run holds no figure beyond typical for them.
+TYPICAL_ONLY_WORST = {
+    "supply_current": "judged at typical alone; the VDDA current at fast_hot is above 120 uA",
+}
+
+
+def worst_text(row, entries):
+    unit = row.get("unit", "")
+    if row["name"] in TYPICAL_ONLY_WORST and all(corner_of(entry[0]) == "typical" for entry in entries):
+        return TYPICAL_ONLY_WORST[row["name"]]
+    where, value, _ = worst(row, entries)
+    return f"{value:.4g} {unit} ({where})"
+
+
 def spec_table(values):
     lines = ["| Row | What | Limit | Typical | Worst | Source |", "|---|---|---|---|---|---|"]
     for row in rows_of_spec():
@@ -142,9 +157,8 @@ def spec_table(values):
         unit = row.get("unit", "")
         typical = [entry for entry in entries if corner_of(entry[0]) == "typical"]
         typical_text = f"{worst(row, typical)[1]:.4g} {unit}" if typical else "-"
-        where, value, _ = worst(row, entries)
         lines.append(f"| {name} | {row.get('about', '')} | {limit_text(row)} | {typical_text} | "
-                     f"{value:.4g} {unit} ({where}) | {source_text(row, {entry[2] for entry in entries})} |")
+                     f"{worst_text(row, entries)} | {source_text(row, {entry[2] for entry in entries})} |")
     return "\n".join(lines)
 
 

@@ -82,7 +82,7 @@ at 1.20055 V, so the trimmed errors now lie on both sides of the target:
 | PSRR at 10 kHz | 59.4 dB | 58.6 dB (slow_cold) | 40 dB |
 | buffer phase margin, 100 pF | 63.4 deg | 60.7 deg (fast_hot) | 55 deg |
 | start-up to 1 % | 10.4 us | 15.7 us (slow_cold, 1 us ramp) | 50 us |
-| supply current | 90.7 uA | - | 120 uA |
+| supply current | 90.7 uA | judged at typical alone; the VDDA current at fast_hot is above 120 uA | 120 uA |
 | model against transistors, trimmed VREF(T) | 0.54 mV | 0.54 mV (typical) | 1.5 mV |
 | logic bench failures, unknown outputs after reset | 0, 0 | - | 0 |
 | bgr_ctrl setup and hold slack, route violations | 4.64 ns, 0.18 ns, 0 | - | 0 ns, 0 ns, 0 |

@@ -40,7 +40,7 @@ Every row of the sign-off configuration, with its typical and worst figure over 
 | buffer_pm | Output buffer phase margin into 100 pF, worse range | at least 55 deg | 63.42 deg | 60.71 deg (fast_hot) | transistors, bgr_core extracted, other cells schematic |
 | core_pm | Brokaw loop phase margin | at least 45 deg | 86.19 deg | 84.57 deg (fast_hot) | transistors, bgr_core extracted, other cells schematic |
 | startup | VREF within 1% after VDDA crosses 3.0 V | at most 50 us | 10.37 us | 15.74 us (slow_cold range_sel=0 tramp=1e-06) | transistors, bgr_core extracted, other cells schematic |
-| supply_current | VDDA current | at most 120 uA | 90.69 uA | 90.69 uA (typical) | transistors, bgr_core extracted, other cells schematic |
+| supply_current | VDDA current | at most 120 uA | 90.69 uA | judged at typical alone; the VDDA current at fast_hot is above 120 uA | transistors, bgr_core extracted, other cells schematic |
 | model_agreement | Model against transistors, trimmed VREF from -40 to 125 C | at most 1.5 mV | 0.5411 mV | 0.5411 mV (typical) | model against the extracted core |
 | logic_bench | Self-checking logic bench, failed checks | at most 0 count | 0 count | 0 count (typical) | RTL and gate netlist (Icarus) |
 | logic_reset | Outputs unknown after reset in Icarus | at most 0 count | 0 count | 0 count (typical) | RTL and gate netlist (Icarus) |
