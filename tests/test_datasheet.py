@@ -59,13 +59,14 @@ def test_values_are_read(tmp_path):
     assert values["noise"] == [("typical", 45.4, "extracted"), ("fast_hot", 50.8, "extracted")]
 
 
-def supply_row(table):
-    return next(line for line in table.splitlines() if line.startswith("| supply_current |"))
+def supply_cells(values):
+    """The cells of row supply_current in the specification table that the writer gives for values."""
+    line = next(line for line in datasheet.spec_table(values).splitlines() if line.startswith("| supply_current |"))
+    return [cell.strip() for cell in line.strip("|").split("|")]
 
 
 def test_supply_current_judged_at_typical_alone_says_so_in_the_worst_column():
-    line = supply_row(datasheet.spec_table({"supply_current": [("typical", 90.69, "extracted")]}))
-    cells = [cell.strip() for cell in line.strip("|").split("|")]
+    cells = supply_cells({"supply_current": [("typical", 90.69, "extracted")]})
     assert cells[3] == "90.69 uA"
     assert cells[4] == "judged at typical alone; the VDDA current at fast_hot is above 120 uA"
 
@@ -73,5 +74,4 @@ def test_supply_current_judged_at_typical_alone_says_so_in_the_worst_column():
 def test_supply_current_with_a_figure_beyond_typical_gives_that_figure():
     for entries in ([("typical", 90.69, "extracted"), ("fast_hot", 110.0, "extracted")],
                     [("fast_hot", 110.0, "extracted"), ("typical", 90.69, "extracted")]):
-        cells = [cell.strip() for cell in supply_row(datasheet.spec_table({"supply_current": entries})).strip("|").split("|")]
-        assert cells[4] == "110 uA (fast_hot)"
+        assert supply_cells({"supply_current": entries})[4] == "110 uA (fast_hot)"
