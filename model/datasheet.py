@@ -98,9 +98,10 @@ def corner_of(where):
 
 
 def worst(row, entries):
-    """The entry furthest into its limit's direction: largest for a max, smallest for a min, furthest from 0 for both."""
+    """The entry furthest into its limit's direction: largest for a max, smallest for a min, and for a
+    window the one nearest either bound (0.867 in 0.8 to 1.25, -0.3 in -0.5 to 0.5)."""
     if "min" in row and "max" in row:
-        return max(entries, key=lambda entry: abs(entry[1]))
+        return min(entries, key=lambda entry: min(entry[1] - row["min"], row["max"] - entry[1]))
     if "min" in row:
         return min(entries, key=lambda entry: entry[1])
     return max(entries, key=lambda entry: entry[1])
@@ -144,6 +145,15 @@ def worst_text(row, entries):
         return TYPICAL_ONLY_WORST[row["name"]]
     where, value, _ = worst(row, entries)
     return f"{value:.4g} {unit} ({where})"
+
+
+def removes_text(term):
+    """The last column of the error split: 'no error' only where all four figures print as 0.000 mV,
+    so a source that acts on the 0.6 V range alone reads 'no', and a sign of rounding noise changes nothing."""
+    if term.trimmable:
+        return "yes"
+    figures = (term.untrimmed_mv, term.untrimmed_0v6_mv, term.left_mv, term.left_0v6_mv)
+    return "no error" if all(abs(figure) < 0.0005 for figure in figures) else "no"
 
 
 def spec_table(values):
@@ -394,7 +404,7 @@ def write(run, out, run_revision):
         "|---|---|---|---|---|---|",
     ]
     for term in terms:
-        removes = "yes" if term.trimmable else ("no error" if not (term.untrimmed_mv or term.left_mv) else "no")
+        removes = removes_text(term)
         text.append(f"| {SOURCES[term.source]} | {term.untrimmed_mv:.3f} | {term.untrimmed_0v6_mv:.3f} | "
                     f"{term.left_mv:.3f} | {term.left_0v6_mv:.3f} | {removes} |")
 

@@ -31,6 +31,22 @@ def test_worst_of_a_window_is_furthest_from_zero(entries):
     assert datasheet.worst({"min": -0.5, "max": 0.5}, entries)[1] == -0.3
 
 
+@pytest.mark.parametrize("entries", [
+    [("slow_cold", 0.867, "x"), ("fast_hot", 0.8679, "x")],
+    [("fast_hot", 0.8679, "x"), ("slow_cold", 0.867, "x")],
+])
+def test_worst_of_an_uneven_window_is_nearest_its_lower_bound(entries):
+    assert datasheet.worst({"min": 0.8, "max": 1.25}, entries)[0] == "slow_cold"
+
+
+@pytest.mark.parametrize("entries", [
+    [("slow_cold", 0.85, "x"), ("fast_hot", 1.22, "x")],
+    [("fast_hot", 1.22, "x"), ("slow_cold", 0.85, "x")],
+])
+def test_worst_of_an_uneven_window_is_nearest_its_upper_bound(entries):
+    assert datasheet.worst({"min": 0.8, "max": 1.25}, entries)[0] == "fast_hot"
+
+
 def test_limit_text():
     assert datasheet.limit_text({"max": 1.5, "unit": "mV"}) == "at most 1.5 mV"
     assert datasheet.limit_text({"min": 40, "unit": "dB"}) == "at least 40 dB"
@@ -75,3 +91,22 @@ def test_supply_current_with_a_figure_beyond_typical_gives_that_figure():
     for entries in ([("typical", 90.69, "extracted"), ("fast_hot", 110.0, "extracted")],
                     [("fast_hot", 110.0, "extracted"), ("typical", 90.69, "extracted")]):
         assert supply_cells({"supply_current": entries})[4] == "110 uA (fast_hot)"
+
+
+def term(untrimmed, untrimmed_0v6, left, left_0v6, trimmable=False):
+    return datasheet.model.Term("range_divider", untrimmed, untrimmed_0v6, left, left_0v6, trimmable)
+
+
+def test_a_source_on_the_0v6_range_alone_is_not_read_as_no_error():
+    assert datasheet.removes_text(term(0.0, 0.224, 0.0, 0.224)) == "no"
+    assert datasheet.removes_text(term(0.0, 0.0, 0.0, -0.224)) == "no"
+
+
+def test_no_error_whatever_the_sign_of_rounding_noise():
+    assert datasheet.removes_text(term(0.0, 0.0, 0.0, 0.0)) == "no error"
+    assert datasheet.removes_text(term(0.0, 0.0, -1e-9, -1e-9)) == "no error"
+    assert datasheet.removes_text(term(0.0, 0.0, 0.0006, 0.0)) == "no"
+
+
+def test_a_trimmable_source_reads_yes():
+    assert datasheet.removes_text(term(1.612, 0.806, 0.001, 0.0, trimmable=True)) == "yes"

@@ -56,7 +56,7 @@ Every row of the sign-off configuration, with its typical and worst figure over 
 | range_settle | Time from the pin edge until VREF stays within 1% of its new value after the same range changes | at most 20 us | 5.566 us | 6.453 us (slow_cold step_case=0) | transistors, bgr_core extracted, other cells schematic |
 | model_trim_step | Largest step between neighbouring codes at 27 C, 1.2 V range, from the model's ladder fit | at most 1.5 mV | 1.234 mV | 1.251 mV (fast_hot) | model |
 | trim_reach | How far code 0 and code 127 move VREF below and above its target at 27 C, the smaller of the four sides on both ranges, in sigma of the untrimmed spread over 100 samples at code 64 and 27 C | at least 4.5 sigma | 6.102 sigma | 5.612 sigma (slow_cold) | transistors, bgr_core extracted, other cells schematic |
-| model_sigma | The model's untrimmed sigma over the measured 100-sample sigma, 1.2 V range | 0.8 to 1.25 ratio | 0.8674 ratio | 0.8679 ratio (fast_hot) | model against 100 samples of the transistors |
+| model_sigma | The model's untrimmed sigma over the measured 100-sample sigma, 1.2 V range | 0.8 to 1.25 ratio | 0.8674 ratio | 0.867 ratio (slow_cold) | model against 100 samples of the transistors |
 | trim_monotonic | Steps from code n to n+1 at 27 C that do not raise VREF, 1.2 V range | at most 0 count | 0 count | 0 count (typical sample 1) | transistors, bgr_core extracted, other cells schematic |
 | end_accuracy_1v2 | Error from -40 to 125 C of a part trimmed at 27 C to code 0 or 127, 1.2 V range: the nominal part at that code with the PTAT error that the code cancels taken out | -0.5 to 0.5 % | -0.0662 % | -0.0754 % (slow_cold) | transistors, bgr_core extracted, other cells schematic |
 | end_accuracy_0v6 | The same on the 0.6 V range | -0.5 to 0.5 % | -0.0652 % | -0.0747 % (slow_cold) | transistors, bgr_core extracted, other cells schematic |
@@ -85,7 +85,7 @@ The model traces each source through the Brokaw cell (Gupta and Rincón-Mora, "P
 | R, local tolerance | -0.048 | -0.024 | 0.000 | 0.000 | yes |
 | follower offset | 0.283 | 0.283 | -0.099 | 0.174 | no |
 | base divider | -0.134 | -0.067 | 0.047 | 0.024 | no |
-| range divider (0.6 V only) | 0.000 | 0.224 | 0.000 | 0.224 | no error |
+| range divider (0.6 V only) | 0.000 | 0.224 | 0.000 | 0.224 | no |
 | rppd TC through VBE2 | 0.000 | 0.000 | -0.678 | -0.339 | no |
 | closed ladder switches' TC | 0.000 | 0.000 | 1.792 | 0.896 | no |
 | npn base current in the divider | 0.211 | 0.106 | 0.228 | 0.114 | no |
