@@ -318,10 +318,105 @@ and 80 to 383 s at typical (1 to 45 starts), 3,759 s in all. Benches with no
 change of their own moved by up to a third between the two runs (function
 162 and 111 s, startup 683 and 565 s): both runs had up to eight simulations
 at once on 8 cores, and an ngspice iteration then takes longer, by how much
-depends on what else runs beside it. The target of
-7,200 core-seconds and 25 minutes is met; the longest run, a typical trim
+depends on what else runs beside it. In that run the target of
+7,200 core-seconds and 25 minutes was met; the longest run, a typical trim
 sample at 383 s, is over 5 minutes and stands in signoff/pending with the
 trim sample time.
+
+The run of revision ca3cf73
+---------------------------
+
+Since revision 7976424 only the spread and trim benches and
+``tools/start_nodeset.py`` have changed (one logic-alone deck, one check of a
+state's switch lines and one power-up start shared by the two benches); no
+circuit has. The ``.ci/run`` of a clean clone of revision ca3cf73
+(``/usr/bin/time -v`` around ``.ci/run``, an empty HOME, nothing beside the
+clone, nothing else running) took 7,892 core-seconds (7,788 user and 104
+system) and 19.8 minutes on 8 cores, and ended in SIGNOFF PASS on both
+configurations with every row's worst figure as in the run of revision
+7976424 (two typical figures of the sequence bench moved in their fourth
+digit: overshoot 3.849 % against 3.862 %, settling 9.369 us against 9.368 us);
+no log holds a transient fallback. Its benches' runs
+(``python3 tools/bench_times.py build/signoff/baitrim/spec``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds (revision 7976424)
+     - Seconds (revision ca3cf73)
+     - Longest run
+   * - trim
+     - 30
+     - 3,759
+     - 4,077
+     - 349
+   * - spread
+     - 3
+     - 583
+     - 683
+     - 234
+   * - startup
+     - 24
+     - 565
+     - 658
+     - 35
+   * - sequence
+     - 15
+     - 424
+     - 519
+     - 56
+   * - range_step
+     - 9
+     - 306
+     - 405
+     - 57
+   * - trim_ends
+     - 3
+     - 286
+     - 366
+     - 124
+   * - model
+     - 3
+     - 271
+     - 246
+     - 91
+   * - noise_ends
+     - 3
+     - 116
+     - 168
+     - 83
+   * - function
+     - 3
+     - 111
+     - 165
+     - 62
+   * - buffer, psrr, noise, core_loop
+     - 12
+     - 162
+     - 194
+     - 31
+   * - ls_stress, flow, supply, ladder, logic
+     - 7
+     - 133
+     - 159
+     - 66
+   * - all benches
+     - 112
+     - 6,717
+     - 7,641
+     -
+
+The trim samples took 79 to 101 s at fast_hot, 74 to 131 s at slow_cold and
+89 to 349 s at typical, where the walks started again 1 to 42 times (slow_cold
+0 to 3, fast_hot 1 or 2). Benches that no commit has changed since revision
+7976424 took 16 to 49 % longer (startup 658 against 565 s, function 165
+against 111 s) and the trim bench 8 % longer, so most of
+the rise is the machine's speed, which neither run measured. The target of
+7,200 core-seconds is missed by 692 and stands in signoff/pending
+(``ci_core_seconds``); the 25 minutes is met, and the longest run, 349 s, is
+over 5 minutes (``ci_longest_run``).
 
 The trim bench
 --------------

@@ -850,3 +850,29 @@ the transistors' code by 1.200 V: at fast_hot the model took code 69 and the
 transistors code 68, and agree_mv read 1.148 mV. Both now use the aim and read
 0.506 mV at fast_hot (``signoff sim signoff/baitrim.toml model --corner
 fast_hot``); 0.54 mV is the worst in the ``.ci/run`` of revision cf0e4ca.
+
+The sign-off's cost above 7,200 core-seconds (open)
+---------------------------------------------------
+
+The ``.ci/run`` of a clean clone of revision ca3cf73 took 7,892 core-seconds
+and 19.8 minutes on 8 cores (doc/cost.rst, "The run of revision ca3cf73"),
+against the target of 7,200; that of revision 7976424 had taken 6,917. No
+circuit changed between the two, and the benches that rose most (function,
+startup, sequence, range_step and noise_ends, 16 to 49 %) did not change
+either; the trim bench, which did, rose 8 %. So most of the difference is the
+speed of the machine, which neither run measured, and the earlier run's
+margin of 283 core-seconds was too small to hold on another machine. What costs most is
+still the trim bench (4,077 of the 7,641 bench-seconds), and in it the typical
+samples (89 to 349 s each), whose walks start again at the steps that Newton
+cannot take ("Steps of the trim walk that Newton cannot take"). Attempts, each
+with the run that showed it (doc/cost.rst):
+
+1. The first round of cuts (step limits of the transient benches, KLU, the
+   model bench split, the spread moved out): 22,100 core-seconds at revision
+   9e0f9aa to 11,366 at revision cf0e4ca.
+2. The second round (the trim walk without gmin stepping that starts again at
+   a failed step, the designer's start for the spread and the codes without a
+   walk, the nodesets of the deck benches): 6,917 at revision 7976424.
+
+None has been made since. The row stands in signoff/pending
+(``ci_core_seconds``), beside the longest run (``ci_longest_run``).

@@ -63,7 +63,10 @@ worst figure and its source (model, schematic or extracted). The main figures be
 the `signoff run signoff/baitrim.toml` inside `.ci/run` on a clean clone of revision 7976424,
 which ended in SIGNOFF PASS. The whole of `.ci/run` took 6,917 core-seconds and 17.1 minutes
 on 8 cores (doc/cost.rst), against 22,100 and 65 minutes at revision 9e0f9aa; its longest
-single run, a typical trim sample, took 383 s (signoff/pending). The tester aims
+single run, a typical trim sample, took 383 s (signoff/pending). The `.ci/run` of a clean
+clone of revision ca3cf73, with no circuit changed, took 7,892 core-seconds and 19.8 minutes,
+above the target of 7,200 (signoff/pending, `ci_core_seconds`), and its longest run 349 s.
+The tester aims
 at 1.20055 V, so the trimmed errors now lie on both sides of the target:
 
 | Figure | Typical | Worst of the three corners | Limit |
