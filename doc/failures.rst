@@ -824,7 +824,7 @@ Trimmed accuracy over 100 parts above its goal (open)
 -----------------------------------------------------
 
 ``make trim-spread`` (100 parts at typical, mismatch only, trim bench of
-revision 4bc5ad0, extracted core with wire resistance and other cells
+revision 4bc5ad0, and again of revision ca3cf73 with every figure the same, extracted core with wire resistance and other cells
 schematic) reads \|mean\| + 3 sigma of 0.167 % on the 1.2 V range and 0.192 %
 on the 0.6 V range with the centred aim, against the goal of 0.15 %. The
 worst point is 125 C: the mean there is only -0.30 mV, but the parts' 3 sigma

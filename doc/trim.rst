@@ -250,7 +250,7 @@ centred, so the aim of typical leaves up to 0.1 mV of offset there. The
 tester trims to the nearest code, which adds up to half a step (0.6 mV) of
 quantisation at 27 C to each part. doc/trim_spread.rst gives the trimmed
 error of the 100 parts of ``make trim-spread`` (typical, trim bench of
-revision 4bc5ad0, extracted core with wire resistance, other cells
+revision 4bc5ad0, and again of revision ca3cf73 with every figure the same, extracted core with wire resistance, other cells
 schematic) with this aim and with an aim at 1.200 V: \|mean\| + 3 sigma reads 0.167 % on the 1.2 V range (90 %
 interval 0.154 to 0.181 %) and 0.192 % on the 0.6 V range with this aim,
 against 0.210 % and 0.245 % with the aim at 1.200 V. The goal of 0.15 % on

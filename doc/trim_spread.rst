@@ -1,7 +1,7 @@
 Trimmed accuracy over 100 parts
 ===============================
 
-Written by ``tools/trim_spread.py`` from 100 mismatch samples of ``make trim-spread (signoff sim signoff/baitrim.toml trim --corner typical --samples 100 --seed 300) with the trim bench of revision 4bc5ad0, six samples at a time on eight cores, about 98 minutes``; do not edit it by hand.
+Written by ``tools/trim_spread.py`` from 100 mismatch samples of ``make trim-spread (signoff sim signoff/baitrim.toml trim --corner typical --samples 100 --seed 300) with the trim bench of revision 4bc5ad0, six samples at a time on eight cores, about 98 minutes, and again with the trim bench of revision ca3cf73, about 97 minutes, every figure the same``; do not edit it by hand.
 Each part is trimmed as the trim bench trims it: all 128 codes are read at 27 C on the 1.2 V
 range, the tester takes the code nearest its aim (1200.55 mV with the centred aim, and
 1200.00 mV for comparison), and the part is swept from -40 to 125 C on both ranges at that code.

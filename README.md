@@ -115,7 +115,7 @@ CI). The untrimmed spread over 100 samples and the reach of the trim come from t
 bench, the model's ladder from the ladder bench, and the model against the transistors from
 the model bench. `make trim-spread` trims 100 parts at typical as the trim bench does, with
 the tester's aim and with an aim at 1.200 V, and writes
-[doc/trim_spread.rst](doc/trim_spread.rst): its 100 parts (trim bench of revision 4bc5ad0,
+[doc/trim_spread.rst](doc/trim_spread.rst): its 100 parts (trim bench of revision 4bc5ad0, and again of revision ca3cf73 with every figure the same,
 extracted core, other cells schematic) read \|mean\| + 3 sigma of
 0.167 % on the 1.2 V range and 0.192 % on the 0.6 V range with the centred aim, against 0.210 %
 and 0.245 % with the aim at 1.200 V, so the goal of 0.15 % is missed (signoff/pending). What the sign-off costs, bench by bench, is in
