@@ -418,6 +418,20 @@ the rise is the machine's speed, which neither run measured. The target of
 (``ci_core_seconds``); the 25 minutes is met, and the longest run, 349 s, is
 over 5 minutes (``ci_longest_run``).
 
+The ``.ci/run`` of a clean clone of revision adcd43a, whose circuit and benches
+are those of revision ca3cf73 (it changed documents and the datasheet's
+writer), ran on the same machine about two hours later, again with nothing
+else running: 9,613 core-seconds (9,492 user and 121 system) and 24.5
+minutes, SIGNOFF PASS on both configurations. Its benches took 9,586
+seconds against 7,641, 25 % longer than in the run of revision ca3cf73 and
+each 2 % (noise) to 48 % (ls_stress) longer (trim 5,206 against 4,077 s,
+startup 842 against 658 s, spread 792 against 683 s), and every trim walk
+started again as often as before (typical 1 to 42 times), so the difference
+lies in the machine, not in the benches. A trim sample took 98 to 154 s at slow_cold, 97 to
+122 s at fast_hot and 135 to 456 s at typical. On this machine the cost of
+the same sign-off thus moves by about a fifth from run to run, and neither
+run of the present benches has met 7,200 core-seconds.
+
 The trim bench
 --------------
 

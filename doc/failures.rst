@@ -861,7 +861,10 @@ circuit changed between the two, and the benches that rose most (function,
 startup, sequence, range_step and noise_ends, 16 to 49 %) did not change
 either; the trim bench, which did, rose 8 %. So most of the difference is the
 speed of the machine, which neither run measured, and the earlier run's
-margin of 283 core-seconds was too small to hold on another machine. What costs most is
+margin of 283 core-seconds was too small to hold on another machine. The
+``.ci/run`` of revision adcd43a, with the same circuit and benches as
+ca3cf73, took 9,613 core-seconds on the same machine two hours later, every
+bench slower (25 % in all) with the same walk starts. What costs most is
 still the trim bench (4,077 of the 7,641 bench-seconds), and in it the typical
 samples (89 to 349 s each), whose walks start again at the steps that Newton
 cannot take ("Steps of the trim walk that Newton cannot take"). Attempts, each

@@ -65,7 +65,9 @@ which ended in SIGNOFF PASS. The whole of `.ci/run` took 6,917 core-seconds and 
 on 8 cores (doc/cost.rst), against 22,100 and 65 minutes at revision 9e0f9aa; its longest
 single run, a typical trim sample, took 383 s (signoff/pending). The `.ci/run` of a clean
 clone of revision ca3cf73, with no circuit changed, took 7,892 core-seconds and 19.8 minutes,
-above the target of 7,200 (signoff/pending, `ci_core_seconds`), and its longest run 349 s.
+above the target of 7,200 (signoff/pending, `ci_core_seconds`), and its longest run 349 s;
+that of revision adcd43a, with the same circuit and benches, took 9,613 core-seconds and
+24.5 minutes on the same machine two hours later (doc/cost.rst).
 The tester aims
 at 1.20055 V, so the trimmed errors now lie on both sides of the target:
 
