@@ -429,8 +429,12 @@ startup 842 against 658 s, spread 792 against 683 s), and every trim walk
 started again as often as before (typical 1 to 42 times), so the difference
 lies in the machine, not in the benches. A trim sample took 98 to 154 s at slow_cold, 97 to
 122 s at fast_hot and 135 to 456 s at typical. On this machine the cost of
-the same sign-off thus moves by about a fifth from run to run, and neither
-run of the present benches has met 7,200 core-seconds.
+the same sign-off thus moves by about a fifth from run to run. The
+``.ci/run`` of a clean clone of revision 2417140, the same benches again,
+took 9,867 core-seconds (9,743 user and 124 system) and 25.5 minutes, over
+the 25 minutes as well, with a trim sample at 107 to 168 s at slow_cold, 104
+to 124 s at fast_hot and 124 to 462 s at typical. None of the three runs of
+the present benches has met 7,200 core-seconds.
 
 The trim bench
 --------------
